@@ -1,0 +1,164 @@
+"""Polarity-selector cells: tail switches S and SB, pair A straight and pair B crossed.
+
+The primitives are stacked on the cell axis from the bottom: the switch array, the dump pair
+(the -1 cell only), pair A, pair B and the midpoint resistors (the -1 cell only), each in its
+own guard ring.  Every net runs between them on one Metal3 column, and the columns of INP and
+INN, and of OUTP and OUTN, mirror each other about the axis.  Ports sit at the top edge (inputs
+and outputs) and at the bottom edge (tail, selects and ground), where the tail array and the
+code drivers will abut.
+"""
+
+import klayout.db as db
+
+from serac import draw, params
+from serac.primitives.abba_pair import draw_abba_pair
+from serac.primitives.guard_ring import draw_ring
+from serac.primitives.rppd_pair import draw_rppd_pair
+from serac.primitives.unit_array import draw_unit_array
+from serac.router import Router, RoutingError
+from serac.tech import TRACK_PITCH, dbu
+
+# Metal3 columns, as multiples of the track pitch from the axis
+COLUMN = {"TAIL": 0, "S": -1, "SB": 1, "DXB": -2, "CA": -2, "CB": 2, "CD": 0, "VM": 0,
+          "OUTP": -3, "OUTN": 3, "INP": -4, "INN": 4}
+RING_GAP = 0.60      # between the pSD of neighbouring rings
+EDGE = 0.60          # from the outermost ring to the cell edge, where the ports are
+TOP_PORTS = ["INP", "INN", "OUTP", "OUTN"]
+
+
+def _ports(cell_params):
+    if cell_params["cell"].get("dump"):
+        return ["TAIL", "DX", "DXB", "INP", "INN", "OUTP", "OUTN", "VSS"]
+    return ["TAIL", "S", "SB", "INP", "INN", "OUTP", "OUTN", "VSS"]
+
+
+def _switch_groups(cell_params):
+    units = cell_params["cell"]["weight"]
+    if cell_params["cell"].get("dump"):
+        return [
+            {"name": "A", "units": units, "gate": "VSS", "drain": "CA", "gate_column": -1, "drain_column": COLUMN["CA"]},
+            {"name": "B", "units": units, "gate": "DX", "drain": "CB", "gate_column": 1, "drain_column": COLUMN["CB"]},
+            {"name": "D", "units": units, "gate": "DXB", "drain": "CD", "gate_column": COLUMN["DXB"], "drain_column": COLUMN["CD"]},
+        ]
+    return [
+        {"name": "A", "units": units, "gate": "S", "drain": "CA", "gate_column": COLUMN["S"], "drain_column": COLUMN["CA"]},
+        {"name": "B", "units": units, "gate": "SB", "drain": "CB", "gate_column": COLUMN["SB"], "drain_column": COLUMN["CB"]},
+    ]
+
+
+def _pair_devices(straight):
+    """Device A has its gate on INP; pair A sends its drain to OUTP, the crossed pair B to OUTN."""
+    a = {"gate": "INP", "drain": "OUTP" if straight else "OUTN", "gate_column": COLUMN["INP"]}
+    b = {"gate": "INN", "drain": "OUTN" if straight else "OUTP", "gate_column": COLUMN["INN"]}
+    a["drain_column"] = COLUMN[a["drain"]]
+    b["drain_column"] = COLUMN[b["drain"]]
+    return a, b
+
+
+def _primitives(layout, name, p, half_width):
+    unit = p["unit"]
+    halves = 2 * p["cell"]["weight"]
+    dump = p["cell"].get("dump", False)
+    made = []
+    made.append(("switches", draw_unit_array(
+        layout, f"{name}__switches", unit["switch_half_w"], unit["switch_l"], _switch_groups(p),
+        "TAIL", COLUMN["TAIL"], half_width)))
+    if dump:
+        made.append(("pair_dump", draw_abba_pair(
+            layout, f"{name}__pair_dump", unit["pair_half_w"], unit["pair_l"], halves,
+            {"gate": "VM", "drain": "OUTP", "gate_column": COLUMN["VM"], "drain_column": COLUMN["OUTP"]},
+            {"gate": "VM", "drain": "OUTN", "gate_column": COLUMN["VM"], "drain_column": COLUMN["OUTN"]},
+            "CD", COLUMN["CD"], half_width)))
+    a, b = _pair_devices(straight=True)
+    made.append(("pair_a", draw_abba_pair(
+        layout, f"{name}__pair_a", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CA", COLUMN["CA"], half_width)))
+    a, b = _pair_devices(straight=False)
+    made.append(("pair_b", draw_abba_pair(
+        layout, f"{name}__pair_b", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CB", COLUMN["CB"], half_width)))
+    if dump:
+        mid = p["midpoint"]
+        made.append(("midpoint", draw_rppd_pair(
+            layout, f"{name}__midpoint", mid["w"], mid["l"], "INP", "INN", "VM",
+            COLUMN["INP"], COLUMN["INN"], half_width)))
+    return made
+
+
+def build(layout, name, root=params.ROOT):
+    """Draw selector NAME into LAYOUT and return (top cell, record dict)."""
+    p = params.cell_params("selector", name, root)
+
+    # a trial pass finds the widest primitive; every ring then gets that width, with its
+    # Metal1 centre on a grid column so that the ground columns land on the rings
+    trial = db.Layout()
+    trial.dbu = layout.dbu
+    trial.technology_name = layout.technology_name
+    widest = max(record.boundary[2] for _, (_, record) in _primitives(trial, name, p, None))
+    ring_column = int(-(-(widest + 0.15) // TRACK_PITCH))
+    half_width = ring_column * TRACK_PITCH - 0.15
+
+    top = layout.create_cell(name)
+    router = Router(top)
+    record = {"cell": name, "axis": 0.0, "instances": [], "matched": [["INP", "INN"], ["OUTP", "OUTN"]],
+              "crossovers": [], "ports": _ports(p)}
+    exits = []
+    rings = []
+    cursor = 0.0
+    for role, (cell, row) in _primitives(layout, name, p, half_width):
+        ring_cell, outer = draw_ring(layout, f"{cell.name}_ring", row.boundary)
+        shift = cursor - outer[1]
+        for placed in (cell, ring_cell):
+            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(0, dbu(shift))))
+        record["instances"].append({"name": cell.name, "kind": row.kind, "role": role, "ring": ring_cell.name})
+        record["instances"].append({"name": ring_cell.name, "kind": "ring", "role": f"{role}_ring"})
+        for exit_ in row.exits:
+            exits.append({**exit_, "start": exit_["start"] + shift, "end": exit_["end"] + shift})
+            router.claim("Metal3", exit_["net"], exit_["x"] - 0.1, min(exits[-1]["start"], exits[-1]["end"]),
+                         exit_["x"] + 0.1, max(exits[-1]["start"], exits[-1]["end"]))
+        rings.append((row.boundary[1] + shift, row.boundary[3] + shift))
+        cursor = outer[3] + shift + RING_GAP
+    cell_top = cursor - RING_GAP + EDGE
+    cell_bottom = -EDGE
+
+    # trunks: one Metal3 column a net, from its lowest to its highest exit, out to its port edge
+    columns = {}
+    for exit_ in exits:
+        key = (exit_["net"], exit_["x"])
+        low, high = columns.get(key, (float("inf"), float("-inf")))
+        columns[key] = (min(low, exit_["start"], exit_["end"]), max(high, exit_["start"], exit_["end"]))
+    ports = set(record["ports"])
+    pins = {}
+    for (net, x), (low, high) in sorted(columns.items()):
+        if net in ports and net != "VSS":
+            if net in TOP_PORTS:
+                high = cell_top
+            else:
+                low = cell_bottom
+            pins[net] = (x, high - 0.2 if net in TOP_PORTS else low + 0.2)
+        if high - low > 1e-6:
+            router.strap_m3(net, x, low + 0.145, high - 0.145)
+
+    # ground: a column on each ring's side, with a via stack on every ring
+    ring_x = ring_column * TRACK_PITCH
+    for side in (-1, 1):
+        x = side * ring_x
+        router.strap_m3("VSS", x, cell_bottom + 0.145, rings[-1][1] - 0.145)
+        for low, high in rings:
+            router.via_stack("VSS", x, (low + high) / 2, "Metal1", "Metal3")
+    pins["VSS"] = (-ring_x, cell_bottom + 0.2)
+
+    # the -1 cell's always-off switch: its gate column joins ground below the switch array
+    for exit_ in exits:
+        if exit_["net"] == "VSS":
+            y = cell_bottom + 0.3
+            router.strap_m3("VSS", exit_["x"], y, exit_["end"] - 0.145)
+            router.via("VSS", "Via2", exit_["x"], y, horizontal_below=True)
+            router.via("VSS", "Via2", -ring_x, y, horizontal_below=True)
+            router.strap_m2("VSS", y, exit_["x"], -ring_x)
+
+    missing = ports - set(pins)
+    if missing:
+        raise RoutingError(f"{name}: no pin for {sorted(missing)}")
+    for net, (x, y) in pins.items():
+        draw.label(top, "Metal3", net, x, y)
+    record["boundary"] = [-ring_x - 0.6, cell_bottom, ring_x + 0.6, cell_top]
+    return top, record

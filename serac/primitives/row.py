@@ -1,0 +1,177 @@
+"""A row of NMOS islands in groups, with a dummy at each end, shared by the pair and the unit array.
+
+Every island is one kit nmos PCell with its own Activ, so every unit sees the same diffusion.
+Islands right of the axis are mirrored, which makes the drawn row symmetric about its centre.
+Gates are brought up through poly pads to one Metal2 track a group above the row; sources and
+drains go down on Metal1 to their own tracks below it, the common source nearest.  Every track
+spans the same width, so the groups see equal strap lengths, and each net leaves the row on
+Metal3 at a grid column chosen by the caller.  Dummies tie gate, source and drain to the guard
+ring's Metal1 at the row's side edges.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from serac import draw, pcells
+from serac.router import Router, RoutingError, pad_length
+from serac.tech import TRACK_PITCH, dbu
+
+STRIP = 0.21          # Metal1 strip width below the row, to hold a Via1
+GATE_PAD = 0.30       # poly pad around the gate contact
+ISLAND_GAP = 0.27     # Activ to Activ between islands
+RING_CLEARANCE = 0.20  # from the outermost via pad to the guard ring's Metal1
+
+
+@dataclass
+class Exit:
+    net: str
+    column: int
+    direction: str  # "up" or "down"
+
+
+@dataclass
+class Group:
+    gate: str
+    drain: str
+    gate_exit: Exit
+    drain_exit: Exit
+
+
+@dataclass
+class RowRecord:
+    cell: str
+    kind: str
+    pattern: list
+    boundary: tuple            # x0, y0, x1, y1 in the row's own coordinates
+    exits: list = field(default_factory=list)   # dicts: net, x, start (on its track), end (at the boundary)
+    nets: list = field(default_factory=list)
+
+
+def _island_geometry(device_cell):
+    """Positions in the PCell's own frame: Activ box, gate centre, and the two Metal1 strips."""
+    layout = device_cell.layout()
+    active = draw.region(device_cell, "Activ").bbox()
+    poly = draw.region(device_cell, "GatPoly").bbox()
+    strips = sorted((shape.bbox() for shape in draw.region(device_cell, "Metal1").each()), key=lambda b: b.left)
+    unit = layout.dbu
+    return {
+        "width": active.width() * unit,
+        "height": active.height() * unit,
+        "left": active.left * unit,
+        "gate": poly.center().x * unit,
+        "poly_top": poly.top * unit,
+        "strips": [b.center().x * unit for b in strips],
+    }
+
+
+def draw_row(layout, name, kind, w, l, groups, pattern, source, source_exit, half_width=None, flip=False):
+    """Draw the row as cell NAME and return (cell, record).
+
+    GROUPS maps a group name to a Group; PATTERN lists a group name for every island, left to
+    right; SOURCE is the common source net.  HALF_WIDTH pushes the dummy ties out to a wider
+    ring.  FLIP mirrors the row top to bottom, so gates lie below it.
+    """
+    cell = layout.create_cell(name)
+    device = pcells.device(layout, "nmos", w=f"{w}u", l=f"{l}u", ng="1")
+    geometry = _island_geometry(device)
+    pitch = geometry["width"] + ISLAND_GAP
+    slots = ["dummy"] + list(pattern) + ["dummy"]
+    centre_offset = geometry["left"] + geometry["width"] / 2
+    sign = -1.0 if flip else 1.0
+    router = Router(cell)
+    height = geometry["height"]
+
+    def y(value):
+        return sign * value
+
+    # track heights: gates above the row, then the source and the drains below it
+    group_names = list(groups)
+    gate_track = {g: height + 0.85 + index * TRACK_PITCH for index, g in enumerate(group_names)}
+    source_track = -0.55
+    drain_track = {g: source_track - (index + 1) * TRACK_PITCH for index, g in enumerate(group_names)}
+    via_end = 0.145
+
+    # islands and their terminals
+    terminals = []  # (group, gate x, source x, drain x)
+    for index, group in enumerate(slots):
+        centre = (index - (len(slots) - 1) / 2) * pitch
+        mirrored = centre > 0
+        code = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirrored, flip)]
+        origin_x = centre + centre_offset if mirrored else centre - centre_offset
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(code, dbu(origin_x), 0)))
+        local = [x - centre_offset for x in geometry["strips"]]
+        gate_local = geometry["gate"] - centre_offset
+        if mirrored:
+            local = [-x for x in local]
+            gate_local = -gate_local
+        source_x, drain_x = (min(local), max(local)) if not mirrored else (max(local), min(local))
+        terminals.append((group, centre + gate_local, centre + source_x, centre + drain_x))
+
+    # gate pads on every island
+    pad_bottom, pad_top = height + 0.10, height + 0.53
+    contact_bottom = height + 0.30
+    for group, gate_x, source_x, drain_x in terminals:
+        draw.box(cell, "GatPoly", gate_x - GATE_PAD / 2, y(pad_bottom), gate_x + GATE_PAD / 2, y(pad_top))
+        draw.box(cell, "Cont", gate_x - 0.08, y(contact_bottom), gate_x + 0.08, y(contact_bottom + 0.16))
+
+    # strap span, the same for every track
+    real = [t for t in terminals if t[0] != "dummy"]
+    exit_columns = [e.column for g in groups.values() for e in (g.gate_exit, g.drain_exit)] + [source_exit.column]
+    span = max([abs(x) for t in real for x in t[1:]] + [abs(c) * TRACK_PITCH for c in exit_columns])
+
+    # real islands: gate stubs up, source and drain strips down
+    for group, gate_x, source_x, drain_x in real:
+        if group not in groups:
+            raise RoutingError(f"pattern names group {group!r}, which has no nets")
+        nets = groups[group]
+        top = gate_track[group]
+        router.add("Metal1", nets.gate, gate_x - STRIP / 2, y(height + 0.25), gate_x + STRIP / 2, y(top - via_end))
+        router.via(nets.gate, "Via1", gate_x, y(top), horizontal_below=False)
+        for x, net, track in ((source_x, source, source_track), (drain_x, nets.drain, drain_track[group])):
+            router.add("Metal1", net, x - STRIP / 2, y(track + via_end), x + STRIP / 2, y(0.05))
+            router.via(net, "Via1", x, y(track), horizontal_below=False)
+
+    # straps
+    for group in group_names:
+        router.strap_m2(groups[group].gate, y(gate_track[group]), -span, span)
+        router.strap_m2(groups[group].drain, y(drain_track[group]), -span, span)
+    router.strap_m2(source, y(source_track), -span, span)
+
+    # boundary: the guard ring's Metal1 starts here
+    dummies = [t for t in terminals if t[0] == "dummy"]
+    outer = max(abs(t[1]) for t in dummies) + geometry["width"] / 2 + 0.37
+    half = max(outer, half_width or 0.0)
+    pad_end = pad_length("Metal1", STRIP) / 2
+    top_y = max(gate_track.values()) + pad_end + RING_CLEARANCE
+    bottom_y = min(drain_track.values()) - pad_end - RING_CLEARANCE
+    boundary = (-half, min(y(top_y), y(bottom_y)), half, max(y(top_y), y(bottom_y)))
+
+    # exits: a Via2 on the track and a Metal3 stub out to the boundary
+    record = RowRecord(cell=name, kind=kind, pattern=list(pattern), boundary=boundary)
+    exits = [(g.gate_exit, y(gate_track[name_])) for name_, g in groups.items()]
+    exits += [(g.drain_exit, y(drain_track[name_])) for name_, g in groups.items()]
+    exits += [(source_exit, y(source_track))]
+    for exit_, track_y in exits:
+        x = exit_.column * TRACK_PITCH
+        end = boundary[3] if exit_.direction == "up" else boundary[1]
+        router.via(exit_.net, "Via2", x, track_y, horizontal_below=True)
+        router.strap_m3(exit_.net, x, track_y, end - (0.145 if exit_.direction == "up" else -0.145))
+        record.exits.append({"net": exit_.net, "x": x, "start": track_y, "end": end})
+
+    # dummies: gate, source and drain tied together and out to the ring on both sides
+    tie_low, tie_high = -0.40, -0.19
+    for group, gate_x, source_x, drain_x in dummies:
+        outward = -1.0 if gate_x < 0 else 1.0
+        edge = outward * half
+        bar_inner = source_x - outward * (STRIP / 2 + 0.20)
+        bar_outer = bar_inner - outward * STRIP
+        for x in (source_x, drain_x):
+            draw.box(cell, "Metal1", x - STRIP / 2, y(tie_low), x + STRIP / 2, y(0.05))
+        draw.box(cell, "Metal1", edge, y(tie_low), drain_x - outward * STRIP / 2, y(tie_high))
+        draw.box(cell, "Metal1", bar_outer, y(tie_low), bar_inner, y(height + 0.51))
+        draw.box(cell, "Metal1", edge, y(height + 0.25), gate_x - outward * STRIP / 2, y(height + 0.51))
+
+    record.nets = sorted({source} | {g.gate for g in groups.values()} | {g.drain for g in groups.values()})
+    return cell, record
