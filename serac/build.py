@@ -6,6 +6,7 @@ import os
 import sys
 
 import jinja2
+import klayout.db as db
 
 from serac import params, pcells
 from serac.cells import selector
@@ -22,7 +23,11 @@ def draw_layout(family, name, out_dir, root=params.ROOT):
     top, record = LAYOUTS[family](layout, name, root)
     os.makedirs(out_dir, exist_ok=True)
     gds = os.path.join(out_dir, f"{name}.gds")
-    layout.write(gds)
+    # write the top cell and what it instantiates, nothing left over
+    options = db.SaveLayoutOptions()
+    options.clear_cells()
+    options.select_cell(top.cell_index())
+    layout.write(gds, options)
     record["gds"] = f"{name}.gds"
     with open(os.path.join(out_dir, f"{name}.json"), "w") as handle:
         json.dump(record, handle, indent=1)

@@ -160,5 +160,5 @@ def build(layout, name, root=params.ROOT):
         raise RoutingError(f"{name}: no pin for {sorted(missing)}")
     for net, (x, y) in pins.items():
         draw.label(top, "Metal3", net, x, y)
-    record["boundary"] = [-ring_x - 0.6, cell_bottom, ring_x + 0.6, cell_top]
+    record["boundary"] = [round(value, 3) for value in (-ring_x - 0.6, cell_bottom, ring_x + 0.6, cell_top)]
     return top, record

@@ -27,8 +27,8 @@ def draw_ring(layout, name, inner):
 
     frame("Activ", (a0, b0, a1, b1), inner_active)
     frame("pSD", (a0 - enclosure, b0 - enclosure, a1 + enclosure, b1 + enclosure),
-          (inner_active[0] - enclosure, inner_active[1] - enclosure,
-           inner_active[2] + enclosure, inner_active[3] + enclosure))
+          (inner_active[0] + enclosure, inner_active[1] + enclosure,
+           inner_active[2] - enclosure, inner_active[3] - enclosure))
     frame("Metal1", (x0 - METAL_WIDTH, y0 - METAL_WIDTH, x1 + METAL_WIDTH, y1 + METAL_WIDTH), inner)
 
     # contacts along the centre line of each side, corners left to the horizontal sides

@@ -15,7 +15,7 @@ import klayout.db as db
 
 from serac import draw, pcells
 from serac.router import Router, RoutingError, pad_length
-from serac.tech import TRACK_PITCH, dbu
+from serac.tech import TRACK_PITCH, WIRE_WIDTH, dbu
 
 STRIP = 0.21          # Metal1 strip width below the row, to hold a Via1
 GATE_PAD = 0.30       # poly pad around the gate contact
@@ -121,17 +121,22 @@ def draw_row(layout, name, kind, w, l, groups, pattern, source, source_exit, hal
     exit_columns = [e.column for g in groups.values() for e in (g.gate_exit, g.drain_exit)] + [source_exit.column]
     span = max([abs(x) for t in real for x in t[1:]] + [abs(c) * TRACK_PITCH for c in exit_columns])
 
-    # real islands: gate stubs up, source and drain strips down
+    # real islands: gate stubs up, source and drain strips down.  Every gate stub runs to the
+    # farthest gate track and every drain strip to the farthest drain track, past its own via
+    # where needed, so that each group carries the same Metal1 whatever its track.
+    pad_end = pad_length("Metal1", STRIP) / 2
+    gate_reach = max(gate_track.values()) + pad_end
+    drain_reach = min(drain_track.values()) - pad_end
     for group, gate_x, source_x, drain_x in real:
         if group not in groups:
             raise RoutingError(f"pattern names group {group!r}, which has no nets")
         nets = groups[group]
-        top = gate_track[group]
-        router.add("Metal1", nets.gate, gate_x - STRIP / 2, y(height + 0.25), gate_x + STRIP / 2, y(top - via_end))
-        router.via(nets.gate, "Via1", gate_x, y(top), horizontal_below=False)
-        for x, net, track in ((source_x, source, source_track), (drain_x, nets.drain, drain_track[group])):
-            router.add("Metal1", net, x - STRIP / 2, y(track + via_end), x + STRIP / 2, y(0.05))
-            router.via(net, "Via1", x, y(track), horizontal_below=False)
+        router.add("Metal1", nets.gate, gate_x - STRIP / 2, y(height + 0.25), gate_x + STRIP / 2, y(gate_reach))
+        router.via(nets.gate, "Via1", gate_x, y(gate_track[group]), horizontal_below=False)
+        router.add("Metal1", source, source_x - STRIP / 2, y(source_track + via_end), source_x + STRIP / 2, y(0.05))
+        router.via(source, "Via1", source_x, y(source_track), horizontal_below=False)
+        router.add("Metal1", nets.drain, drain_x - STRIP / 2, y(drain_reach), drain_x + STRIP / 2, y(0.05))
+        router.via(nets.drain, "Via1", drain_x, y(drain_track[group]), horizontal_below=False)
 
     # straps
     for group in group_names:
@@ -143,22 +148,28 @@ def draw_row(layout, name, kind, w, l, groups, pattern, source, source_exit, hal
     dummies = [t for t in terminals if t[0] == "dummy"]
     outer = max(abs(t[1]) for t in dummies) + geometry["width"] / 2 + 0.37
     half = max(outer, half_width or 0.0)
-    pad_end = pad_length("Metal1", STRIP) / 2
     top_y = max(gate_track.values()) + pad_end + RING_CLEARANCE
     bottom_y = min(drain_track.values()) - pad_end - RING_CLEARANCE
     boundary = (-half, min(y(top_y), y(bottom_y)), half, max(y(top_y), y(bottom_y)))
 
-    # exits: a Via2 on the track and a Metal3 stub out to the boundary
+    # exits: a Via2 on the track and a Metal3 stub out to the boundary.  In a pair, each stub
+    # starts beyond the track of its kind farthest from its end, so both nets of the pair carry
+    # the same Metal3 inside the primitive.
     record = RowRecord(cell=name, kind=kind, pattern=list(pattern), boundary=boundary)
-    exits = [(g.gate_exit, y(gate_track[name_])) for name_, g in groups.items()]
-    exits += [(g.drain_exit, y(drain_track[name_])) for name_, g in groups.items()]
-    exits += [(source_exit, y(source_track))]
-    for exit_, track_y in exits:
+    exits = [(g.gate_exit, y(gate_track[key]), [y(v) for v in gate_track.values()]) for key, g in groups.items()]
+    exits += [(g.drain_exit, y(drain_track[key]), [y(v) for v in drain_track.values()]) for key, g in groups.items()]
+    exits += [(source_exit, y(source_track), [y(source_track)])]
+    via_pad = pad_length("Metal3", WIRE_WIDTH) / 2
+    for exit_, track_y, kin in exits:
         x = exit_.column * TRACK_PITCH
-        end = boundary[3] if exit_.direction == "up" else boundary[1]
+        up = exit_.direction == "up"
+        end = boundary[3] if up else boundary[1]
+        start = track_y
+        if kind == "pair":
+            start = min(kin) - via_pad if up else max(kin) + via_pad
         router.via(exit_.net, "Via2", x, track_y, horizontal_below=True)
-        router.strap_m3(exit_.net, x, track_y, end - (0.145 if exit_.direction == "up" else -0.145))
-        record.exits.append({"net": exit_.net, "x": x, "start": track_y, "end": end})
+        router.add("Metal3", exit_.net, x - WIRE_WIDTH / 2, start, x + WIRE_WIDTH / 2, end)
+        record.exits.append({"net": exit_.net, "x": x, "start": start, "end": end})
 
     # dummies: gate, source and drain tied together and out to the ring on both sides
     tie_low, tie_high = -0.40, -0.19

@@ -1,0 +1,35 @@
+# serac-cells: `make` draws every layout and netlist, `make check` runs the tests and the sign-off.
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all layouts check test check-layout signoff clean
+
+all: layouts
+
+# Packages the library imports (the dependencies in pyproject.toml), installed once into the
+# running interpreter; the library itself runs from this tree
+PYTHON_DEPS = numpy scipy jinja2 pytest 'klayout>=0.30,<0.31'
+
+build/.python-deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet $(PYTHON_DEPS)
+	mkdir -p build && touch $@
+
+layouts: build/.python-deps
+	$(PYTHON) -m serac.build --gds build/gds --netlists build/netlists
+
+check-layout: layouts
+	$(PYTHON) -m serac.layout_check build/gds
+
+test: layouts
+	$(PYTHON) -m pytest -q
+
+signoff: layouts
+	$(SIGNOFF) run signoff/rotator.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+Polarity-selector cells
+=======================
+
+A selector cell takes the tail current of its weight from the tail array and steers it into
+one of two NMOS differential pairs that share the axis input. Pair A has its drains straight
+on OUTP and OUTN, pair B has them crossed, and the tail switches S and SB pick one of them.
+The load sees the same DC current and the same drain capacitance for every code, because
+both pairs are always connected. The pairs invert, so S high gives the weight +1 under the
+block's phasor convention -(g_I - j g_Q) and v(OUTP, OUTN) / v(INP, INN) is negative.
+
+The -1 cell ``selector_x`` has switch A held off (its gate on VSS). DX turns on switch B and
+gives -1. DXB turns on a third switch that sends the current into a dump pair. The dump pair
+has its drains on OUTP and OUTN and both gates on VM, the midpoint of two matched rppd
+resistors across INP and INN, so it carries I_u / 2 into each load and no signal. The output
+common mode therefore does not move with D[4].
+
+Ports
+-----
+
+=========  =========  ==========================================================
+Port       Direction  Description
+=========  =========  ==========================================================
+TAIL       in         tail current of the cell, weight times I_u, from the tail array
+S, SB      in         select, CMOS levels, complementary (weights 1, 2 and 4)
+DX, DXB    in         -1 select and its complement (``selector_x`` only)
+INP, INN   in         axis input, DC coupled at the 1.0 V common mode
+OUTP, OUTN out        drains, to the shared rppd loads
+VSS        supply     ground, ties every guard ring and dummy
+=========  =========  ==========================================================
+
+Sizes
+-----
+
+Every cell and its schematic template read ``cells/selector.toml``. A unit has pair devices
+of 1 um by 0.13 um and switches of 2 um by 0.13 um, each drawn as two halves. Weights 2 and 4
+repeat the unit in every device, so the current density and the gm ratios stay binary. The
+-1 cell's midpoint resistors are rppd, 0.5 um by 10 um each (about 5.3 kOhm).
+
+==============  ==========================  ============  ===========
+Cell            Pair device (halves x W)    Switch        Drawn size
+==============  ==========================  ============  ===========
+selector_w1     2 x 0.5 um                  2 x 1.0 um    8.9 x 17.7 um
+selector_w2     4 x 0.5 um                  4 x 1.0 um    13.7 x 17.7 um
+selector_w4     8 x 0.5 um                  8 x 1.0 um    22.3 x 17.7 um
+selector_x      2 x 0.5 um (three pairs)    2 x 1.0 um    10.8 x 37.6 um
+==============  ==========================  ============  ===========
+
+The drawn sizes are the cell boundaries that ``make`` writes into each record.
+
+Layout
+------
+
+The primitives are stacked on the cell axis. From the bottom they are the switch array, the
+dump pair (``selector_x``), pair A, pair B and the midpoint resistors (``selector_x``). Each
+sits in its own closed ptap ring, and all rings have the width of the widest primitive, so
+that two VSS columns on Metal3 land on every ring's sides.
+
+A device row is a line of kit nmos PCells, each on its own Activ island, with one dummy
+island at each end whose gate, source and drain are tied to the ring. Islands right of the
+axis are mirrored, so the drawn row is symmetric. The pairs place their halves A B B A (A B A
+B B A B A for weight 2, and so on), and the switch array places the S, SB and dump halves by
+the same common-centroid rule. Gates go up through poly pads to one Metal2 strap a net,
+sources and drains go down to their own straps, and all straps of a row have the same length.
+
+Between the primitives every net runs on one Metal3 column. The columns are placed on the
+0.48 um track grid with track 0 on the axis:
+
+======  =====  =====================================
+Column  Left   Right
+======  =====  =====================================
+0       TAIL (below the array), CD and VM (``selector_x``)
+1       S (DX on the right in ``selector_x``, its switch A gate on the left goes to VSS)
+2       CA, DXB below the array  CB
+3       OUTP   OUTN
+4       INP    INN
+======  =====  =====================================
+
+Layout check
+------------
+
+``make check-layout`` reads each GDS with the record that the generator writes beside it. It
+fails when an instance of the record is missing, extra or renamed, when device shapes lie in
+the top cell (a flattened copy), when a pair or array is not enclosed by its own closed ptap
+ring tied to VSS, or when the two nets of a matched pair (INP and INN, OUTP and OUTN) are not
+mirror images.
+
+Inside an A B B A pair the two nets can never be mirror images, because net A joins the two
+outer halves and its reflection lands on itself. The mirror rule is therefore exact outside
+the pair and array instances and outside any crossover box the record names. Inside them, the
+two nets must agree within 5 % in a geometric estimate of wiring capacitance to substrate and
+of wiring resistance, from the kit's per-layer coefficients. Our pairs leave every net at
+mirrored columns, so no crossover box is needed yet.

@@ -1,0 +1,32 @@
+# serac-cells
+
+serac-cells is a Python library that draws analog layout on IHP SG13G2 with klayout.db, and the blocks built with it. The primitives are an A B B A differential pair with a dummy at each end, a binary unit array placed common-centroid, a side-by-side rppd pair and a closed ptap guard ring. A small router joins them with Metal2 straps and Metal3 columns on a track grid and routes the two nets of a matched pair as mirror images. Devices are the kit's own SG13_dev PCells, loaded from `$PDK_ROOT`.
+
+The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), drawn and signed off in DRC, LVS and extraction. What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages the library imports, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
+| `make check` | builds as above, runs the tests (pytest) and then `signoff run signoff/rotator.toml` |
+
+`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`). CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
+
+## Tools
+
+The project needs the machine's EDA tools on `PATH`: ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. `signoff` is the project's sign-off and is not part of this repository. It prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
+
+The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all served from PyPI. No named package was refused, so nothing stands in for one.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `serac/` | the library: `tech.py` (layers, rules, parasitics), `pcells.py`, `primitives/`, `placement.py`, `router.py`, `cells/`, `layout_check.py`, `measure.py`, `build.py` |
+| `cells/` | parameter sets, read by both the layout generators and the schematic templates |
+| `templates/` | jinja2 SPICE templates of the schematics |
+| `benches/` | ngspice decks |
+| `signoff/` | `rotator.toml`, the locked specification `rotator.limits.toml`, and `pending` |
+| `tests/` | pytest, with `tests/cases/` for our own inputs, `tests/fixtures/` for outside files and `tests/faults/` for the planted faults |
+| `doc/` | design notes and `design_review.rst` |
