@@ -62,18 +62,19 @@ B B A B A for weight 2, and so on), and the switch array places the S, SB and du
 the same common-centroid rule. Gates go up through poly pads to one Metal2 strap a net,
 sources and drains go down to their own straps, and all straps of a row have the same length.
 
-Between the primitives every net runs on one Metal3 column. The columns are placed on the
-0.48 um track grid with track 0 on the axis:
+Between the primitives every net runs on one Metal3 column of the 0.48 um track grid, with
+track 0 on the axis. The columns of a matched pair mirror each other, and the router draws
+the second net of the pair as the reflection of the first.
 
-======  =====  =====================================
-Column  Left   Right
-======  =====  =====================================
-0       TAIL (below the array), CD and VM (``selector_x``)
-1       S (DX on the right in ``selector_x``, its switch A gate on the left goes to VSS)
-2       CA, DXB below the array  CB
-3       OUTP   OUTN
-4       INP    INN
-======  =====  =====================================
+======  ==============================  ==============================
+Column  Left of the axis (negative)     Right of the axis (positive)
+======  ==============================  ==============================
+0       TAIL below the array, and CD and VM in ``selector_x``
+1       S (``selector_x``: switch A gate, tied to VSS)  SB (``selector_x``: DX)
+2       CA, and DXB below the array     CB
+3       OUTP                            OUTN
+4       INP                             INN
+======  ==============================  ==============================
 
 Layout check
 ------------
@@ -90,3 +91,45 @@ the pair and array instances and outside any crossover box the record names. Ins
 two nets must agree within 5 % in a geometric estimate of wiring capacitance to substrate and
 of wiring resistance, from the kit's per-layer coefficients. Our pairs leave every net at
 mirrored columns, so no crossover box is needed yet.
+
+Schematic check
+---------------
+
+``tests/test_selector_sim.py`` runs each cell's schematic in ngspice 45 at tt and 27 C with an
+ideal 62.5 uA tail sink, ideal 400 Ohm loads to 1.2 V and the inputs at a 1.0 V common mode.
+These are the figures of that run:
+
+===================================  ===================  ==================
+State                                v(OUTP, OUTN) / v_id  Output common mode
+===================================  ===================  ==================
+``selector_w1``, S high (+1)         -0.10531             1.187500 V
+``selector_w1``, SB high (-1)        +0.10531             1.187500 V
+``selector_x``, DX high (-1)         +0.10531             1.187500 V
+``selector_x``, DXB high (0)         0.00000              1.187500 V
+===================================  ===================  ==================
+
+The conducting pair device has gm = 0.265 mS and gds = 13.1 uS at 31 uA, so the hand
+calculation gm (R_L || r_o) gives 0.1053 and gm R_L alone gives 0.1059. Note that the plan's
+budget assumed 0.31 mS and a unit gain of 0.125. At tt the unit gives 16 % less, which the
+smallest table code must absorb when the loads are sized.
+
+Sign-off
+--------
+
+``signoff run signoff/rotator.toml`` passes DRC, LVS (ports, devices and sizes) and
+extraction on all four cells, and its faults check catches both planted faults:
+``guard_ring_deleted`` fails ``make check-layout`` and ``metal2_spacing_cut`` fails the
+kit's DRC (rule M2.b). The dummies are shorted devices, so LVS drops them and the schematics
+leave them out. The run of this release reports these figures:
+
+=============  ==========  =====================
+Cell           Area, um2   Wiring capacitance, fF
+=============  ==========  =====================
+selector_w1    148.6       24.1
+selector_w2    233.5       41.4
+selector_w4    386.3       76.4
+selector_x     388.5       50.6
+=============  ==========  =====================
+
+The spec rows wait for the assembled rotator and its benches, so the verdict stays
+``SIGNOFF OPEN`` with the rows listed in ``signoff/pending``.

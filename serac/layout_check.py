@@ -268,10 +268,13 @@ def check_cell(record, layout, top):
     # matched pairs: exact mirror outside the exempt boxes
     exempt = [(name, instance.bbox()) for name, instance in sorted(primitives.items())]
     exempt += [(f"crossover {box}", db.DBox(*box).to_itype(unit)) for box in record["crossovers"]]
+    mirror = db.Trans(db.Trans.M90, int(round(2 * record["axis"] / unit)), 0)
+    # an exempt box also exempts its reflection, so that a box drawn on one side of the axis
+    # does not leave the other net's half of the same crossing to the mirror rule
     outside = db.Region()
     for _, box in exempt:
         outside.insert(box)
-    mirror = db.Trans(db.Trans.M90, int(round(2 * record["axis"] / unit)), 0)
+        outside.insert(box.transformed(mirror))
     for first, second in record["matched"]:
         if first not in named or second not in named:
             findings.append(("match", f"{first}/{second} cannot be compared without both labels on Metal3"))
@@ -287,7 +290,7 @@ def check_cell(record, layout, top):
 
         # inside each exempt box: capacitance and resistance within TOLERANCE
         for box_name, box in exempt:
-            window = db.Region(box)
+            window = db.Region(box) + db.Region(box.transformed(mirror))
             estimates = {net: wiring_estimate({name: shapes[net][name] & window for name in WIRING}, unit)
                          for net in (first, second)}
             for index, (quantity, scale) in enumerate((("capacitance", "aF"), ("resistance", "ohm"))):

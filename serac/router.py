@@ -16,6 +16,7 @@ SPACE = {"Metal1": RULES["M1.b"], "Metal2": RULES["Mn.b"], "Metal3": RULES["Mn.b
          "Metal4": RULES["Mn.b"], "Via1": RULES["V1.b"], "Via2": RULES["Vn.b"], "Via3": RULES["Vn.b"]}
 MIN_AREA = {"Metal1": RULES["M1.d"], "Metal2": RULES["Mn.d"], "Metal3": RULES["Mn.d"], "Metal4": RULES["Mn.d"]}
 EPSILON = 1e-6
+STRAP_END = RULES["Vn.a"] / 2 + RULES["Mn.c1"]  # a strap runs this far past the via at its end
 
 
 class RoutingError(RuntimeError):
@@ -82,13 +83,13 @@ class Router:
     def strap_m2(self, net, y, x0, x1, width=None):
         """A horizontal Metal2 strap whose ends reach past x0 and x1 by a via end enclosure."""
         width = width or self.width
-        extra = VIA_SIZE["Via2"] / 2 + RULES["Mn.c1"]
+        extra = STRAP_END
         left, right = sorted((x0, x1))
         return self.add("Metal2", net, left - extra, y - width / 2, right + extra, y + width / 2)
 
     def strap_m3(self, net, x, y0, y1, width=None):
         width = width or self.width
-        extra = VIA_SIZE["Via2"] / 2 + RULES["Mn.c1"]
+        extra = STRAP_END
         bottom, top = sorted((y0, y1))
         return self.add("Metal3", net, x - width / 2, bottom - extra, x + width / 2, top + extra)
 

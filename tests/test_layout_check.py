@@ -352,3 +352,19 @@ def test_five_percent_compare(tmp_path, case, larger_first):
         assert any(rule == "match" and f"in {quantity}" in message for rule, message in found)
     else:
         assert found == []
+
+
+def test_one_sided_crossover_box_exempts_both_sides(tmp_path):
+    # B takes its Metal2 strap 0.48 um higher than the mirror of A, with the same lengths, inside
+    # a crossover box recorded on A's side only; the box's reflection covers B's jog
+    moved = [("Metal2", 1.9, 0.38, 5.1, 0.58), ("Via2", 1.905, 0.385, 2.095, 0.575), ("Metal3", 1.9, -0.1, 2.1, 4.0)]
+    record = write_cell(tmp_path, "one_sided", L_ROUTE + moved, {"A": (-2.0, 3.8), "B": (2.0, 3.8)}, [["A", "B"]],
+                        crossovers=[[-5.5, -0.5, -1.5, 1.0]])
+    assert findings(record) == []
+
+
+def test_difference_outside_a_crossover_box_still_fails(tmp_path):
+    moved = [("Metal2", 1.9, 0.38, 5.1, 0.58), ("Via2", 1.905, 0.385, 2.095, 0.575), ("Metal3", 1.9, -0.1, 2.1, 4.0)]
+    record = write_cell(tmp_path, "too_small", L_ROUTE + moved, {"A": (-2.0, 3.8), "B": (2.0, 3.8)}, [["A", "B"]],
+                        crossovers=[[-5.5, -0.5, -3.0, 1.0]])
+    assert any("no mirror images on Metal2" in message for _, message in findings(record))

@@ -15,7 +15,7 @@ from serac.primitives.abba_pair import draw_abba_pair
 from serac.primitives.guard_ring import draw_ring
 from serac.primitives.rppd_pair import draw_rppd_pair
 from serac.primitives.unit_array import draw_unit_array
-from serac.router import Router, RoutingError
+from serac.router import STRAP_END, Router, RoutingError
 from serac.tech import TRACK_PITCH, dbu
 
 # Metal3 columns, as multiples of the track pitch from the axis
@@ -126,22 +126,31 @@ def build(layout, name, root=params.ROOT):
         low, high = columns.get(key, (float("inf"), float("-inf")))
         columns[key] = (min(low, exit_["start"], exit_["end"]), max(high, exit_["start"], exit_["end"]))
     ports = set(record["ports"])
-    pins = {}
-    for (net, x), (low, high) in sorted(columns.items()):
+    for (net, x), (low, high) in list(columns.items()):
         if net in ports and net != "VSS":
-            if net in TOP_PORTS:
-                high = cell_top
-            else:
-                low = cell_bottom
-            pins[net] = (x, high - 0.2 if net in TOP_PORTS else low + 0.2)
+            columns[(net, x)] = (low, cell_top) if net in TOP_PORTS else (cell_bottom, high)
+    pins = {net: (x, high - 0.2 if net in TOP_PORTS else low + 0.2)
+            for (net, x), (low, high) in columns.items() if net in ports and net != "VSS"}
+
+    # a matched pair is routed once, over the span of both nets, and reflected for the second
+    for first, second in record["matched"]:
+        left = [(x, span) for (net, x), span in columns.items() if net == first]
+        right = [(x, span) for (net, x), span in columns.items() if net == second]
+        if len(left) != 1 or len(right) != 1 or abs(left[0][0] + right[0][0]) > 1e-6:
+            raise RoutingError(f"{name}: {first} and {second} do not sit on mirrored columns")
+        (x, (low, high)), (_, (other_low, other_high)) = left[0], right[0]
+        low, high = min(low, other_low), max(high, other_high)
+        router.pair((first, second), [("m3", x, low + STRAP_END, high - STRAP_END)])
+        del columns[(first, x)], columns[(second, -x)]
+    for (net, x), (low, high) in sorted(columns.items()):
         if high - low > 1e-6:
-            router.strap_m3(net, x, low + 0.145, high - 0.145)
+            router.strap_m3(net, x, low + STRAP_END, high - STRAP_END)
 
     # ground: a column on each ring's side, with a via stack on every ring
     ring_x = ring_column * TRACK_PITCH
     for side in (-1, 1):
         x = side * ring_x
-        router.strap_m3("VSS", x, cell_bottom + 0.145, rings[-1][1] - 0.145)
+        router.strap_m3("VSS", x, cell_bottom + STRAP_END, rings[-1][1] - STRAP_END)
         for low, high in rings:
             router.via_stack("VSS", x, (low + high) / 2, "Metal1", "Metal3")
     pins["VSS"] = (-ring_x, cell_bottom + 0.2)
@@ -150,7 +159,7 @@ def build(layout, name, root=params.ROOT):
     for exit_ in exits:
         if exit_["net"] == "VSS":
             y = cell_bottom + 0.3
-            router.strap_m3("VSS", exit_["x"], y, exit_["end"] - 0.145)
+            router.strap_m3("VSS", exit_["x"], y, exit_["end"] - STRAP_END)
             router.via("VSS", "Via2", exit_["x"], y, horizontal_below=True)
             router.via("VSS", "Via2", -ring_x, y, horizontal_below=True)
             router.strap_m2("VSS", y, exit_["x"], -ring_x)

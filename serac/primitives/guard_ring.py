@@ -3,8 +3,9 @@
 from serac import draw
 from serac.tech import RULES
 
-METAL_WIDTH = 0.30
-ACTIVE_WIDTH = 0.40
+# the contact row sits in 0.07 um of Metal1 (M1.c1 only asks it at ends) and 0.12 um of Activ
+METAL_WIDTH = RULES["Cnt.a"] + 2 * 0.07
+ACTIVE_WIDTH = RULES["Cnt.a"] + 2 * 0.12
 
 
 def draw_ring(layout, name, inner):

@@ -14,13 +14,18 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from serac import draw, pcells
-from serac.router import Router, RoutingError, pad_length
-from serac.tech import TRACK_PITCH, WIRE_WIDTH, dbu
+from serac.router import STRAP_END, Router, RoutingError, pad_length
+from serac.tech import RULES, TRACK_PITCH, WIRE_WIDTH, dbu
 
-STRIP = 0.21          # Metal1 strip width below the row, to hold a Via1
-GATE_PAD = 0.30       # poly pad around the gate contact
-ISLAND_GAP = 0.27     # Activ to Activ between islands
+STRIP = RULES["V1.a"] + 2 * RULES["V1.c"]        # Metal1 that holds a Via1
+GATE_PAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]   # poly around the gate contact
+# Activ space alone (Act.b) would allow 0.21 um, but the widened source and drain strips of
+# neighbouring islands need 0.27 um to keep their Metal1 space (M1.b)
+ISLAND_GAP = 0.27
 RING_CLEARANCE = 0.20  # from the outermost via pad to the guard ring's Metal1
+# The gate contact sits 0.30 um above the Activ, well past Cnt.e, so that its Metal1 pad
+# clears the ends of the source and drain strips by more than M1.b
+GATE_CONTACT_HEIGHT = 0.30
 
 
 @dataclass
@@ -90,7 +95,7 @@ def draw_row(layout, name, kind, w, l, groups, pattern, source, source_exit, hal
     gate_track = {g: height + 0.85 + index * TRACK_PITCH for index, g in enumerate(group_names)}
     source_track = -0.55
     drain_track = {g: source_track - (index + 1) * TRACK_PITCH for index, g in enumerate(group_names)}
-    via_end = 0.145
+    via_end = STRAP_END
 
     # islands and their terminals
     terminals = []  # (group, gate x, source x, drain x)
@@ -110,11 +115,12 @@ def draw_row(layout, name, kind, w, l, groups, pattern, source, source_exit, hal
         terminals.append((group, centre + gate_local, centre + source_x, centre + drain_x))
 
     # gate pads on every island
-    pad_bottom, pad_top = height + 0.10, height + 0.53
-    contact_bottom = height + 0.30
+    contact = RULES["Cnt.a"]
+    contact_bottom = height + GATE_CONTACT_HEIGHT
+    pad_bottom, pad_top = height + 0.10, contact_bottom + contact + RULES["Cnt.d"]
     for group, gate_x, source_x, drain_x in terminals:
         draw.box(cell, "GatPoly", gate_x - GATE_PAD / 2, y(pad_bottom), gate_x + GATE_PAD / 2, y(pad_top))
-        draw.box(cell, "Cont", gate_x - 0.08, y(contact_bottom), gate_x + 0.08, y(contact_bottom + 0.16))
+        draw.box(cell, "Cont", gate_x - contact / 2, y(contact_bottom), gate_x + contact / 2, y(contact_bottom + contact))
 
     # strap span, the same for every track
     real = [t for t in terminals if t[0] != "dummy"]

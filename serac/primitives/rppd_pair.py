@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from serac import draw, pcells
-from serac.router import Router
+from serac.router import STRAP_END, Router
 from serac.tech import TRACK_PITCH, dbu
 
 PITCH = 1.44  # between resistor centres
@@ -64,7 +64,7 @@ def draw_rppd_pair(layout, name, w, l, left, right, middle, left_column, right_c
     for net, x, y, direction in ((left, left_x, high_y, "up"), (right, right_x, high_y, "up"), (middle, 0.0, low_y, "down")):
         end = top if direction == "up" else bottom
         router.via(net, "Via2", x, y, horizontal_below=True)
-        router.strap_m3(net, x, y, end - 0.145 if direction == "up" else end + 0.145)
+        router.strap_m3(net, x, y, end - STRAP_END if direction == "up" else end + STRAP_END)
         record.exits.append({"net": net, "x": x, "start": y, "end": end})
     record.nets = sorted({left, right, middle})
     return cell, record

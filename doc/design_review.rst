@@ -1,0 +1,120 @@
+Design review findings
+======================
+
+The plan of the phase rotator has two sets of review findings. The first set, R1 to R10, is
+answered in the plan itself. The second set adds two cases, C1 and C2, found by reading the
+plan, and we checked each with the shortest run that shows it. The table gives, for
+every finding, what goes wrong, how we answer it and the test or run that covers it. A
+finding whose part is not built yet names the step of the plan's order of work that will
+cover it, and its rows stay in ``signoff/pending`` until then.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - With Q lagging I the output phasor is -(g_I - j g_Q). A table built from g_I + j g_Q
+       steps by -11.25 degrees and gives DPE near 22.5 degrees at every corner.
+     - high
+     - One convention for the ports, the benches and the table generator. The selector cells
+       already follow it: S high must give a negative v(OUTP, OUTN) / v(INP, INN).
+     - Not built yet: the sign test on the schematic core comes with the code table (step 2).
+       The cell-level sign is held now by ``tests/test_selector_sim.py``.
+   * - R2
+     - The PSRR row read a figure no bench printed, and without mismatch the differential
+       supply path is set by layout asymmetry alone, so the row could not fail.
+     - high
+     - A psrr bench with the rail fed through the stated R-C grid, run also over 40
+       mismatch samples, with the hand estimate (about 74 dB) beside it.
+     - Not built yet (step 5). Rows ``psrr`` and ``psrr_mismatch`` are pending.
+   * - R3
+     - The CI estimate was about 90 CPU minutes, not 60.
+     - high
+     - iqcal at typical only, the 961-code constellation by superposition, one ngspice
+       session for the phase codes, and ``.ci/run`` held to 45 minutes on two cores.
+     - A timed run of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone at every landing
+       that adds a bench, recorded in that landing's closing note.
+   * - R4
+     - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
+       LO never reaches mid-rail.
+     - high
+     - A resistor-loaded CML gain stage with a mirrored tail before the inverters.
+     - Not built yet (step 4). Row ``duty_range`` is pending.
+   * - R5
+     - Trip-point offsets after the self-biased stage set the duty cycle, and the duty row had
+       no mismatch samples.
+     - high
+     - Full swing at the first inverter, and a slow duty-correction loop if needed.
+     - Not built yet (step 4). Row ``duty_mismatch`` is pending.
+   * - R6
+     - The gain table assumed less gm than the stated overdrive gives, so the smallest table
+       code reached the comparator with less than 200 mVpp.
+     - medium
+     - The budget is taken at the smallest table code, at 2 GHz, at res_low and ss, from
+       simulated gm.
+     - Not built yet: the chain bench prints that amplitude (step 4).
+   * - R7
+     - The pair sources sit lower than first estimated, so a plain diode reference leaves the
+       tails 12 % to 16 % short, and at ss and 125 C the tail leaves saturation.
+     - medium
+     - A replica of the switch and pair source in the reference leg, sized at ss, -40 C and
+       1.14 V, and ss at 125 C among the crossings.
+     - Not built yet: the dc bench and the crossing runs (steps 3 and 6).
+   * - R8
+     - A halved-tail fault that patched only the layout generator would fail LVS before the
+       IPE row was ever simulated.
+     - medium
+     - The fault patches the generator and the schematic template together. The selector
+       cells already draw both from one parameter set (``cells/selector.toml``), which such a
+       patch can change once.
+     - Not built yet: fault ``weight4_tail_halved`` comes with the tail array (step 3).
+   * - R9
+     - A layout check that found instances by cell name passed a flattened or renamed GDS,
+       and equal lengths per layer passed an L-shaped route against its transpose.
+     - medium
+     - Instances come from the generator's record, and any missing, extra or renamed one
+       fails. Symmetry is a reflected XOR of the two nets.
+     - ``tests/test_layout_check.py``: ``test_flattened_copy_fails``,
+       ``test_renamed_subcells_fail``, ``test_route_against_its_transpose_fails``,
+       ``test_deleted_ring_fails``, ``test_shifted_trunk_fails`` and the input cases, and
+       the fault ``guard_ring_deleted`` in ``signoff run``.
+   * - R10
+     - With a single-unit group, four one-device groups and the reference cannot all sit on
+       the array centre.
+     - low
+     - Every unit is split into two halves placed point-symmetric about the centre.
+     - The rows of the selector cells already place halves, and
+       ``tests/test_placement.py`` measures every group's centroid on the drawn layout. The
+       2D tail array and its centroid test come in step 3.
+   * - C1
+     - The duty bench drives cml2cmos alone at a common mode no document sets. In the block
+       the comparator sits DC coupled on OUTP and OUTN, about VDD - 0.4 V, so a pair sized
+       at a 1.0 V common mode loses its tail headroom cold.
+     - high
+     - The case holds. At ss and -40 C, a 1 um by 0.13 um device at 31 uA has its source at
+       0.245 V with the gate at 1.0 V and at 0.017 V with the gate at 0.74 V
+       (``benches/probes/pair_source.sp``, run with ngspice 45 on the kit's models). The duty
+       bench must therefore drive cml2cmos at the rotator's simulated output common mode for
+       the same corner, temperature and supply, and the chain bench must hold LO duty at the
+       duty_range points.
+     - Not built yet (step 4). The rule stands in the pending row of ``duty_range``.
+   * - C2
+     - The mirror rule of the layout check (reflect one net, XOR with the other) cannot pass
+       an A B B A pair, because net A joins the two outer halves and its reflection lands on
+       itself. A crossed pair has the same problem.
+     - high
+     - The case holds, and the check was changed. The exact mirror rule holds outside the
+       pair and array instances and outside any crossover box that the record names. Inside
+       them the two nets must agree within 5 % in a geometric estimate of wiring capacitance
+       and resistance. The row generator also gives both nets of a pair the same Metal1 and
+       Metal3 inside the primitive, so they agree exactly there.
+     - ``tests/test_layout_check.py`` (the generated cells pass, ``test_five_percent_compare``
+       holds the limit in both orders) and ``make check-layout`` in CI.
