@@ -35,28 +35,18 @@ def label(cell, metal, text, x, y, width=0.2, height=0.2):
     cell.shapes(layer(cell.layout(), metal + ".text")).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
 
-def contact_row(cell, x0, x1, y, size=None, space=None):
-    """Cont cuts centred on y, spread evenly between x0 and x1 (cut edges inside)."""
-    size = size or RULES["Cnt.a"]
-    space = space or RULES["Cnt.b"]
-    count = max(1, int((x1 - x0 + space) // (size + space)))
+def contacts(cell, start, end, across, vertical=False):
+    """Cont cuts spread evenly from START to END along a line at ACROSS, horizontal unless VERTICAL."""
+    size, space = RULES["Cnt.a"], RULES["Cnt.b"]
+    count = max(1, int((end - start + space) // (size + space)))
     used = count * size + (count - 1) * space
-    start = x0 + (x1 - x0 - used) / 2
+    first = start + (end - start - used) / 2
     for index in range(count):
-        left = start + index * (size + space)
-        box(cell, "Cont", left, y - size / 2, left + size, y + size / 2)
-    return count
-
-
-def contact_column(cell, x, y0, y1, size=None, space=None):
-    size = size or RULES["Cnt.a"]
-    space = space or RULES["Cnt.b"]
-    count = max(1, int((y1 - y0 + space) // (size + space)))
-    used = count * size + (count - 1) * space
-    start = y0 + (y1 - y0 - used) / 2
-    for index in range(count):
-        bottom = start + index * (size + space)
-        box(cell, "Cont", x - size / 2, bottom, x + size / 2, bottom + size)
+        low = first + index * (size + space)
+        if vertical:
+            box(cell, "Cont", across - size / 2, low, across + size / 2, low + size)
+        else:
+            box(cell, "Cont", low, across - size / 2, low + size, across + size / 2)
     return count
 
 

@@ -34,8 +34,8 @@ def draw_ring(layout, name, inner):
 
     # contacts along the centre line of each side, corners left to the horizontal sides
     centre = METAL_WIDTH / 2
-    draw.contact_row(cell, x0 - 0.22, x1 + 0.22, y0 - centre)
-    draw.contact_row(cell, x0 - 0.22, x1 + 0.22, y1 + centre)
-    draw.contact_column(cell, x0 - centre, y0 + 0.12, y1 - 0.12)
-    draw.contact_column(cell, x1 + centre, y0 + 0.12, y1 - 0.12)
+    draw.contacts(cell, x0 - 0.22, x1 + 0.22, y0 - centre)
+    draw.contacts(cell, x0 - 0.22, x1 + 0.22, y1 + centre)
+    draw.contacts(cell, y0 + 0.12, y1 - 0.12, x0 - centre, vertical=True)
+    draw.contacts(cell, y0 + 0.12, y1 - 0.12, x1 + centre, vertical=True)
     return cell, (a0 - enclosure, b0 - enclosure, a1 + enclosure, b1 + enclosure)
