@@ -368,3 +368,16 @@ def test_difference_outside_a_crossover_box_still_fails(tmp_path):
     record = write_cell(tmp_path, "too_small", L_ROUTE + moved, {"A": (-2.0, 3.8), "B": (2.0, 3.8)}, [["A", "B"]],
                         crossovers=[[-5.5, -0.5, -3.0, 1.0]])
     assert any("no mirror images on Metal2" in message for _, message in findings(record))
+
+
+def test_wiring_estimate_against_a_hand_calculation():
+    # a Metal2 strap of 0.2 um by 10 um with one Via1: 2 um2 x 18.18 aF/um2 + 20.4 um x 34.798 aF/um
+    # is 746.2 aF, and 50.02 squares (L/W + W/L) of 0.088 ohm plus 9 ohm of via is 13.40 ohm
+    unit = 0.001
+    shapes = {name: db.Region() for name in layout_check.WIRING}
+    shapes["Metal2"].insert(db.Box(0, 0, 10000, 200))
+    shapes["Via1"].insert(db.Box(0, 0, 190, 190))
+    capacitance, resistance = layout_check.wiring_estimate(shapes, unit)
+    assert capacitance == pytest.approx(746.24, abs=0.05)
+    assert resistance == pytest.approx(0.088 * (10.2 ** 2 / 2.0 - 2) + 9.0, rel=1e-9)
+    assert resistance == pytest.approx(13.40, abs=0.01)
