@@ -10,11 +10,12 @@ export PDK ?= ihp-sg13g2
 all: layouts
 
 # Packages the library imports (the dependencies in pyproject.toml), installed once into the
-# running interpreter; the library itself runs from this tree
+# running interpreter; the library itself runs from this tree. Without a cache or a version
+# check pip writes nothing under HOME.
 PYTHON_DEPS = numpy scipy jinja2 pytest 'klayout>=0.30,<0.31'
 
 build/.python-deps: pyproject.toml
-	$(PYTHON) -m pip install --quiet $(PYTHON_DEPS)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_DEPS)
 	mkdir -p build && touch $@
 
 layouts: build/.python-deps

@@ -27,6 +27,8 @@ def draw_layout(family, name, out_dir, root=params.ROOT):
     options = db.SaveLayoutOptions()
     options.clear_cells()
     options.select_cell(top.cell_index())
+    # no time stamps, so that the same sources give the same bytes
+    options.gds2_write_timestamps = False
     layout.write(gds, options)
     record["gds"] = f"{name}.gds"
     with open(os.path.join(out_dir, f"{name}.json"), "w") as handle:

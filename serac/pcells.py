@@ -1,7 +1,9 @@
 """The kit's SG13_dev PCells, loaded into klayout.db from $PDK_ROOT."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -32,7 +34,18 @@ def load(kit=KIT):
     for folder in (path, os.path.join(path, "pycell4klayout-api", "source", "python")):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
+
+    # The kit's loader writes preprocessed modules into the temp folder under fixed names and
+    # removes them again, so two builds importing at once break each other. It gets a private
+    # folder for the import, removed afterwards whether the import worked or not.
+    private = tempfile.mkdtemp(prefix="serac-pcells-")
+    shared = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the library
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
