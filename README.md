@@ -11,6 +11,8 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 | `make` | installs the Python packages the library imports, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
 | `make check` | builds as above, runs the tests (pytest) and then `signoff run signoff/rotator.toml` |
 
+Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
+
 `make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`). CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
 
 ## Tools
