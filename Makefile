@@ -10,8 +10,9 @@ export PDK ?= ihp-sg13g2
 all: layouts
 
 # Packages the library imports (the dependencies in pyproject.toml), installed once into the
-# running interpreter; the library itself runs from this tree. Without a cache or a version
-# check pip writes nothing under HOME.
+# running interpreter; the library itself runs from this tree. Without its cache and version
+# check pip keeps no files of its own under HOME. It still asks rustc for its version, and the
+# rustup stand-in for rustc writes ~/.rustup/settings.toml when HOME is empty.
 PYTHON_DEPS = numpy scipy jinja2 pytest 'klayout>=0.30,<0.31'
 
 build/.python-deps: pyproject.toml
