@@ -52,6 +52,16 @@ def test_failed_load_still_removes_its_folder(tmp_path):
     assert os.listdir(temp) == []
 
 
+def test_load_without_pdk_root_fails_and_leaves_nothing(tmp_path):
+    code = ("import os; os.environ.pop('PDK_ROOT', None)\n"
+            "from serac import pcells\n"
+            "try:\n    pcells.load()\nexcept pcells.KitError as error:\n    print('refused', error)\n")
+    run = run_python(code, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "refused PDK_ROOT is not set" in run.stdout
+    assert os.listdir(tmp_path) == []
+
+
 def digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
