@@ -93,15 +93,20 @@ class Router:
         bottom, top = sorted((y0, y1))
         return self.add("Metal3", net, x - width / 2, bottom - extra, x + width / 2, top + extra)
 
-    def via(self, net, name, x, y, horizontal_below=True):
-        """One cut of NAME at (x, y) with end-enclosed landing pads on the metals below and above."""
+    def via(self, net, name, x, y, horizontal_below=True, horizontal_above=None):
+        """One cut of NAME at (x, y) with end-enclosed landing pads on the metals below and above.
+
+        The pad above runs across the pad below unless HORIZONTAL_ABOVE says otherwise.
+        """
         index = VIAS.index(name)
         below, above = METALS[index], METALS[index + 1]
         size = VIA_SIZE[name]
         side = RULES["V1.c"] if name == "Via1" else RULES["Vn.c"]
         end = RULES["V1.c1"] if name == "Via1" else RULES["Vn.c1"]
+        if horizontal_above is None:
+            horizontal_above = not horizontal_below
         self.add(name, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        for metal, horizontal in ((below, horizontal_below), (above, not horizontal_below)):
+        for metal, horizontal in ((below, horizontal_below), (above, horizontal_above)):
             pad_side = max(side, (self.width - size) / 2 if metal != "Metal1" else side)
             across = size + 2 * pad_side
             # a pad that stands alone must still meet the layer's minimum area

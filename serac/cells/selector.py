@@ -1,26 +1,28 @@
 """Polarity-selector cells: tail switches S and SB, pair A straight and pair B crossed.
 
-The primitives are stacked on the cell axis from the bottom: the switch array, the dump pair
-(the -1 cell only), pair A, pair B and the midpoint resistors (the -1 cell only), each in its
-own guard ring.  Every net runs between them on one Metal3 column, and the columns of INP and
-INN, and of OUTP and OUTN, mirror each other about the axis.  Ports sit at the top edge (inputs
-and outputs) and at the bottom edge (tail, selects and ground), where the tail array and the
-code drivers will abut.
+The primitives are stacked on the cell axis from the bottom: the switch array, the midpoint
+resistors and the dump pair (the -1 cell only), pair A and pair B, each in its own guard ring.
+Every net runs between them on one Metal3 column, and the columns of INP and INN, and of OUTP
+and OUTN, mirror each other about the axis.  Ports sit at the top edge (inputs and outputs) and
+at the bottom edge (tail, selects and ground), where the tail array and the code drivers will
+abut.  A grounded Metal3 column runs between each input column and the output column on its
+side, so that no input couples straight into an output.
 """
 
 import klayout.db as db
 
 from serac import draw, params
 from serac.primitives.abba_pair import draw_abba_pair
-from serac.primitives.guard_ring import draw_ring
+from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL, draw_ring
 from serac.primitives.rppd_pair import draw_rppd_pair
 from serac.primitives.unit_array import draw_unit_array
 from serac.router import STRAP_END, Router, RoutingError
 from serac.tech import TRACK_PITCH, dbu
 
-# Metal3 columns, as multiples of the track pitch from the axis
-COLUMN = {"TAIL": 0, "S": -1, "SB": 1, "DXB": -2, "CA": -2, "CB": 2, "CD": 0, "VM": 0,
-          "OUTP": -3, "OUTN": 3, "INP": -4, "INN": 4}
+# Metal3 columns, as multiples of the track pitch from the axis.  VM leaves the midpoint on
+# columns -1 and 1, above the switch array, because CD passes it on the axis.
+COLUMN = {"TAIL": 0, "S": -1, "SB": 1, "DXB": -2, "CA": -2, "CB": 2, "CD": 0, "VM": 1,
+          "OUTP": -3, "OUTN": 3, "SHIELD": 4, "INP": -5, "INN": 5}
 RING_GAP = 0.60      # between the pSD of neighbouring rings
 EDGE = 0.60          # from the outermost ring to the cell edge, where the ports are
 TOP_PORTS = ["INP", "INN", "OUTP", "OUTN"]
@@ -64,22 +66,26 @@ def _primitives(layout, name, p, half_width):
         layout, f"{name}__switches", unit["switch_half_w"], unit["switch_l"], _switch_groups(p),
         "TAIL", COLUMN["TAIL"], half_width)))
     if dump:
-        made.append(("pair_dump", draw_abba_pair(
-            layout, f"{name}__pair_dump", unit["pair_half_w"], unit["pair_l"], halves,
-            {"gate": "VM", "drain": "OUTP", "gate_column": COLUMN["VM"], "drain_column": COLUMN["OUTP"]},
-            {"gate": "VM", "drain": "OUTN", "gate_column": COLUMN["VM"], "drain_column": COLUMN["OUTN"]},
-            "CD", COLUMN["CD"], half_width)))
-    a, b = _pair_devices(straight=True)
-    made.append(("pair_a", draw_abba_pair(
-        layout, f"{name}__pair_a", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CA", COLUMN["CA"], half_width)))
-    a, b = _pair_devices(straight=False)
-    made.append(("pair_b", draw_abba_pair(
-        layout, f"{name}__pair_b", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CB", COLUMN["CB"], half_width)))
-    if dump:
+        # the midpoint sits below every output, so that no output column passes resistors
+        # whose bodies carry the input; the dump pair is flipped to take VM from below
         mid = p["midpoint"]
         made.append(("midpoint", draw_rppd_pair(
             layout, f"{name}__midpoint", mid["w"], mid["l"], "INP", "INN", "VM",
-            COLUMN["INP"], COLUMN["INN"], half_width)))
+            COLUMN["INP"], COLUMN["INN"], half_width, middle_column=COLUMN["VM"], flip=True)))
+        made.append(("pair_dump", draw_abba_pair(
+            layout, f"{name}__pair_dump", unit["pair_half_w"], unit["pair_l"], halves,
+            {"gate": "VM", "drain": "OUTP", "gate_column": -COLUMN["VM"], "drain_column": COLUMN["OUTP"]},
+            {"gate": "VM", "drain": "OUTN", "gate_column": COLUMN["VM"], "drain_column": COLUMN["OUTN"]},
+            "CD", COLUMN["CD"], half_width, flip=True)))
+    a, b = _pair_devices(straight=True)
+    made.append(("pair_a", draw_abba_pair(
+        layout, f"{name}__pair_a", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CA", COLUMN["CA"], half_width)))
+    # pair B is flipped, so that its gate tracks face those of pair A and no input track of
+    # one pair runs along an output track of the other
+    a, b = _pair_devices(straight=False)
+    made.append(("pair_b", draw_abba_pair(
+        layout, f"{name}__pair_b", unit["pair_half_w"], unit["pair_l"], halves, a, b, "CB", COLUMN["CB"], half_width,
+        flip=True)))
     return made
 
 
@@ -102,6 +108,7 @@ def build(layout, name, root=params.ROOT):
               "crossovers": [], "ports": _ports(p)}
     exits = []
     rings = []
+    ring_nets = []
     cursor = 0.0
     for role, (cell, row) in _primitives(layout, name, p, half_width):
         ring_cell, outer = draw_ring(layout, f"{cell.name}_ring", row.boundary)
@@ -115,6 +122,7 @@ def build(layout, name, root=params.ROOT):
             router.claim("Metal3", exit_["net"], exit_["x"] - 0.1, min(exits[-1]["start"], exits[-1]["end"]),
                          exit_["x"] + 0.1, max(exits[-1]["start"], exits[-1]["end"]))
         rings.append((row.boundary[1] + shift, row.boundary[3] + shift))
+        ring_nets.append({exit_["net"] for exit_ in row.exits})
         cursor = outer[3] + shift + RING_GAP
     cell_top = cursor - RING_GAP + EDGE
     cell_bottom = -EDGE
@@ -154,6 +162,18 @@ def build(layout, name, root=params.ROOT):
         for low, high in rings:
             router.via_stack("VSS", x, (low + high) / 2, "Metal1", "Metal3")
     pins["VSS"] = (-ring_x, cell_bottom + 0.2)
+
+    # shields: from the first ring that an input or output reaches up to the top edge, tied
+    # on both sides of every ring they cross.  Both pads of the lower via run along the ring,
+    # because a pad across it would come too close to the primitive's own Metal1 and Metal2.
+    first = min(index for index, nets in enumerate(ring_nets) if nets & set(TOP_PORTS))
+    for side in (-1, 1):
+        x = side * COLUMN["SHIELD"] * TRACK_PITCH
+        router.strap_m3("VSS", x, rings[first][0] - RING_METAL / 2, cell_top - STRAP_END)
+        for low, high in rings[first:]:
+            for y in (low - RING_METAL / 2, high + RING_METAL / 2):
+                router.via("VSS", "Via1", x, y, horizontal_below=True, horizontal_above=True)
+                router.via("VSS", "Via2", x, y, horizontal_below=True)
 
     # the -1 cell's always-off switch: its gate column joins ground below the switch array
     for exit_ in exits:

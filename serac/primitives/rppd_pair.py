@@ -9,12 +9,15 @@ from serac.tech import TRACK_PITCH, dbu
 PITCH = 1.44  # between resistor centres
 
 
-def draw_rppd_pair(layout, name, w, l, left, right, middle, left_column, right_column, half_width=None):
+def draw_rppd_pair(layout, name, w, l, left, right, middle, left_column, right_column, half_width=None,
+                   middle_column=0, flip=False):
     """Resistors from LEFT to MIDDLE and from MIDDLE to RIGHT.
 
     The outer ends (top) join the Metal3 columns LEFT_COLUMN and RIGHT_COLUMN, which leave
-    upwards; the inner ends (bottom) meet on the axis, where MIDDLE leaves downwards.
-    Returns (cell, record) like the other primitives.
+    upwards; the inner ends (bottom) meet, and MIDDLE leaves downwards on the axis or, with a
+    MIDDLE_COLUMN k, on the columns -k and k.  FLIP puts the inner ends at the top and the
+    outer ends at the bottom, and then every net leaves upwards.  Returns (cell, record) like
+    the other primitives.
     """
     from serac.primitives.row import RowRecord
 
@@ -37,17 +40,20 @@ def draw_rppd_pair(layout, name, w, l, left, right, middle, left_column, right_c
         origin = centre + centre_local if mirrored else centre - centre_local
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans(code, dbu(origin), 0)))
 
-    # inner ends meet on the axis, outer ends go to the columns
+    # inner ends meet across the axis, outer ends go to the columns
+    inner_y, outer_y = (high_y, low_y) if flip else (low_y, high_y)
     inner_x = 0.5 * PITCH
-    router.claim("Metal1", middle, -inner_x - head_half, low_y - 0.15, -inner_x + head_half, low_y + 0.15)
-    router.claim("Metal1", middle, inner_x - head_half, low_y - 0.15, inner_x + head_half, low_y + 0.15)
+    middle_x = middle_column * TRACK_PITCH
+    router.claim("Metal1", middle, -inner_x - head_half, inner_y - 0.15, -inner_x + head_half, inner_y + 0.15)
+    router.claim("Metal1", middle, inner_x - head_half, inner_y - 0.15, inner_x + head_half, inner_y + 0.15)
     for x in (-inner_x, inner_x):
-        router.via(middle, "Via1", x, low_y)
-    router.strap_m2(middle, low_y, -inner_x, inner_x)
+        router.via(middle, "Via1", x, inner_y)
+    reach = max(inner_x, middle_x)
+    router.strap_m2(middle, inner_y, -reach, reach)
     left_x, right_x = left_column * TRACK_PITCH, right_column * TRACK_PITCH
     for x, column_x, net in ((-inner_x, left_x, left), (inner_x, right_x, right)):
-        router.via(net, "Via1", x, high_y)
-        router.strap_m2(net, high_y, x, column_x)
+        router.via(net, "Via1", x, outer_y)
+        router.strap_m2(net, outer_y, x, column_x)
 
     # dummies: both heads tied to the ring on the outer side
     half = max(2 * PITCH + 0.40, half_width or 0.0)
@@ -61,7 +67,8 @@ def draw_rppd_pair(layout, name, w, l, left, right, middle, left_column, right_c
     bottom = low_y - 0.145 - 0.60
     boundary = (-half, bottom, half, top)
     record = RowRecord(cell=name, kind="pair", pattern=["dummy", "left", "right", "dummy"], boundary=boundary)
-    for net, x, y, direction in ((left, left_x, high_y, "up"), (right, right_x, high_y, "up"), (middle, 0.0, low_y, "down")):
+    middle_exits = [(middle, x, inner_y, "up" if flip else "down") for x in sorted({-middle_x, middle_x})]
+    for net, x, y, direction in [(left, left_x, outer_y, "up"), (right, right_x, outer_y, "up")] + middle_exits:
         end = top if direction == "up" else bottom
         router.via(net, "Via2", x, y, horizontal_below=True)
         router.strap_m3(net, x, y, end - STRAP_END if direction == "up" else end + STRAP_END)
