@@ -1,0 +1,338 @@
+"""Differential input-to-output coupling of the selector cells, read from their extracted netlists.
+
+read_netlist parses the flat subcircuit that Magic extraction writes and sums the capacitors
+between every pair of nets, refusing any line it cannot read. differential_coupling forms
+C_diff = [C(INP,OUTP) + C(INN,OUTN) - C(INP,OUTN) - C(INN,OUTP)] / 2, and judge_coupling holds
+its magnitude against the budget of 0.2 fF a selector cell.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from decimal import Decimal, DecimalException
+
+from serac import build, measure
+
+BUDGET = 0.2e-15  # F, abs(C_diff) of one selector cell
+MISS_KEY = "serac:miss:coupling_"
+PAIRS = (("INP", "OUTP"), ("INN", "OUTN"), ("INP", "OUTN"), ("INN", "OUTP"))
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(?:e([+-]?\d+))?(meg|mil|[tgkmunpfa])?(f)?", re.IGNORECASE)
+SCALES = {"t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
+          "m": Decimal("1e-3"), "mil": Decimal("25.4e-6"), "u": Decimal("1e-6"), "n": Decimal("1e-9"),
+          "p": Decimal("1e-12"), "f": Decimal("1e-15"), "a": Decimal("1e-18")}
+VALUE_KEYS = ("c", "cap", "capacitance")
+OUTSIDE_CONTROLS = (".end", ".option", ".options", ".global")
+
+
+class CouplingError(measure.MeasureError):
+    pass
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: tuple
+    spellings: dict = field(default_factory=dict)      # lower case -> net as written
+    capacitances: dict = field(default_factory=dict)   # sorted pair, lower case -> Decimal farad
+
+    @property
+    def nets(self):
+        return set(self.spellings.values())
+
+    def has_net(self, net):
+        return net.lower() in self.spellings
+
+    def capacitance(self, first, second):
+        """Sum of every capacitor between FIRST and SECOND, in farad."""
+        return float(self._sum(first, second))
+
+    def _sum(self, first, second):
+        return self.capacitances.get(tuple(sorted((first.lower(), second.lower()))), Decimal(0))
+
+
+def parse_value(text):
+    """A SPICE number as an exact Decimal, or None when TEXT is not one."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    mantissa, exponent, scale, unit = match.groups()
+    # SPICE reads 1e-15F as 1e-30 F, because F is the femto suffix. Such a value is refused
+    # rather than read that way, because it is nearly always meant as 1e-15 F.
+    if exponent is not None and (scale or unit):
+        return None
+    try:
+        value = Decimal(mantissa)
+        if exponent is not None:
+            value = value.scaleb(int(exponent))
+        if scale:
+            value *= SCALES[scale.lower()]
+    except DecimalException:
+        return None
+    return value
+
+
+def _logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.sub(r"\s[$;].*$", "", raw).strip()
+        line = re.sub(r"[ \t]*=[ \t]*", "=", line)
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CouplingError(f"line {number}: continuation line with no line before it")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def _capacitor(tokens, where):
+    if len(tokens) < 3 or any("=" in token for token in tokens[1:3]):
+        raise CouplingError(f"{where}: capacitor {tokens[0]} needs two nodes and a value")
+    first, second = tokens[1], tokens[2]
+    rest = tokens[3:]
+
+    # value
+    value = None
+    if rest and "=" not in rest[0]:
+        value = parse_value(rest[0])
+        if value is None:
+            raise CouplingError(f"{where}: capacitor {tokens[0]} has value {rest[0]!r}, which cannot be read "
+                                f"as a number (a model name, an expression or an exponent with a scale factor)")
+        rest = rest[1:]
+    multiplier = Decimal(1)
+    for token in rest:
+        key, _, text = token.partition("=")
+        key = key.lower()
+        if not key or not text:
+            raise CouplingError(f"{where}: capacitor {tokens[0]} has an unreadable field {token!r}")
+        if key == "ic":
+            continue
+        number = parse_value(text)
+        if number is None:
+            raise CouplingError(f"{where}: capacitor {tokens[0]} has {key} = {text!r}, which is not a number")
+        if key in VALUE_KEYS:
+            if value is not None:
+                raise CouplingError(f"{where}: capacitor {tokens[0]} has its value twice")
+            value = number
+        elif key in ("m", "scale"):
+            if number < 0 or not math.isfinite(float(number)):
+                raise CouplingError(f"{where}: capacitor {tokens[0]} has {key} = {text!r}, which must be "
+                                    f"finite and not negative")
+            multiplier *= number
+        else:
+            raise CouplingError(f"{where}: capacitor {tokens[0]} has parameter {key}, which is not read")
+    if value is None:
+        raise CouplingError(f"{where}: capacitor {tokens[0]} has no value")
+
+    value *= multiplier
+    if not math.isfinite(float(value)):
+        raise CouplingError(f"{where}: capacitor {tokens[0]} is not finite")
+    if value < 0:
+        raise CouplingError(f"{where}: capacitor {tokens[0]} is negative ({float(value):.6g} F)")
+    return first, second, value
+
+
+def _element_nodes(tokens, where):
+    letter = tokens[0][0].lower()
+    positional = [token for token in tokens[1:] if "=" not in token]
+    # nodes, and how many positional fields must follow them (value or model)
+    if letter in "crl":
+        count, after = 2, 0
+    elif letter == "d":
+        count, after = 2, 1
+    elif letter == "m":
+        count, after = 4, 1
+    elif letter == "x":
+        count, after = len(positional) - 1, 1
+    else:
+        raise CouplingError(f"{where}: element {tokens[0]} is of a kind that is not read")
+    if count < 0 or len(positional) < count + after:
+        raise CouplingError(f"{where}: element {tokens[0]} has too few nodes")
+    return positional[:count]
+
+
+def read_netlist(text):
+    """The one subcircuit of an extracted netlist, with its nets and summed capacitances."""
+    if not text.strip():
+        raise CouplingError("the netlist is empty")
+    netlist = None
+    inside = False
+    for number, line in _logical_lines(text):
+        where = f"line {number}"
+        tokens = line.split()
+        keyword = tokens[0].lower()
+
+        # subcircuit bounds
+        if keyword == ".subckt":
+            if netlist is not None:
+                raise CouplingError(f"{where}: a second .subckt, where only one is expected")
+            if len(tokens) < 2 or "=" in tokens[1]:
+                raise CouplingError(f"{where}: .subckt has no name")
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token)
+            netlist = Netlist(tokens[1], tuple(ports))
+            for port in ports:
+                _add_net(netlist, port, where)
+            inside = True
+            continue
+        if keyword == ".ends":
+            if not inside:
+                raise CouplingError(f"{where}: .ends with no open .subckt")
+            if len(tokens) > 1 and tokens[1].lower() != netlist.name.lower():
+                raise CouplingError(f"{where}: .ends {tokens[1]} closes .subckt {netlist.name}")
+            inside = False
+            continue
+
+        # lines outside the subcircuit
+        if not inside:
+            if keyword in OUTSIDE_CONTROLS:
+                continue
+            raise CouplingError(f"{where}: {tokens[0]} outside the subcircuit cannot be read")
+        if keyword.startswith("."):
+            raise CouplingError(f"{where}: {tokens[0]} inside the subcircuit cannot be read")
+
+        # elements
+        if keyword.startswith("c"):
+            first, second, value = _capacitor(tokens, where)
+            pair = tuple(sorted((first.lower(), second.lower())))
+            netlist.capacitances[pair] = netlist.capacitances.get(pair, Decimal(0)) + value
+        for net in _element_nodes(tokens, where):
+            _add_net(netlist, net, where)
+
+    if netlist is None:
+        raise CouplingError("the netlist has no .subckt")
+    if inside:
+        raise CouplingError(f".subckt {netlist.name} has no .ends")
+    return netlist
+
+
+def _add_net(netlist, net, where):
+    # SPICE matches node names without regard to case but Magic does not, so a net written
+    # two ways is refused rather than merged.
+    spelled = netlist.spellings.setdefault(net.lower(), net)
+    if spelled != net:
+        raise CouplingError(f"{where}: net {net} is also written {spelled}")
+
+
+def read_netlist_file(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CouplingError(f"cannot read netlist {path}: {error}") from error
+    try:
+        return read_netlist(text)
+    except CouplingError as error:
+        raise CouplingError(f"{path}: {error}") from None
+
+
+def differential_coupling(netlist):
+    """C_diff in farad and the four capacitances it is made of, keyed by net pair."""
+    for net in ("INP", "INN", "OUTP", "OUTN"):
+        if not netlist.has_net(net):
+            raise CouplingError(f"{netlist.name} has no net {net}")
+    # The sums stay exact decimals up to here, so that binary rounding never pushes a figure
+    # that is exactly at the budget over it.
+    sums = {pair: netlist._sum(*pair) for pair in PAIRS}
+    difference = (sums[PAIRS[0]] + sums[PAIRS[1]] - sums[PAIRS[2]] - sums[PAIRS[3]]) / 2
+    return float(difference), {pair: float(value) for pair, value in sums.items()}
+
+
+def judge_coupling(c_diff, budget=BUDGET):
+    """C_diff against its budget. A negative figure is held to the same magnitude."""
+    c_diff = measure._number("c_diff", c_diff)
+    budget = measure._positive("budget", budget)
+    judgement = measure.Judgement({"c_diff": c_diff})
+    if abs(c_diff) > budget:
+        judgement.failures.append(f"C_diff is {c_diff * 1e15:.4f} fF, beyond the budget of "
+                                  f"{budget * 1e15:.4f} fF")
+    return judgement
+
+
+def read_pending(path):
+    """Keys and reasons of the rows of a pending file."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CouplingError(f"cannot read pending file {path}: {error}") from error
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#"):
+            continue
+        key = fields[0]
+        if key.startswith(MISS_KEY) and len(fields) < 2:
+            raise CouplingError(f"{path} line {number}: {key} gives no reason")
+        rows[key] = fields[1].strip() if len(fields) > 1 else ""
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Differential input-to-output coupling of the selector cells.")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--budget", type=float, default=BUDGET, help="F, limit on abs(C_diff)")
+    args = parser.parse_args(argv)
+
+    try:
+        measure._positive("budget", args.budget)
+        cells = build.cells_of("selector")
+        if not cells:
+            raise CouplingError("cells/selector.toml lists no cell")
+        pending = read_pending(args.pending)
+    except measure.MeasureError as error:
+        print(f"coupling: {error}", file=sys.stderr)
+        return 1
+
+    # rows of cells outside the family
+    failed = False
+    for key in pending:
+        if key.startswith(MISS_KEY) and key[len(MISS_KEY):] not in cells:
+            print(f"coupling: {args.pending} lists {key}, which is no selector cell", file=sys.stderr)
+            failed = True
+
+    print(f"{'cell':<14}{'INP-OUTP':>10}{'INN-OUTN':>10}{'INP-OUTN':>10}{'INN-OUTP':>10}{'C_diff':>10}   (fF)")
+    for name in cells:
+        try:
+            netlist = read_netlist_file(os.path.join(args.netlists, f"{name}.spice"))
+            if netlist.name.lower() != name.lower():
+                raise CouplingError(f"{name}.spice holds .subckt {netlist.name}")
+            c_diff, sums = differential_coupling(netlist)
+        except measure.MeasureError as error:
+            print(f"coupling: {error}", file=sys.stderr)
+            failed = True
+            continue
+
+        judgement = judge_coupling(c_diff, args.budget)
+        listed = f"{MISS_KEY}{name}" in pending
+        if judgement.passed and listed:
+            verdict = f"pass, but {MISS_KEY}{name} is still listed (stale row, remove it)"
+            print(f"coupling: {name} is within budget, so its row in {args.pending} is stale", file=sys.stderr)
+            failed = True
+        elif judgement.passed:
+            verdict = "pass"
+        elif listed:
+            verdict = "over budget, listed miss"
+        else:
+            verdict = "over budget"
+            print(f"coupling: {name}: {judgement.failures[0]}, and {args.pending} has no row "
+                  f"{MISS_KEY}{name}", file=sys.stderr)
+            failed = True
+        figures = "".join(f"{sums[pair] * 1e15:10.4f}" for pair in PAIRS)
+        print(f"{name:<14}{figures}{c_diff * 1e15:10.4f}   {verdict}")
+
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
