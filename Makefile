@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts check test check-layout signoff clean
+.PHONY: all layouts extracted check test check-layout coupling signoff clean
 
 all: layouts
 
@@ -25,13 +25,20 @@ layouts: build/.python-deps
 check-layout: layouts
 	$(PYTHON) -m serac.layout_check build/gds
 
-test: layouts
+# the flat netlists with wiring capacitance that the sign-off simulates, in build/extracted
+extracted: layouts
+	$(SIGNOFF) extract signoff/rotator.toml
+
+coupling: extracted
+	$(PYTHON) -m serac.coupling --netlists build/extracted --pending signoff/pending
+
+test: extracted
 	$(PYTHON) -m pytest -q
 
 signoff: layouts
 	$(SIGNOFF) run signoff/rotator.toml
 
-check: test signoff
+check: test coupling signoff
 
 clean:
 	rm -rf build

@@ -258,6 +258,37 @@ def judge_coupling(c_diff, budget=BUDGET):
     return judgement
 
 
+def coupling_from_gains(gain_plus, gain_minus, frequency, load):
+    """Coupling in farad seen in the differential gains of the two polarities, in F.
+
+    GAIN_PLUS and GAIN_MINUS are the complex v_od/v_id with S and with SB high, into resistive
+    loads LOAD from the supply.  Their half-sum is the part that does not follow the code, and
+    a direct capacitance C_diff puts j omega C_diff R_L there.
+    """
+    for name, gain in (("gain_plus", gain_plus), ("gain_minus", gain_minus)):
+        if not isinstance(gain, complex) or not (math.isfinite(gain.real) and math.isfinite(gain.imag)):
+            raise CouplingError(f"{name} is not a finite complex gain: {gain!r}")
+    frequency = measure._positive("frequency", frequency)
+    load = measure._positive("load", load)
+    constant = (gain_plus + gain_minus) / 2
+    return constant.imag / (2 * math.pi * frequency * load)
+
+
+def judge_agreement(c_ac, c_netlist, limit=0.20):
+    """The figure from an .ac run against the figure from the netlist, within LIMIT of the latter."""
+    c_ac = measure._number("c_ac", c_ac)
+    c_netlist = measure._number("c_netlist", c_netlist)
+    if c_netlist == 0:
+        raise CouplingError("the netlist figure is zero, so no relative error can be formed")
+    error = abs(c_ac - c_netlist) / abs(c_netlist)
+    judgement = measure.Judgement({"c_ac": c_ac, "c_netlist": c_netlist, "error": error})
+    if (c_ac > 0) != (c_netlist > 0):
+        judgement.failures.append("the two figures have opposite signs")
+    if error > limit:
+        judgement.failures.append(f"the .ac figure is {error:.1%} off the netlist figure, more than {limit:.0%}")
+    return judgement
+
+
 def read_pending(path):
     """Keys and reasons of the rows of a pending file."""
     try:

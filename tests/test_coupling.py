@@ -234,3 +234,45 @@ def test_cli_missing_pending_fails(tmp_path, capsys):
     folder = write_cells(tmp_path / "extracted")
     assert coupling.main(["--netlists", str(folder), "--pending", str(tmp_path / "none")]) == 1
     assert "pending" in capsys.readouterr().err
+
+
+# the figure from two .ac gains, and its agreement with the netlist figure
+
+def test_gains_hand_case():
+    # half-sum (-0.1 + 0.01j + 0.1 + 0j) / 2 = 0.005j, over omega R_L = 2 pi 2 GHz 400 Ohm
+    # = 5.0265e12 Ohm/s, gives 0.9947 fF
+    value = coupling.coupling_from_gains(complex(-0.1, 0.01), complex(0.1, 0.0), 2e9, 400.0)
+    assert value == pytest.approx(0.9947e-15, rel=1e-4, abs=0)
+    assert coupling.coupling_from_gains(complex(0.1, 0.0), complex(-0.1, 0.01), 2e9, 400.0) == value
+
+
+def test_gains_negative_sense():
+    assert coupling.coupling_from_gains(complex(-0.1, -0.01), complex(0.1, 0.0), 2e9, 400.0) < 0
+
+
+@pytest.mark.parametrize("gains", [(0.1, complex(0.1, 0)), (complex(float("nan"), 0), complex(0.1, 0))])
+def test_gains_garbled_raise(gains):
+    with pytest.raises(measure.MeasureError):
+        coupling.coupling_from_gains(*gains, 2e9, 400.0)
+
+
+@pytest.mark.parametrize("frequency, load", [(0.0, 400.0), (2e9, -400.0)])
+def test_gains_bad_conditions_raise(frequency, load):
+    with pytest.raises(measure.MeasureError):
+        coupling.coupling_from_gains(complex(-0.1, 0.01), complex(0.1, 0), frequency, load)
+
+
+@pytest.mark.parametrize("c_ac, passed", [(1.19e-15, True), (1.2001e-15, False), (0.81e-15, True),
+                                          (0.7999e-15, False), (-1.0e-15, False)])
+def test_agreement_limit(c_ac, passed):
+    assert coupling.judge_agreement(c_ac, 1.0e-15).passed is passed
+
+
+def test_agreement_negative_figures():
+    assert coupling.judge_agreement(-1.1e-15, -1.0e-15).passed
+    assert not coupling.judge_agreement(-1.3e-15, -1.0e-15).passed
+
+
+def test_agreement_zero_netlist_figure_raises():
+    with pytest.raises(measure.MeasureError):
+        coupling.judge_agreement(1e-15, 0.0)

@@ -9,6 +9,7 @@ import pytest
 
 from serac import layout_check
 from serac.build import draw_layout
+from serac.cells.selector import COLUMN
 from serac.primitives.guard_ring import draw_ring
 from serac.tech import LAYERS, PARASITICS, TRACK_PITCH
 
@@ -157,7 +158,7 @@ def test_shifted_trunk_fails(generated, tmp_path):
     def shift(layout, top):
         # move the INN trunk one track outwards between pair A and pair B, joined by two jogs
         index = layout.layer(*LAYERS["Metal3"])
-        x = 4 * TRACK_PITCH
+        x = COLUMN["INN"] * TRACK_PITCH
         trunk = next(shape for shape in top.shapes(index).each()
                      if abs(shape.dbox.center().x - x) < 1e-6 and shape.dbox.height() > 5)
         boxes = {inst.cell.name: inst.dbbox() for inst in top.each_inst()}

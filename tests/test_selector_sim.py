@@ -1,18 +1,10 @@
 """Circuit check of the selector unit and -1 cells on their schematics, one ngspice run per state."""
 
 import os
-import shutil
-import subprocess
 
-import jinja2
 import pytest
 
-from serac import build, measure, params
-
-KIT = "ihp-sg13g2"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-NGSPICE_DIR = os.path.join(PDK_ROOT, KIT, "libs.tech", "ngspice")
-MODELS = os.path.join(NGSPICE_DIR, "models")
+from serac import bench, build, measure, params
 
 SUPPLY = 1.2
 HIGH = 1.2
@@ -50,42 +42,20 @@ def render_bench(cell, controls, folder):
     expected = ["TAIL", *(port for port, _ in controls), "INP", "INN", "OUTP", "OUTN", "VSS"]
     assert ports == expected, f"{cell} ports {ports}, the bench wires {expected}"
 
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(os.path.join(params.ROOT, "benches")),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    deck = environment.get_template("selector_unit.sp.j2").render(
-        cell=cell, controls=controls, pairs=devices, models=MODELS,
-        netlist=os.path.basename(netlist), tail_current=params.load("selector")["unit"]["tail_current"],
-        load=LOAD, supply=SUPPLY, common_mode=COMMON_MODE)
-    path = os.path.join(folder, "bench.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    return path, devices
+    deck = bench.render("selector_unit.sp.j2", folder, cell=cell, controls=controls, pairs=devices,
+                        netlist=os.path.basename(netlist),
+                        tail_current=params.load("selector")["unit"]["tail_current"],
+                        load=LOAD, supply=SUPPLY, common_mode=COMMON_MODE)
+    return deck, devices
 
 
 def simulate(cell, controls, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    spiceinit = os.path.join(NGSPICE_DIR, ".spiceinit")
-    if not os.path.isfile(spiceinit):
-        pytest.fail(f"kit .spiceinit not found at {spiceinit}")
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(spiceinit, folder)
     deck, devices = render_bench(cell, controls, folder)
-
-    # The kit .spiceinit finds the OSDI models through PDK_ROOT and PDK, so both are set here
-    # whatever the calling shell holds.
-    environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=KIT)
-    run = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = run.stdout + run.stderr
-    if run.returncode != 0:
-        pytest.fail(f"ngspice exited with {run.returncode} on {deck}\n{output[-3000:]}")
-
     required = ["common_mode", "gain", *(f"{kind}_{device}" for device in devices for kind in ("gm", "gds"))]
     try:
-        return measure.parse_results(output, required)
+        return bench.run(deck, required)
     except measure.MeasureError as error:
-        pytest.fail(f"{deck}: {error}\n{output[-3000:]}")
+        pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")
