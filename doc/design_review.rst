@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan of the phase rotator has two sets of review findings. The first set, R1 to R10, is
-answered in the plan itself. The second set adds two cases, C1 and C2, found by reading the
-plan, and we checked each with the shortest run that shows it. The table gives, for
+answered in the plan itself. The second set adds C1 and C2, found by reading the plan, and C3,
+found by reading the extracted netlists of the selector cells. We checked each with the
+shortest run that shows it. The table gives, for
 every finding, what goes wrong, how we answer it and the test or run that covers it. A
 finding whose part is not built yet names the step of the plan's order of work that will
 cover it, and its rows stay in ``signoff/pending`` until then.
@@ -118,3 +119,24 @@ Findings
        Metal3 inside the primitive, so they agree exactly there.
      - ``tests/test_layout_check.py`` (the generated cells pass, ``test_five_percent_compare``
        holds the limit in both orders) and ``make check-layout`` in CI.
+   * - C3
+     - The selector cells passed DRC and LVS, but their extracted netlists held a direct
+       capacitance from each input to the output on its side, 1.17 fF of differential
+       coupling in ``selector_w1`` and 3.31 fF in ``selector_x``. The INP and OUTP columns
+       ran side by side over the height of the cell, and in ``selector_x`` the output columns
+       passed the midpoint resistors, whose bodies carry the input. This adds the same
+       vector at every code. Summed over both axes it is about 0.58 unit weights at 2 GHz,
+       which gives about 4 degrees of IPE on the ideal 1.5 dB table, over the ``ipe_max``
+       limit.
+     - high
+     - The cells were redrawn. A grounded Metal3 column runs between each input column and
+       the output column on its side. Pair B is drawn upside down, so that its gate straps
+       face those of pair A, because the outer gate strap of pair A (INN) had faced the outer
+       drain strap of pair B (OUTP). The midpoint resistors of ``selector_x`` moved below the
+       dump pair, where no output passes them. Every cell now gives -0.005 fF (budget
+       0.2 fF), as listed in the selector cells' notes.
+     - ``make coupling`` in ``make check`` on every cell after extraction
+       (``serac/coupling.py``, ``tests/test_coupling.py``), the .ac comparison at 2 GHz in
+       ``tests/test_coupling_ac.py``, and the fault ``input_shield_removed`` in
+       ``signoff run``. The budget of 1.5 fF an axis, bus included, comes with the assembled
+       core (step 3).

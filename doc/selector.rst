@@ -17,16 +17,16 @@ common mode therefore does not move with D[4].
 Ports
 -----
 
-=========  =========  ==========================================================
-Port       Direction  Description
-=========  =========  ==========================================================
-TAIL       in         tail current of the cell, weight times I_u, from the tail array
-S, SB      in         select, CMOS levels, complementary (weights 1, 2 and 4)
-DX, DXB    in         -1 select and its complement (``selector_x`` only)
-INP, INN   in         axis input, DC coupled at the 1.0 V common mode
-OUTP, OUTN out        drains, to the shared rppd loads
-VSS        supply     ground, ties every guard ring and dummy
-=========  =========  ==========================================================
+==========  =========  ==========================================================
+Port        Direction  Description
+==========  =========  ==========================================================
+TAIL        in         tail current of the cell, weight times I_u, from the tail array
+S, SB       in         select, CMOS levels, complementary (weights 1, 2 and 4)
+DX, DXB     in         -1 select and its complement (``selector_x`` only)
+INP, INN    in         axis input, DC coupled at the 1.0 V common mode
+OUTP, OUTN  out        drains, to the shared rppd loads
+VSS         supply     ground, ties every guard ring and dummy
+==========  =========  ==========================================================
 
 Sizes
 -----
@@ -51,9 +51,9 @@ Layout
 ------
 
 The primitives are stacked on the cell axis. From the bottom they are the switch array, the
-dump pair (``selector_x``), pair A, pair B and the midpoint resistors (``selector_x``). Each
-sits in its own closed ptap ring, and all rings have the width of the widest primitive, so
-that two VSS columns on Metal3 land on every ring's sides.
+midpoint resistors and the dump pair (``selector_x``), pair A and pair B. Each sits in its own
+closed ptap ring, and all rings have the width of the widest primitive, so that two VSS
+columns on Metal3 land on every ring's sides.
 
 A device row is a line of kit nmos PCells, each on its own Activ island, with one dummy
 island at each end whose gate, source and drain are tied to the ring. Islands right of the
@@ -66,15 +66,36 @@ Between the primitives every net runs on one Metal3 column of the 0.48 um track 
 track 0 on the axis. The columns of a matched pair mirror each other, and the router draws
 the second net of the pair as the reflection of the first.
 
-======  ==============================  ==============================
-Column  Left of the axis (negative)     Right of the axis (positive)
-======  ==============================  ==============================
-0       TAIL below the array, and CD and VM in ``selector_x``
-1       S (``selector_x``: switch A gate, tied to VSS)  SB (``selector_x``: DX)
-2       CA, and DXB below the array     CB
-3       OUTP                            OUTN
-4       INP                             INN
-======  ==============================  ==============================
+======  ===========================  ============================
+Column  Left of the axis (negative)  Right of the axis (positive)
+======  ===========================  ============================
+0       TAIL, CD (``selector_x``)
+1       S, VM                        SB, VM
+2       CA, DXB                      CB
+3       OUTP                         OUTN
+4       VSS shield                   VSS shield
+5       INP                          INN
+======  ===========================  ============================
+
+TAIL, S, SB and DXB leave the switch array downwards, and CA, CB and CD leave it upwards. In
+``selector_x`` the gate of switch A (tied to VSS) takes column -1 and DX takes column 1 below
+the array, and VM takes both columns above it.
+
+Three choices keep the inputs from coupling into the outputs, because a capacitance from an
+input to the output on its side adds the same vector at every code and moves the phase of
+every table entry:
+
+- A grounded Metal3 column runs between each input column and the output column on its side,
+  from the first ring that either reaches up to the top edge, with a via stack to the ring
+  Metal1 on both sides of every ring it crosses.
+- Pair B is drawn upside down, with its gates below its row. The gate straps of pair A then
+  face those of pair B across the gap between the rings. In the upright stack the outer gate
+  strap of pair A (INN) faced the outer drain strap of pair B (OUTP) over the whole row, and
+  that alone gave 0.04 fF in ``selector_w1`` and 0.17 fF in ``selector_w4``.
+- The midpoint resistors of ``selector_x`` sit below the dump pair, where no output column
+  passes them. Their bodies carry the input. The dump pair is drawn upside down too, so that
+  VM reaches its gates from below on columns -1 and 1, while CD passes between them on the
+  axis.
 
 Layout check
 ------------
@@ -92,6 +113,50 @@ two nets must agree within 5 % in a geometric estimate of wiring capacitance to 
 of wiring resistance, from the kit's per-layer coefficients. Our pairs leave every net at
 mirrored columns, so no crossover box is needed yet.
 
+Input-to-output coupling
+------------------------
+
+``make coupling`` reads the flat netlists that ``signoff extract`` writes into
+``build/extracted`` and forms the differential coupling of every cell,
+
+    C_diff = [C(INP, OUTP) + C(INN, OUTN) - C(INP, OUTN) - C(INN, OUTP)] / 2.
+
+It fails when the magnitude is over 0.2 fF, unless ``signoff/pending`` lists the cell as
+``serac:miss:coupling_CELL``, and it also fails on such a row for a cell within budget.
+``make check`` runs it after the tests. This release gives these figures (all four, in fF):
+
+=============  ===========  ===========  ===========  ===========  ========
+Cell           INP-OUTP     INN-OUTN     INP-OUTN     INN-OUTP     C_diff
+=============  ===========  ===========  ===========  ===========  ========
+selector_w1    0.0877       0.0546       0.0737       0.0784       -0.0049
+selector_w2    0.1301       0.0807       0.1126       0.1080       -0.0049
+selector_w4    0.1868       0.1117       0.1683       0.1401       -0.0049
+selector_x     0.0987       0.0695       0.0887       0.0894       -0.0049
+=============  ===========  ===========  ===========  ===========  ========
+
+Before the redraw the same figure was 1.17 fF for ``selector_w1`` and 3.31 fF for
+``selector_x``. Without the shield columns alone it is 0.40 fF for the weighted cells and
+0.69 fF for ``selector_x``, which the planted fault ``input_shield_removed`` shows.
+
+``tests/test_coupling_ac.py`` holds the figure against a second calculation. It runs the
+extracted ``selector_w1`` in ngspice .ac at 2 GHz, with an ideal 62.5 uA tail and 400 Ohm
+loads at tt, once with S high and once with SB high. The half-sum of the two gains is the
+part that does not follow the code, and a direct capacitance puts j omega C_diff R_L there.
+The drawn cell couples too little for a ratio to mean much, so 1 fF is added to a copy of the
+netlist between INP and OUTP and between INN and OUTN (and then crossed), and the same copy is
+read and simulated. The test asks for agreement within 20 %:
+
+==========================  ==============  ==============
+Copy of ``selector_w1``     Netlist, fF     .ac, fF
+==========================  ==============  ==============
+as extracted                -0.0049         -0.0180
+1 fF added straight         0.9951          0.9732
+1 fF added crossed          -1.0049         -1.0091
+==========================  ==============  ==============
+
+The bare cell gives -0.018 fF in .ac against -0.005 fF of wiring. We have not traced the
+other 0.013 fF, and the test holds the .ac figure to the same 0.2 fF budget.
+
 Schematic check
 ---------------
 
@@ -99,14 +164,14 @@ Schematic check
 ideal 62.5 uA tail sink, ideal 400 Ohm loads to 1.2 V and the inputs at a 1.0 V common mode.
 These are the figures of that run:
 
-===================================  ===================  ==================
+===================================  ====================  ==================
 State                                v(OUTP, OUTN) / v_id  Output common mode
-===================================  ===================  ==================
-``selector_w1``, S high (+1)         -0.10531             1.187500 V
-``selector_w1``, SB high (-1)        +0.10531             1.187500 V
-``selector_x``, DX high (-1)         +0.10531             1.187500 V
-``selector_x``, DXB high (0)         0.00000              1.187500 V
-===================================  ===================  ==================
+===================================  ====================  ==================
+``selector_w1``, S high (+1)         -0.10531              1.187500 V
+``selector_w1``, SB high (-1)        +0.10531              1.187500 V
+``selector_x``, DX high (-1)         +0.10531              1.187500 V
+``selector_x``, DXB high (0)         0.00000               1.187500 V
+===================================  ====================  ==================
 
 The conducting pair device has gm = 0.265 mS and gds = 13.1 uS at 31 uA, so the hand
 calculation gm (R_L || r_o) gives 0.1053 and gm R_L alone gives 0.1059. Note that the plan's
@@ -117,19 +182,26 @@ Sign-off
 --------
 
 ``signoff run signoff/rotator.toml`` passes DRC, LVS (ports, devices and sizes) and
-extraction on all four cells, and its faults check catches both planted faults:
-``guard_ring_deleted`` fails ``make check-layout`` and ``metal2_spacing_cut`` fails the
-kit's DRC (rule M2.b). The dummies are shorted devices, so LVS drops them and the schematics
-leave them out. The run of this release reports these figures:
+extraction on all four cells, and its faults check catches the three planted faults:
+``guard_ring_deleted`` fails ``make check-layout``, ``metal2_spacing_cut`` fails the kit's
+DRC (rule M2.b) and ``input_shield_removed`` fails ``make coupling``. The dummies are shorted
+devices, so LVS drops them and the schematics leave them out. The run of this release
+reports these figures:
 
 =============  ==========  =====================
 Cell           Area, um2   Wiring capacitance, fF
 =============  ==========  =====================
-selector_w1    148.6       24.1
-selector_w2    233.5       41.4
-selector_w4    386.3       76.4
-selector_x     388.5       50.6
+selector_w1    148.6       29.8
+selector_w2    233.5       45.6
+selector_w4    386.4       80.4
+selector_x     388.6       63.3
 =============  ==========  =====================
+
+The shields cost wiring capacitance. In ``selector_w1`` the outputs now carry 7.1 fF (OUTP)
+and 8.0 fF (OUTN) of wiring, against about 6.0 fF before the redraw, and the whole cell 29.8 fF
+against 24.1 fF. The two outputs differ by 0.9 fF, mostly in their coupling to the pair
+sources (2.86 fF from OUTN to CB against 1.69 fF from OUTP to CA). We have not yet traced
+where in the layout that difference sits.
 
 The spec rows wait for the assembled rotator and its benches, so the verdict stays
 ``SIGNOFF OPEN`` with the rows listed in ``signoff/pending``.

@@ -9,11 +9,11 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages the library imports, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
-| `make check` | builds as above, runs the tests (pytest) and then `signoff run signoff/rotator.toml` |
+| `make check` | builds as above, extracts the cells with `signoff extract`, runs the tests (pytest) and the coupling check, and then `signoff run signoff/rotator.toml` |
 
 Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
 
-`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`). CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
+`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`), and `make coupling` reads the extracted netlists (`signoff extract`, into `build/extracted/`) and holds the input-to-output coupling of every selector cell to its budget. CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
 
 ## Tools
 
@@ -25,7 +25,7 @@ The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all serve
 
 | Path | Contents |
 |---|---|
-| `serac/` | the library: `tech.py` (layers, rules, parasitics), `pcells.py`, `primitives/`, `placement.py`, `router.py`, `cells/`, `layout_check.py`, `measure.py`, `build.py` |
+| `serac/` | the library: `tech.py` (layers, rules, parasitics), `pcells.py`, `primitives/`, `placement.py`, `router.py`, `cells/`, `layout_check.py`, `coupling.py`, `measure.py`, `bench.py`, `build.py` |
 | `cells/` | parameter sets, read by both the layout generators and the schematic templates |
 | `templates/` | jinja2 SPICE templates of the schematics |
 | `benches/` | ngspice decks |
