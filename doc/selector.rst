@@ -198,10 +198,15 @@ selector_x     388.6       63.3
 =============  ==========  =====================
 
 The shields cost wiring capacitance. In ``selector_w1`` the outputs now carry 7.1 fF (OUTP)
-and 8.0 fF (OUTN) of wiring, against about 6.0 fF before the redraw, and the whole cell 29.8 fF
-against 24.1 fF. The two outputs differ by 0.9 fF, mostly in their coupling to the pair
-sources (2.86 fF from OUTN to CB against 1.69 fF from OUTP to CA). We have not yet traced
-where in the layout that difference sits.
+and 8.0 fF (OUTN) of wiring, against 6.0 fF and 6.8 fF before the redraw, and the whole cell
+29.8 fF against 24.1 fF. The two outputs differ by 0.9 fF, as they did before, mostly in
+their coupling to the pair sources (2.86 fF from OUTN to CB against 1.69 fF from OUTP to CA).
+The CB column runs beside the OUTN column through pair A on its way to pair B, while the CA
+column stops below pair A. A trial build of ``selector_w1`` with CA and CB on columns -1 and
+1, not kept because VM takes those columns in ``selector_x``, gave 1.97 fF from OUTN to CB
+against 1.52 fF from OUTP to CA, so that column accounts for about 0.7 fF of the difference.
+The difference is the same at every code and is left for the assembled core, where the phase
+bench sees it.
 
 The spec rows wait for the assembled rotator and its benches, so the verdict stays
 ``SIGNOFF OPEN`` with the rows listed in ``signoff/pending``.
