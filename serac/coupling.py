@@ -223,12 +223,16 @@ def _add_net(netlist, net, where):
         raise CouplingError(f"{where}: net {net} is also written {spelled}")
 
 
-def read_netlist_file(path):
+def _read_text(path, what):
     try:
         with open(path, encoding="utf-8") as handle:
-            text = handle.read()
+            return handle.read()
     except (OSError, UnicodeDecodeError) as error:
-        raise CouplingError(f"cannot read netlist {path}: {error}") from error
+        raise CouplingError(f"cannot read {what} {path}: {error}") from error
+
+
+def read_netlist_file(path):
+    text = _read_text(path, "netlist")
     try:
         return read_netlist(text)
     except CouplingError as error:
@@ -291,11 +295,7 @@ def judge_agreement(c_ac, c_netlist, limit=0.20):
 
 def read_pending(path):
     """Keys and reasons of the rows of a pending file."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CouplingError(f"cannot read pending file {path}: {error}") from error
+    text = _read_text(path, "pending file")
     rows = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split(None, 1)

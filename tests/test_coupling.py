@@ -38,7 +38,7 @@ def test_hand_case():
     assert netlist.ports == ("TAIL", "S", "SB", "INP", "INN", "OUTP", "OUTN", "VSS")
     assert netlist.nets == {"TAIL", "S", "SB", "INP", "INN", "OUTP", "OUTN", "VSS", "ca", "cb", "net_0_47", "0"}
 
-    # worked out by hand from the file:
+    # hand calculation from the file
     #   C(INP,OUTP) = 1.0 + 0.3 = 1.3 fF   (C0 and Cw1, written in both node orders)
     #   C(INN,OUTN) = 1.2 fF
     #   C(INP,OUTN) = 0.05 x 2 = 0.1 fF    (m=2)

@@ -8,7 +8,7 @@ def draw_abba_pair(layout, name, w, l, halves, a, b, source, source_exit, half_w
     """Pair of two devices A and B of HALVES islands each (an even count).
 
     A and B are dicts with the gate and drain nets and their exits:
-    {"gate": "INP", "drain": "OUTP", "gate_column": -4, "drain_column": -3}.
+    {"gate": "INP", "drain": "OUTP", "gate_column": -5, "drain_column": -3}.
     Gates and drains leave upwards and the source downwards.  FLIP puts the gates below the
     row, so they leave downwards, and the source then leaves downwards across the row.
     """

@@ -1,4 +1,4 @@
-* hand_case: a selector-shaped cell whose C_diff is worked out by hand in tests/test_coupling.py
+* hand_case: a selector-shaped cell, with the hand calculation of its C_diff in tests/test_coupling.py
 .SUBCKT hand_case TAIL S SB INP INN OUTP OUTN VSS
 X0 OUTN INP cb VSS sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=0.13u pre_layout=0
 X1 OUTP INP ca VSS sg13_lv_nmos ad=0.17p pd=1.68u
