@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables signoff clean
 
 all: layouts
 
@@ -17,6 +17,11 @@ PYTHON_DEPS = numpy scipy jinja2 pytest 'klayout>=0.30,<0.31'
 
 build/.python-deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_DEPS)
+	mkdir -p build && touch $@
+
+# matplotlib draws the quantisation plot only, so the tests never need it
+build/.plot-deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	mkdir -p build && touch $@
 
 layouts: build/.python-deps
@@ -31,6 +36,15 @@ extracted: layouts
 
 coupling: extracted
 	$(PYTHON) -m serac.coupling --netlists build/extracted --pending signoff/pending
+
+# the sign of the first table step on the schematic core, alone, for the faults that swap its axes
+sign-test: build/.python-deps
+	$(PYTHON) -m pytest -q tests/test_rotator_schematic.py -k first_step
+
+# the generated code table and quantisation study, committed with their generators
+tables: build/.python-deps build/.plot-deps
+	$(PYTHON) -m serac.rotator.table
+	$(PYTHON) -m serac.rotator.study
 
 test: extracted
 	$(PYTHON) -m pytest -q

@@ -36,6 +36,30 @@ def render(template, folder, name="bench.sp", **values):
     return path
 
 
+def read_subcircuit(netlist):
+    """Name, ports and instances (name, nodes, subcircuit) of the one .subckt in NETLIST."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise measure.MeasureError(f"{netlist} has {len(heads)} .subckt lines, expected one")
+    instances = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "Xx":
+            instances.append((words[0], words[1:-1], words[-1]))
+    return heads[0][1], heads[0][2:], instances
+
+
 def run(deck, required=()):
     """Run DECK in batch mode in its own folder and return its printed results.
 

@@ -21,24 +21,10 @@ STATES = {
 }
 
 
-def subcircuit_ports(netlist):
-    with open(netlist) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == ".subckt":
-                return words[2:]
-    raise AssertionError(f"{netlist} has no .subckt line")
-
-
-def pair_devices(netlist):
-    with open(netlist) as handle:
-        return [line.split()[0].lower() for line in handle if line.upper().startswith("XP")]
-
-
 def render_bench(cell, controls, folder):
     netlist = build.render_netlist("selector", cell, folder)
-    devices = pair_devices(netlist)
-    ports = subcircuit_ports(netlist)
+    _, ports, instances = bench.read_subcircuit(netlist)
+    devices = [name.lower() for name, _, _ in instances if name.upper().startswith("XP")]
     expected = ["TAIL", *(port for port, _ in controls), "INP", "INN", "OUTP", "OUTN", "VSS"]
     assert ports == expected, f"{cell} ports {ports}, the bench wires {expected}"
 

@@ -1,0 +1,23 @@
+{%- set load = "w=%gu l=%gu m=1 b=0" % (p.load.w, p.load.l) -%}
+* {{ p.cell.name }}: both axes of selector cells on one pair of rppd loads, rendered from cells/rotator.toml
+* Q lags I, and every pair inverts, so the output is -(g_I - j g_Q) in unit gains.
+.subckt {{ p.cell.name }} IP IN QP QN
+{%- for axis in ("I", "Q") %}
++ S{{ axis }}0 SB{{ axis }}0 S{{ axis }}1 SB{{ axis }}1 S{{ axis }}2 SB{{ axis }}2 S{{ axis }}3 SB{{ axis }}3 DX{{ axis }} DXB{{ axis }}
++ T{{ axis }}0 T{{ axis }}1 T{{ axis }}2 T{{ axis }}3A T{{ axis }}3B T{{ axis }}X
+{%- endfor %}
++ OUTP OUTN VDD VSS
+{%- for axis, positive, negative in (("I", "IP", "IN"), ("Q", "QP", "QN")) %}
+{%- set inputs = positive ~ " " ~ negative %}
+* axis {{ axis }}: weights 1, 2 and 4, weight 8 as two weight-4 cells on one select pair, and the -1 cell
+X{{ axis }}0 T{{ axis }}0 S{{ axis }}0 SB{{ axis }}0 {{ inputs }} OUTP OUTN VSS selector_w1
+X{{ axis }}1 T{{ axis }}1 S{{ axis }}1 SB{{ axis }}1 {{ inputs }} OUTP OUTN VSS selector_w2
+X{{ axis }}2 T{{ axis }}2 S{{ axis }}2 SB{{ axis }}2 {{ inputs }} OUTP OUTN VSS selector_w4
+X{{ axis }}3A T{{ axis }}3A S{{ axis }}3 SB{{ axis }}3 {{ inputs }} OUTP OUTN VSS selector_w4
+X{{ axis }}3B T{{ axis }}3B S{{ axis }}3 SB{{ axis }}3 {{ inputs }} OUTP OUTN VSS selector_w4
+X{{ axis }}X T{{ axis }}X DX{{ axis }} DXB{{ axis }} {{ inputs }} OUTP OUTN VSS selector_x
+{%- endfor %}
+* loads
+XRLP VDD OUTP VSS rppd {{ load }}
+XRLN VDD OUTN VSS rppd {{ load }}
+.ends
