@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan of the phase rotator has two sets of review findings. The first set, R1 to R10, is
-answered in the plan itself. The second set adds C1 and C2, found by reading the plan, and C3,
-found by reading the extracted netlists of the selector cells. We checked each with the
+answered in the plan itself. The second set adds C1 and C2, found by reading the plan, C3,
+found by reading the extracted netlists of the selector cells, and C4, found by running the
+schematic rotator core. We checked each with the
 shortest run that shows it. The table gives, for
 every finding, what goes wrong, how we answer it and the test or run that covers it. A
 finding whose part is not built yet names the step of the plan's order of work that will
@@ -25,10 +26,15 @@ Findings
      - With Q lagging I the output phasor is -(g_I - j g_Q). A table built from g_I + j g_Q
        steps by -11.25 degrees and gives DPE near 22.5 degrees at every corner.
      - high
-     - One convention for the ports, the benches and the table generator. The selector cells
-       already follow it: S high must give a negative v(OUTP, OUTN) / v(INP, INN).
-     - Not built yet: the sign test on the schematic core comes with the code table (step 2).
-       The cell-level sign is held now by ``tests/test_selector_sim.py``.
+     - One convention for the ports, the benches, the model and the table generator
+       (``serac/rotator/``, see the code table notes). The selector cells follow it: S high
+       must give a negative v(OUTP, OUTN) / v(INP, INN).
+     - The sign test, ``test_first_step_sign`` in ``tests/test_rotator_schematic.py``: the
+       schematic core with ideal tails in ngspice .ac at 2 GHz must give P(2) - P(1) = +11.25
+       degrees within 0.5 degrees (+11.31 on this commit). ``make sign-test`` runs it alone,
+       and the faults ``iq_swapped`` and ``axis_inverted`` in ``signoff run`` must make it
+       fail. On the extracted core it comes with the phase bench (step 3). The cell-level
+       sign is held by ``tests/test_selector_sim.py``.
    * - R2
      - The PSRR row read a figure no bench printed, and without mismatch the differential
        supply path is set by layout asymmetry alone, so the row could not fail.
@@ -140,3 +146,19 @@ Findings
        ``tests/test_coupling_ac.py``, and the fault ``input_shield_removed`` in
        ``signoff run``. The budget of 1.5 fF an axis, bus included, comes with the assembled
        core (step 3).
+   * - C4
+     - The plan budgets the output at the smallest table code from the gain of one unit
+       (0.105 at tt on ideal 400 Ohm loads). In the schematic core the 32 conducting pair
+       devices load each output with 0.59 mS (gds 18.3 uS each at the core's 0.8 V output
+       common mode) beside the 2.5 mS of the load, so the gain per unit weight is 0.0844 at
+       1 kHz and 0.0815 at 2 GHz. The smallest table code (amplitude 13) then gives about
+       212 mVpp at tt for 200 mVpp in, before any wiring or comparator load, against the
+       comparator's 200 mVpp.
+     - medium
+     - Not fixed yet. The loads and the pair length are to be sized with the load pair and
+       the assembled core (the plan's operating point lets R_L or the pair width grow), at ss
+       and res_low and with the extracted wiring.
+     - ``test_gain_per_unit_weight_by_hand`` in ``tests/test_rotator_schematic.py`` holds the
+       figure to gm / (1/R_L + 32 gds) within 1 %. The margin itself is not built yet: the
+       chain bench prints the comparator input amplitude at that code (step 4), and
+       ``serac:bench:chain`` is pending.

@@ -2,7 +2,7 @@
 
 serac-cells is a Python library that draws analog layout on IHP SG13G2 with klayout.db, and the blocks built with it. The primitives are an A B B A differential pair with a dummy at each end, a binary unit array placed common-centroid, a side-by-side rppd pair and a closed ptap guard ring. A small router joins them with Metal2 straps and Metal3 columns on a track grid and routes the two nets of a matched pair as mirror images. Devices are the kit's own SG13_dev PCells, loaded from `$PDK_ROOT`.
 
-The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), drawn and signed off in DRC, LVS and extraction. What is not built yet is listed in `signoff/pending`.
+The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), drawn and signed off in DRC, LVS and extraction, and the rotator's code table with the quantisation study and the weighted-sum model (`doc/code_table.rst`, `doc/quantisation.rst`), checked in ngspice on a schematic core of the selector cells with ideal tails. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,22 +13,22 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 
 Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
 
-`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`), and `make coupling` reads the extracted netlists (`signoff extract`, into `build/extracted/`) and holds the input-to-output coupling of every selector cell to its budget. CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
+`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`). `make sign-test` runs the sign test of the code table alone on the schematic core, and `make tables` writes the generated code table (`serac/rotator/code_table.csv`) and the quantisation study (`doc/quantisation.csv` and its plot) again. `make coupling` reads the extracted netlists (`signoff extract`, into `build/extracted/`) and holds the input-to-output coupling of every selector cell to its budget. CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
 
 ## Tools
 
 The project needs the machine's EDA tools on `PATH`: ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. `signoff` is the project's sign-off and is not part of this repository. It prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
 
-The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all served from PyPI. No named package was refused, so nothing stands in for one.
+The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all served from PyPI, and matplotlib for the quantisation plot, which only `make tables` installs. No named package was refused, so nothing stands in for one.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `serac/` | the library: `tech.py` (layers, rules, parasitics), `pcells.py`, `primitives/`, `placement.py`, `router.py`, `cells/`, `layout_check.py`, `coupling.py`, `measure.py`, `bench.py`, `build.py` |
+| `serac/` | the library: `tech.py` (layers, rules, parasitics), `pcells.py`, `primitives/`, `placement.py`, `router.py`, `cells/`, `rotator/` (codes, model, selection, IPE and DPE, the code table and the study), `layout_check.py`, `coupling.py`, `measure.py`, `bench.py`, `build.py` |
 | `cells/` | parameter sets, read by both the layout generators and the schematic templates |
 | `templates/` | jinja2 SPICE templates of the schematics |
 | `benches/` | ngspice decks |
 | `signoff/` | `rotator.toml`, the locked specification `rotator.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/cases/` for our own inputs, `tests/fixtures/` for outside files and `tests/faults/` for the planted faults |
-| `doc/` | design notes and `design_review.rst` |
+| `doc/` | design notes (the selector cells, the code table, the quantisation study) and `design_review.rst` |
