@@ -47,17 +47,18 @@ N      Top at full scale  Centred on full scale  Best placed
 6      1.226 deg          1.539 deg              1.226 deg
 =====  =================  =====================  ===========
 
-For N = 5 the best window reaches 0.120 degrees from 1.5 dB on, while the window under full
-scale stays at 0.845 degrees out to 3 dB, because its top keeps out the codes of amplitude
-15.3 such as (15, 3) at 11.31 degrees. The code table uses the best-placed 1.5 dB window.
+Points are named by their gains (g_I, g_Q). For N = 5 the best window reaches 0.120 degrees
+from 1.5 dB on, while the window under full scale stays at 0.845 degrees out to 3 dB, because
+its top keeps out the codes of amplitude 15.3 such as (-15, 3) at 11.31 degrees. The code
+table uses the best-placed 1.5 dB window.
 
-The 1.5 dB point is checked by hand in ``tests/test_rotator_table.py``. With the top at full
-scale the window holds, near 11.25 degrees, (14, 3) at 12.095 degrees, (13, 3) at 12.995,
-(13, 2) at 8.746 and (14, 2) at 8.130, and (15, 3) is out, so the error is atan(3/14) - 11.25 =
-0.845 degrees. The best window has its top on (15, 3) and keeps (12, 5), amplitude 13.0, just
-above its bottom at 12.871, so the worst entry is atan(5/12) - 22.5 = 0.120 degrees. The
-centred window loses (12, 5), and 22.5 degrees is left between (14, 6) and (15, 6), both
-atan(6/14) - 22.5 = 0.699 degrees off.
+``tests/test_rotator_table.py`` holds the 1.5 dB point to a hand calculation. With the top at
+full scale the window holds, near 11.25 degrees, (-14, 3) at 12.095 degrees, (-13, 3) at
+12.995, (-13, 2) at 8.746 and (-14, 2) at 8.130, and (-15, 3) is out, so the error is
+atan(3/14) - 11.25 = 0.845 degrees. The best window has its top on (-15, 3) and keeps (-12,
+5), amplitude 13.0, just above its bottom at 12.871, so the worst entry is atan(5/12) - 22.5 =
+0.120 degrees. The centred window loses (-12, 5), and 22.5 degrees is left between (-14, 6)
+and (-15, 6), both atan(6/14) - 22.5 = 0.699 degrees off.
 
 Why the paper's number differs
 ------------------------------

@@ -175,19 +175,19 @@ def test_check_command(tmp_path, capsys):
 
 def test_quantisation_at_one_and_a_half_db_by_hand():
     # Top at full scale: the window runs from 15 / 10^(1.5/20) = 12.621 to 15. Near 11.25 deg
-    # it holds (14, 3) at 12.095 deg, (13, 3) at 12.995, (13, 2) at 8.746 and (14, 2) at 8.130;
-    # (15, 3) at 11.310 has amplitude 15.297 and is out. The error is atan(3/14) - 11.25 = 0.845.
+    # it holds (-14, 3) at 12.095 deg, (-13, 3) at 12.995, (-13, 2) at 8.746 and (-14, 2) at 8.130;
+    # (-15, 3) at 11.310 has amplitude 15.297 and is out. The error is atan(3/14) - 11.25 = 0.845.
     under, _ = study.worst_ipe(POINTS, 1.5, 5, 15.0)
     assert under == pytest.approx(math.degrees(math.atan2(3, 14)) - 11.25, abs=1e-9)
     assert under == pytest.approx(0.8448, abs=1e-4)
-    # Best placed: the top at (15, 3), 15.297, takes (15, 3) in and keeps (12, 5) at 13.0 above
-    # the bottom, 12.871. The worst entry is then (12, 5): atan(5/12) - 22.5 = 0.120.
+    # Best placed: the top at (-15, 3), 15.297, takes (-15, 3) in and keeps (-12, 5) at 13.0 above
+    # the bottom, 12.871. The worst entry is then (-12, 5): atan(5/12) - 22.5 = 0.120.
     best, top = study.worst_ipe(POINTS, 1.5, 5, None)
     assert top == pytest.approx(math.hypot(15, 3))
     assert best == pytest.approx(math.degrees(math.atan2(5, 12)) - 22.5, abs=1e-9)
     assert best == pytest.approx(0.1199, abs=1e-4)
-    # Centred on full scale: 13.759 to 16.353 drops (12, 5), and 22.5 deg is left between
-    # (14, 6) at 23.199 and (15, 6) at 21.801, both atan(6/14) - 22.5 = 0.699 off.
+    # Centred on full scale: 13.759 to 16.353 drops (-12, 5), and 22.5 deg is left between
+    # (-14, 6) at 23.199 and (-15, 6) at 21.801, both atan(6/14) - 22.5 = 0.699 off.
     centred, _ = study.worst_ipe(POINTS, 1.5, 5, study.window_top("centred_on_full_scale", 1.5))
     assert centred == pytest.approx(math.degrees(math.atan2(6, 14)) - 22.5, abs=1e-9)
     assert centred == pytest.approx(0.6986, abs=1e-4)
