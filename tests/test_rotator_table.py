@@ -96,7 +96,8 @@ def test_equal_phases_go_to_the_middle_of_the_window(order):
 
 
 @pytest.mark.parametrize("points, window", [([], 1.5), ([1 + 1j, float("nan")], 1.5), ([[1, 2], [3, 4]], 1.5),
-                                            (["a", "b"], 1.5), (POINTS, 0), (POINTS, -1.5), (POINTS, "1.5"),
+                                            (["a", "b"], 1.5), ([str(point) for point in POINTS], 1.5), (POINTS > 0, 1.5),
+                                            ([None, 1j], 1.5), (POINTS, 0), (POINTS, -1.5), (POINTS, "1.5"),
                                             (POINTS, None)])
 def test_garbled_input_fails(points, window):
     with pytest.raises(selection.SelectionError):
@@ -150,6 +151,9 @@ def replace_field(lines, entry, column, value):
     (lambda lines: replace_field(lines, 2, "dq", "1001"), "5-bit"),
     (lambda lines: replace_field(lines, 2, "gain_i", "x"), "entry 2"),
     (lambda lines: replace_field(lines, 2, "phase_deg", "12.5"), "phase and amplitude"),
+    (lambda lines: replace_field(lines, 2, "phase_deg", "nan"), "phase and amplitude"),
+    (lambda lines: replace_field(lines, 2, "amplitude", "nan"), "phase and amplitude"),
+    (lambda lines: replace_field(lines, 2, "target_deg", "nan"), "target"),
     (lambda lines: replace_field(lines, 2, "entry", "3"), "numbered 3"),
     (lambda lines: replace_field(lines, 2, "target_deg", "10.00"), "target"),
     (lambda lines: lines[:10] + [lines[10] + ",0"] + lines[11:], "fields"),

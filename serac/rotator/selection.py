@@ -72,7 +72,7 @@ def _choose(amplitudes, phases, targets, top, window_db):
     bottom = top * 10 ** (-window_db / 20)
     inside = numpy.flatnonzero((amplitudes >= bottom * (1 - TIE)) & (amplitudes <= top * (1 + TIE)))
     half_step = 180.0 / len(targets)
-    middle = numpy.sqrt(top * bottom)
+    spread = numpy.abs(numpy.log10(amplitudes[inside] / numpy.sqrt(top * bottom)))
 
     indices, errors, missing = [], [], []
     for number, target in enumerate(targets):
@@ -85,7 +85,6 @@ def _choose(amplitudes, phases, targets, top, window_db):
             continue
         closest = numpy.min(numpy.abs(error[near]))
         tied = near & (numpy.abs(error) <= closest + TIE)
-        spread = numpy.abs(numpy.log10(amplitudes[inside] / middle))
         pick = min(numpy.flatnonzero(tied), key=lambda position: (spread[position], inside[position]))
         indices.append(int(inside[pick]))
         errors.append(float(error[pick]))
@@ -93,10 +92,11 @@ def _choose(amplitudes, phases, targets, top, window_db):
 
 
 def _points(points):
-    try:
-        array = numpy.asarray(points, dtype=complex)
-    except (TypeError, ValueError):
-        raise SelectionError("the constellation must be a list of complex numbers") from None
+    array = numpy.asarray(points)
+    # numpy would read "1+2j" as a number, so anything not numeric is refused first
+    if array.dtype.kind not in "iufc":
+        raise SelectionError("the constellation must be a list of complex numbers")
+    array = array.astype(complex)
     if array.ndim != 1 or array.size == 0:
         raise SelectionError("the constellation must be a non-empty list of complex numbers")
     if not numpy.all(numpy.isfinite(array)):

@@ -100,13 +100,13 @@ def read(path=PATH):
         if entry != number:
             raise TableError(f"{where}: numbered {entry}")
         item = Entry(entry, code_i, code_q, gain_i, gain_q, phase_deg, amplitude)
-        if abs(target - item.target_deg) > 1e-6:
+        if not abs(target - item.target_deg) <= 1e-6:
             raise TableError(f"{where}: target {target} deg, expected {item.target_deg} deg")
         if (codes.axis_gain(code_i), codes.axis_gain(code_q)) != (gain_i, gain_q):
             raise TableError(f"{where}: di {fields['di']} and dq {fields['dq']} do not give gains {gain_i}, {gain_q}")
         point = codes.phasor(gain_i, gain_q)
-        if abs(phase.wrap(math.degrees(math.atan2(point.imag, point.real)) - phase_deg)) > 1e-3 \
-                or abs(abs(point) - amplitude) > 1e-3:
+        phase_error = abs(phase.wrap(math.degrees(math.atan2(point.imag, point.real)) - phase_deg))
+        if not (phase_error <= 1e-3 and abs(abs(point) - amplitude) <= 1e-3):
             raise TableError(f"{where}: phase and amplitude do not match gains {gain_i}, {gain_q}")
         entries.append(item)
     return entries
