@@ -103,9 +103,11 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
             return devices["reference"]
         return devices["unit"]
 
-    # tracks of every row: the source nearest, then the drains in one fixed order
-    order = [net for pair in zip(left_nets, right_nets) for net in pair] + [reference_net]
-    tracks = [[source] + [net for net in order if net in row] for row in grid]
+    # tracks of every row: the source nearest, the I drains, the reference, the Q drains in the
+    # reverse order and a grounded shield, so that each I track and its Q twin sit in mirrored
+    # surroundings and facing bundles are shielded from each other
+    order = list(left_nets) + [reference_net] + list(reversed(right_nets))
+    tracks = [[source] + [net for net in order if net in row] + [source] for row in grid]
 
     # row heights, from the bottom dummy row's Activ
     base = [0.0] * rows
@@ -276,7 +278,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
         router.via(gate, "Via2", gate_x, gate_y, horizontal_below=True)
 
     # side columns: every drain column spans the same height, down to the exit
-    drain_tops = [track_y(row, index) for row in range(rows) for index in range(1, len(tracks[row]))]
+    drain_tops = [track_y(row, index) for row in range(rows) for index in range(1, len(tracks[row]) - 1)]
     column_top = max(drain_tops)
     record = RowRecord(cell=name, kind="mirror", pattern=[list(row) for row in grid],
                        boundary=(-half, inner_bottom, half, inner_top))
@@ -322,7 +324,8 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
         x = column_x(column)
         router.strap_m3(source, x, low_exit + STRAP_END, high_exit - STRAP_END, width=GROUND_WIDTH)
         for row in range(rows):
-            router.via(source, "Via2", x, track_y(row, 0), horizontal_below=True)
+            for index in (0, len(tracks[row]) - 1):
+                router.via(source, "Via2", x, track_y(row, index), horizontal_below=True)
         for y in (ring_low, ring_high, tie_y):
             router.via_stack(source, x, y, "Metal1", "Metal3")
         record.exits.append({"net": source, "x": x, "start": low_exit, "end": low_exit})
