@@ -18,9 +18,10 @@ def cells_of(family, root=params.ROOT):
     return [entry["name"] for entry in params.load(family, root)["cell"]]
 
 
-def draw_layout(family, name, out_dir, root=params.ROOT):
+def draw_layout(family, name, out_dir, root=params.ROOT, **options):
+    """Draw cell NAME of FAMILY into OUT_DIR with its record; OPTIONS go to the generator."""
     layout = pcells.new_layout()
-    top, record = LAYOUTS[family](layout, name, root)
+    top, record = LAYOUTS[family](layout, name, root, **options)
     os.makedirs(out_dir, exist_ok=True)
     gds = os.path.join(out_dir, f"{name}.gds")
     # write the top cell and what it instantiates, nothing left over

@@ -14,6 +14,7 @@ import json
 import os
 import sys
 from collections import Counter
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -168,6 +169,105 @@ def _labels(top, layout):
     return found
 
 
+@dataclass
+class Finger:
+    x: float        # gate centre in database units
+    y: float
+    group: str      # drain net, by its label, or VSS for a dummy
+
+
+def mirror_fingers(layout, top, instance):
+    """Every gate finger of INSTANCE, with the net of its drain.
+
+    A finger's two diffusion sides are traced through contacts and metal to a net; the side
+    that is not VSS is its drain, and a finger with VSS on both sides is a dummy.  A drain is
+    named by the Metal3 label on its net, or 'unlabelled N' without one.
+    """
+    flat_layout = layout.dup()
+    flat_top = flat_layout.cell(top.name)
+    flat_top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
+    layers = {}
+    for name in WIRING + ["Activ", "GatPoly", "Cont"]:
+        index = _layer(flat_layout, name)
+        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    gates = layers["Activ"] & layers["GatPoly"]
+    layers["diffusion"] = layers["Activ"] - layers["GatPoly"]
+    l2n.register(layers["diffusion"], "diffusion")
+    for name in WIRING + ["GatPoly", "Cont", "diffusion"]:
+        l2n.connect(layers[name])
+    for name in ("GatPoly", "diffusion", "Metal1"):
+        l2n.connect(layers["Cont"], layers[name])
+    for index, via in enumerate(VIAS):
+        l2n.connect(layers[METALS[index]], layers[via])
+        l2n.connect(layers[via], layers[METALS[index + 1]])
+    l2n.extract_netlist()
+
+    labels = {}
+    index = _layer(flat_layout, "Metal3.text")
+    if index is not None:
+        for shape in flat_top.shapes(index).each():
+            if shape.is_text():
+                net = l2n.probe_net(layers["Metal3"], db.Point(shape.text_pos.x, shape.text_pos.y))
+                if net is not None:
+                    labels[net.cluster_id] = shape.text_string
+
+    window = db.Region(instance.bbox())
+    fingers = []
+    step = 20  # database units beyond the finger's edge, inside its diffusion
+    for polygon in (gates & window).merged().each():
+        box = polygon.bbox()
+        middle = (box.bottom + box.top) // 2
+        sides = []
+        for x in (box.left - step, box.right + step):
+            net = l2n.probe_net(layers["diffusion"], db.Point(x, middle))
+            sides.append(None if net is None else labels.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
+        if None in sides:
+            raise InputError(f"the finger at {_um(box, layout.dbu)} has no diffusion on one side")
+        drains = [side for side in sides if side != "VSS"]
+        if len(drains) > 1:
+            raise InputError(f"the finger at {_um(box, layout.dbu)} has no VSS side ({sides[0]}, {sides[1]})")
+        fingers.append(Finger((box.left + box.right) / 2, (box.bottom + box.top) / 2, drains[0] if drains else "VSS"))
+    return fingers
+
+
+def judge_placement(fingers, matched, axis):
+    """Findings of a mirror's placement: every group centred, and each matched pair mirrored.
+
+    The centre is that of all fingers, dummies included.  A group's centroid may miss it by one
+    database unit in x and in y; each finger of a matched pair's first net must have one of the
+    second within one unit of its reflection about AXIS (database units).
+    """
+    findings = []
+    if not fingers:
+        return [("centroid", "the mirror has no gate fingers")]
+    centre_x = (min(f.x for f in fingers) + max(f.x for f in fingers)) / 2
+    centre_y = (min(f.y for f in fingers) + max(f.y for f in fingers)) / 2
+    groups = {}
+    for finger in fingers:
+        if finger.group != "VSS":
+            groups.setdefault(finger.group, []).append(finger)
+    if not groups:
+        findings.append(("centroid", "the mirror has only dummies"))
+    for group, members in sorted(groups.items()):
+        dx = sum(f.x for f in members) / len(members) - centre_x
+        dy = sum(f.y for f in members) / len(members) - centre_y
+        if abs(dx) > 1 or abs(dy) > 1:
+            findings.append(("centroid", f"group {group} of {len(members)} fingers is centred ({dx:+.1f}, {dy:+.1f}) "
+                                         f"database units off the array centre"))
+    for first, second in matched:
+        if first not in groups or second not in groups:
+            continue
+        reflected = sorted((2 * axis - f.x, f.y) for f in groups[first])
+        others = sorted((f.x, f.y) for f in groups[second])
+        unmatched = [point for point in reflected
+                     if not any(abs(point[0] - x) <= 1 and abs(point[1] - y) <= 1 for x, y in others)]
+        if len(reflected) != len(others) or unmatched:
+            findings.append(("centroid", f"{second} is no mirror image of {first}: {len(reflected)} against "
+                                         f"{len(others)} fingers, {len(unmatched)} without a twin"))
+    return findings
+
+
 def check_cell(record, layout, top):
     """Findings (rule, message) of one cell; an empty list is a pass."""
     findings = []
@@ -299,6 +399,20 @@ def check_cell(record, layout, top):
                 if difference > TOLERANCE:
                     findings.append(("match", f"{first}/{second} inside {box_name} differ by {100 * difference:.1f} % "
                                               f"in {quantity} ({a:.2f} against {b:.2f} {scale})"))
+    # mirrors: every group centred and every I group the mirror image of its Q twin, measured
+    # on the drawn gates
+    for name, instance in sorted(primitives.items()):
+        if kinds[name] != "mirror":
+            continue
+        try:
+            fingers = mirror_fingers(layout, top, instance)
+        except InputError as error:
+            findings.append(("centroid", f"{name}: {error}"))
+            continue
+        matched = [pair for pair in record["matched"]
+                   if any(f.group == pair[0] for f in fingers) or any(f.group == pair[1] for f in fingers)]
+        findings += [(rule, f"{name}: {message}")
+                     for rule, message in judge_placement(fingers, matched, record["axis"] / unit)]
     return findings
 
 
