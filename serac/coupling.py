@@ -17,6 +17,7 @@ from decimal import Decimal, DecimalException
 from serac import build, measure
 
 BUDGET = 0.2e-15  # F, abs(C_diff) of one selector cell
+TWIN_TOLERANCE = 0.01  # relative, between the wiring capacitances of two twin nets
 MISS_KEY = "serac:miss:coupling_"
 PAIRS = (("INP", "OUTP"), ("INN", "OUTN"), ("INP", "OUTN"), ("INN", "OUTP"))
 
@@ -249,6 +250,41 @@ def differential_coupling(netlist):
     sums = {pair: netlist._sum(*pair) for pair in PAIRS}
     difference = (sums[PAIRS[0]] + sums[PAIRS[1]] - sums[PAIRS[2]] - sums[PAIRS[3]]) / 2
     return float(difference), {pair: float(value) for pair, value in sums.items()}
+
+
+def net_capacitance(netlist, net):
+    """Sum of every capacitor with one end on NET, in farad."""
+    if not netlist.has_net(net):
+        raise CouplingError(f"{netlist.name} has no net {net}")
+    key = net.lower()
+    return float(sum((value for pair, value in netlist.capacitances.items() if key in pair and pair[0] != pair[1]),
+                     Decimal(0)))
+
+
+def judge_twins(netlist, pairs, tolerance=TWIN_TOLERANCE):
+    """Each pair of twin nets must carry the same wiring capacitance within TOLERANCE.
+
+    The difference is taken relative to the larger of the two, and the judgement names the
+    pair that differs most.
+    """
+    if not pairs:
+        raise CouplingError("no twin nets to compare")
+    worst_name, worst = None, -1.0
+    figures = {}
+    for first, second in pairs:
+        a, b = net_capacitance(netlist, first), net_capacitance(netlist, second)
+        if max(a, b) <= 0:
+            raise CouplingError(f"{first} and {second} carry no capacitance")
+        difference = abs(a - b) / max(a, b)
+        figures[f"{first}/{second}"] = difference
+        if difference > worst:
+            worst_name, worst = f"{first}/{second}", difference
+    judgement = measure.Judgement({"worst": worst})
+    if worst > tolerance:
+        judgement.failures.append(f"{worst_name} differ by {worst:.2%} in wiring capacitance, more than "
+                                  f"{tolerance:.0%}")
+    judgement.figures.update(figures)
+    return judgement
 
 
 def judge_coupling(c_diff, budget=BUDGET):

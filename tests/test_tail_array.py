@@ -1,11 +1,12 @@
 """Tail array: the computed 2D pattern, and its placement measured on the drawn gates."""
 
 import json
+import os
 
 import klayout.db as db
 import pytest
 
-from serac import layout_check, params
+from serac import coupling, layout_check, params
 from serac.build import draw_layout
 from serac.cells import tail_array
 from serac.layout_check import Finger, judge_placement
@@ -224,3 +225,55 @@ def test_record_names_the_mirror_and_its_pairs(drawn):
     kinds = {entry["role"]: entry["kind"] for entry in record["instances"]}
     assert kinds["mirror"] == "mirror" and kinds["mirror_ring"] == "ring"
     assert ["TI3A", "TQ3A"] in record["matched"] and len(record["matched"]) == 6
+
+
+# wiring capacitance of the twin tail nets, read from extracted netlists
+def netlist(capacitors):
+    lines = [".subckt twins TI0 TQ0 TI1 TQ1 VSS"]
+    lines += [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(capacitors)]
+    return coupling.read_netlist("\n".join(lines + [".ends", ""]))
+
+
+@pytest.mark.parametrize("q_value, fails", [("99.1f", False), ("98.9f", True), ("100.9f", False), ("101.1f", True)])
+def test_twin_limit_is_one_percent_either_way(q_value, fails):
+    found = coupling.judge_twins(netlist([("TI0", "VSS", "100f"), ("TQ0", "VSS", q_value)]), [["TI0", "TQ0"]])
+    assert found.passed != fails
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_twin_pair_is_named_in_either_order(order):
+    pairs = [["TI0", "TQ0"], ["TI1", "TQ1"]]
+    capacitors = [("TI0", "VSS", "100f"), ("TQ0", "VSS", "97f"), ("TI1", "VSS", "100f"), ("TQ1", "VSS", "95f")]
+    found = coupling.judge_twins(netlist(capacitors), pairs[order:] + pairs[:order])
+    assert not found.passed and found.failures[0].startswith("TI1/TQ1 differ by 5.00%")
+
+
+def test_coupling_between_twins_counts_for_both():
+    found = coupling.judge_twins(netlist([("TI0", "TQ0", "50f"), ("TI0", "VSS", "10f"), ("TQ0", "VSS", "10f")]),
+                                 [["TI0", "TQ0"]])
+    assert found.passed and coupling.net_capacitance(netlist([("TI0", "TQ0", "50f")]), "TI0") == pytest.approx(50e-15)
+
+
+@pytest.mark.parametrize("capacitors, pairs", [
+    ([("TI0", "VSS", "1f")], [["TI0", "TQ5"]]),     # a net the netlist does not have
+    ([("TI0", "VSS", "1f")], [["TI1", "TQ1"]]),     # twins with no capacitance
+    ([("TI0", "VSS", "1f")], []),                   # nothing to compare
+])
+def test_twin_inputs_that_cannot_be_judged_fail(capacitors, pairs):
+    with pytest.raises(coupling.CouplingError):
+        coupling.judge_twins(netlist(capacitors), pairs)
+
+
+def test_garbled_netlist_is_refused():
+    with pytest.raises(coupling.CouplingError):
+        coupling.read_netlist(".subckt twins TI0 TQ0\nC0 TI0 TQ0 lots\n.ends\n")
+
+
+def test_extracted_twins_carry_equal_wiring():
+    # the netlist that `make extracted` writes for the sign-off
+    path = os.path.join(params.ROOT, "build", "extracted", "tail_array.spice")
+    extracted = coupling.read_netlist_file(path)
+    record = json.loads(open(os.path.join(params.ROOT, "build", "gds", "tail_array.json")).read())
+    found = coupling.judge_twins(extracted, record["matched"])
+    print(found)
+    assert found.passed, str(found)
