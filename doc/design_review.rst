@@ -82,7 +82,9 @@ Findings
      - The fault patches the generator and the schematic template together. The selector
        cells already draw both from one parameter set (``cells/selector.toml``), which such a
        patch can change once.
-     - Not built yet: fault ``weight4_tail_halved`` comes with the tail array (step 3).
+     - Not built yet. The tail array draws every group from ``cells/tail_array.toml``, like
+       the selector cells, but the fault ``weight4_tail_halved`` must fail the IPE row, so it
+       comes with the phase bench (step 3). It is named in the pending row of the whole block.
    * - R9
      - A layout check that found instances by cell name passed a flattened or renamed GDS,
        and equal lengths per layer passed an L-shaped route against its transpose.
@@ -98,9 +100,11 @@ Findings
        the array centre.
      - low
      - Every unit is split into two halves placed point-symmetric about the centre.
-     - The rows of the selector cells already place halves, and
-       ``tests/test_placement.py`` measures every group's centroid on the drawn layout. The
-       2D tail array and its centroid test come in step 3.
+     - ``tests/test_placement.py`` measures every group's centroid on the drawn rows of the
+       selector cells. The 2D tail array splits its 32 units and its reference into halves
+       (``doc/tail_array.rst``), and ``make check-layout`` measures every group's centroid on
+       the drawn gates to one database unit. ``tests/test_tail_array.py`` holds it on the
+       array and makes it fail on tampered grids.
    * - C1
      - The duty bench drives cml2cmos alone at a common mode no document sets. In the block
        the comparator sits DC coupled on OUTP and OUTN, about VDD - 0.4 V, so a pair sized

@@ -277,3 +277,10 @@ def test_extracted_twins_carry_equal_wiring():
     found = coupling.judge_twins(extracted, record["matched"])
     print(found)
     assert found.passed, str(found)
+
+
+def test_documented_grid_is_the_computed_one():
+    text = open(os.path.join(params.ROOT, "doc", "tail_array.rst")).read()
+    grid = tail_array.grid_of(params.cell_params("tail_array", "tail_array"))
+    block = "\n".join("   " + line for line in tail_array.grid_text(grid).splitlines())
+    assert block in text

@@ -42,6 +42,15 @@ def grid_of(p):
     return tail_grid(groups, p["placement"]["rows"], REFERENCE)
 
 
+def grid_text(grid):
+    """The grid as text, top row first, with the row number in front and -- for a dummy."""
+    lines = []
+    for index in reversed(range(len(grid))):
+        names = " ".join(f"{name or '--':5s}" for name in grid[index]).rstrip()
+        lines.append(f"{index}  {names}")
+    return "\n".join(lines)
+
+
 def build(layout, name, root=params.ROOT, grid=None):
     """Draw tail array NAME into LAYOUT and return (top cell, record dict).
 
