@@ -21,13 +21,15 @@ class MeasureError(ValueError):
 class Judgement:
     figures: dict
     failures: list = field(default_factory=list)
+    worst: dict = field(default_factory=dict)  # figure name: the case that gave it
 
     @property
     def passed(self):
         return not self.failures
 
     def __str__(self):
-        figures = ", ".join(f"{name} = {value:.6g}" for name, value in self.figures.items())
+        figures = ", ".join(f"{name} = {value:.6g}" + (f" at {self.worst[name]}" if name in self.worst else "")
+                            for name, value in self.figures.items())
         if self.passed:
             return f"pass ({figures})"
         return f"fail: {'; '.join(self.failures)} ({figures})"

@@ -31,4 +31,4 @@ The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all serve
 | `benches/` | ngspice decks |
 | `signoff/` | `rotator.toml`, the locked specification `rotator.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/cases/` for our own inputs, `tests/fixtures/` for outside files and `tests/faults/` for the planted faults |
-| `doc/` | design notes (the selector cells, the code table, the quantisation study) and `design_review.rst` |
+| `doc/` | design notes (the selector cells, the code table, the quantisation study, the tail currents) and `design_review.rst` |
