@@ -74,7 +74,12 @@ Findings
      - medium
      - A replica of the switch and pair source in the reference leg, sized at ss, -40 C and
        1.14 V, and ss at 125 C among the crossings.
-     - Not built yet: the dc bench and the crossing runs (steps 3 and 6).
+     - The tail array has the replica leg (``doc/tail_array.rst``). ``tests/test_tail_dc.py``
+       runs it under the schematic selector cells at tt, mos_ss, mos_ff and the crossings
+       mos_ss at -40 C and at 125 C, both at 1.14 V. Every group is within 5 % of its nominal
+       current (worst +4.2 % at mos_ff) and every tail's VDS is above its saturation voltage
+       (least margin 15.4 mV at mos_ss, 125 C). The figures are in ``doc/tail_bias.rst``. The
+       dc bench of the assembled rotator and the other crossings come later (steps 3 and 6).
    * - R8
      - A halved-tail fault that patched only the layout generator would fail LVS before the
        IPE row was ever simulated.

@@ -112,5 +112,12 @@ itself.
 ``test_mismatch_limits`` judges every sample by the nominal and headroom limits, and reports
 the ratio error without judging it. Every sample keeps its headroom (least 77.1 mV, TQ0 at
 seed 18). 12 of the 40 samples put a group beyond the 5 % nominal limit, the worst being TQX
-at +9.26 % (seed 10), and this test fails. The worst ratio error, reported only, is 6.51 % (TIX,
-seed 3).
+at +9.26 % (seed 10). The worst ratio error, reported only, is 6.51 % (TIX, seed 3).
+
+This case stays in as the listed miss ``serac:miss:tail_mismatch_nominal`` in
+``signoff/pending``. While the row stands the test expects the samples to fail, and it fails
+once they all pass, so that the row is removed. Most of the spread comes from the reference
+leg, which moves every group of a sample together: it sets the block's current, and with it the
+output amplitude and common mode, but not the ratios that set the phase. The reference's area
+is fixed at 0.4 of a unit by IBIAS and the unit current, so a smaller spread needs a larger
+bias current or a reference at a lower current density, and neither has been tried.

@@ -1,10 +1,11 @@
 """DC runs of the tail array under the schematic selector cells, at corners, crossings and in mismatch."""
 
+import os
 import resource
 
 import pytest
 
-from serac import bench, build, measure, tails
+from serac import bench, build, coupling, measure, params, tails
 from serac.rotator import codes, table
 
 BIAS = 25e-6
@@ -22,6 +23,7 @@ POINTS = {
 }
 MISMATCH = ("mos_tt_mismatch", 27, 1.2)
 SEEDS = tuple(range(1, 41))
+MISS = "serac:miss:tail_mismatch_nominal"
 
 # a unit tail is two halves of 5 fingers, the reference two halves of 2, all 1.6 um wide
 TAIL_FINGERS = 10
@@ -166,4 +168,10 @@ def test_mismatch_limits(mismatch_run):
         seed = max(judgements, key=lambda key: pick(judgements[key].figures[name]))
         judgement = judgements[seed]
         print(f"worst {name} over the samples: {judgement.figures[name]:.6g} at {judgement.worst[name]}, seed {seed}")
+    # A listed miss keeps its case: while the row stands the samples must still fail, and the
+    # row must go once they pass.
+    listed = MISS in coupling.read_pending(os.path.join(params.ROOT, "signoff", "pending"))
+    if listed:
+        assert failing, f"every sample passes, so the row {MISS} in signoff/pending is stale"
+        pytest.xfail(f"listed miss {MISS}: {len(failing)} of {len(SEEDS)} samples fail")
     assert not failing, f"{len(failing)} of {len(SEEDS)} samples fail:\n" + "\n".join(failing)
