@@ -16,15 +16,6 @@ SUPPLY = 1.2
 COMMON_MODE = 1.0
 
 
-def select_levels(axis, code):
-    digits = codes.bits(code)
-    levels = []
-    for index in range(4):
-        levels += [(f"S{axis}{index}", SUPPLY * digits[index]), (f"SB{axis}{index}", SUPPLY * (1 - digits[index]))]
-    levels += [(f"DX{axis}", SUPPLY * digits[4]), (f"DXB{axis}", SUPPLY * (1 - digits[4]))]
-    return levels
-
-
 def render_bench(entries, folder):
     netlists = [build.render_netlist("selector", name, folder) for name in build.cells_of("selector")]
     core = build.render_netlist("rotator", "rotator_core", folder)
@@ -34,7 +25,7 @@ def render_bench(entries, folder):
     weights = {name: params.cell_params("selector", name)["cell"]["weight"] for name in build.cells_of("selector")}
     tails = [(nodes[0], weights[cell] * unit) for _, nodes, cell in instances if cell in weights]
     rows = [{"number": item.entry, "gain_i": item.gain_i, "gain_q": item.gain_q,
-             "levels": select_levels("I", item.code_i) + select_levels("Q", item.code_q)} for item in entries]
+             "levels": codes.select_levels("I", item.code_i, SUPPLY) + codes.select_levels("Q", item.code_q, SUPPLY)} for item in entries]
     selects = [port for port, _ in rows[0]["levels"]]
 
     wired = {"IP", "IN", "QP", "QN", "OUTP", "OUTN", "VDD", "VSS", *selects, *(port for port, _ in tails)}

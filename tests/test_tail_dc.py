@@ -30,15 +30,6 @@ TAIL_FINGERS = 10
 REFERENCE_FINGERS = 4
 
 
-def select_levels(axis, code, supply):
-    digits = codes.bits(code)
-    levels = []
-    for index in range(4):
-        levels += [(f"S{axis}{index}", supply * digits[index]), (f"SB{axis}{index}", supply * (1 - digits[index]))]
-    levels += [(f"DX{axis}", supply * digits[4]), (f"DXB{axis}", supply * (1 - digits[4]))]
-    return levels
-
-
 def render_bench(folder, corner, temperature, supply, seeds=()):
     """The DC deck of one point, one sample per seed or a single run without seeds."""
     selector_cells = build.cells_of("selector")
@@ -58,7 +49,7 @@ def render_bench(folder, corner, temperature, supply, seeds=()):
     assert sorted(nodes[0] for _, nodes, _ in instances if nodes[0].startswith("T")) == sorted(group_ports)
 
     entry = table.read()[0]
-    levels = select_levels("I", entry.code_i, supply) + select_levels("Q", entry.code_q, supply)
+    levels = codes.select_levels("I", entry.code_i, supply) + codes.select_levels("Q", entry.code_q, supply)
     if seeds:
         samples = [{"seed": seed, "suffix": f"_{index}"} for index, seed in enumerate(seeds)]
     else:

@@ -12,12 +12,13 @@ side, so that no input couples straight into an output.
 import klayout.db as db
 
 from serac import draw, params
+from serac.cells import place_in_ring
 from serac.primitives.abba_pair import draw_abba_pair
-from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL, draw_ring
+from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL
 from serac.primitives.rppd_pair import draw_rppd_pair
 from serac.primitives.unit_array import draw_unit_array
 from serac.router import STRAP_END, Router, RoutingError
-from serac.tech import TRACK_PITCH, dbu
+from serac.tech import TRACK_PITCH
 
 # Metal3 columns, as multiples of the track pitch from the axis.  VM leaves the midpoint on
 # columns -1 and 1, above the switch array, because CD passes it on the axis.
@@ -111,19 +112,14 @@ def build(layout, name, root=params.ROOT):
     ring_nets = []
     cursor = 0.0
     for role, (cell, row) in _primitives(layout, name, p, half_width):
-        ring_cell, outer = draw_ring(layout, f"{cell.name}_ring", row.boundary)
-        shift = cursor - outer[1]
-        for placed in (cell, ring_cell):
-            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(0, dbu(shift))))
-        record["instances"].append({"name": cell.name, "kind": row.kind, "role": role, "ring": ring_cell.name})
-        record["instances"].append({"name": ring_cell.name, "kind": "ring", "role": f"{role}_ring"})
+        shift, ring_top = place_in_ring(layout, top, record, role, cell, row, cursor)
         for exit_ in row.exits:
             exits.append({**exit_, "start": exit_["start"] + shift, "end": exit_["end"] + shift})
             router.claim("Metal3", exit_["net"], exit_["x"] - 0.1, min(exits[-1]["start"], exits[-1]["end"]),
                          exit_["x"] + 0.1, max(exits[-1]["start"], exits[-1]["end"]))
         rings.append((row.boundary[1] + shift, row.boundary[3] + shift))
         ring_nets.append({exit_["net"] for exit_ in row.exits})
-        cursor = outer[3] + shift + RING_GAP
+        cursor = ring_top + RING_GAP
     cell_top = cursor - RING_GAP + EDGE
     cell_bottom = -EDGE
 

@@ -6,15 +6,13 @@ come the replica switch and the replica pair source, stacked on the axis with th
 drain, and the gate net joins the pair's drain in the gap below them.
 """
 
-import klayout.db as db
-
 from serac import draw, params
+from serac.cells import place_in_ring
 from serac.placement import tail_grid
-from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL, draw_ring
+from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL
 from serac.primitives.row import Exit, Group, draw_row
 from serac.primitives.tail_mirror import draw_tail_mirror
 from serac.router import STRAP_END, Router, RoutingError
-from serac.tech import TRACK_PITCH, dbu
 
 REFERENCE = "REFD"
 GATE = "IBIAS"
@@ -72,11 +70,7 @@ def build(layout, name, root=params.ROOT, grid=None):
     # mirror and its ring
     mirror, mirror_row = draw_tail_mirror(layout, f"{name}__mirror", grid, tail, reference, REFERENCE, GATE, "VSS",
                                           left, right, height)
-    ring, ring_outer = draw_ring(layout, f"{mirror.name}_ring", mirror_row.boundary)
-    for placed in (mirror, ring):
-        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(0, 0)))
-    record["instances"].append({"name": mirror.name, "kind": "mirror", "role": "mirror", "ring": ring.name})
-    record["instances"].append({"name": ring.name, "kind": "ring", "role": "mirror_ring"})
+    place_in_ring(layout, top, record, "mirror", mirror, mirror_row)
     exits = {}
     for exit_ in mirror_row.exits:
         exits.setdefault(exit_["net"], []).append(exit_)
@@ -104,16 +98,11 @@ def build(layout, name, root=params.ROOT, grid=None):
     row_exits = []
     row_rings = []
     for role, (cell, row) in rows:
-        row_ring, outer = draw_ring(layout, f"{cell.name}_ring", row.boundary)
-        shift = cursor - outer[1]
-        for placed in (cell, row_ring):
-            top.insert(db.CellInstArray(placed.cell_index(), db.Trans(0, dbu(shift))))
-        record["instances"].append({"name": cell.name, "kind": row.kind, "role": role, "ring": row_ring.name})
-        record["instances"].append({"name": row_ring.name, "kind": "ring", "role": f"{role}_ring"})
+        shift, ring_top = place_in_ring(layout, top, record, role, cell, row, cursor)
         for exit_ in row.exits:
             row_exits.append({**exit_, "start": exit_["start"] + shift, "end": exit_["end"] + shift})
         row_rings.append((row.boundary[1] + shift, row.boundary[3] + shift))
-        cursor = outer[3] + shift + RING_GAP
+        cursor = ring_top + RING_GAP
     cell_top = cursor - RING_GAP + EDGE
     cell_bottom = low_exit - EDGE
 

@@ -19,7 +19,7 @@ from serac import draw, pcells
 from serac.primitives.guard_ring import ACTIVE_WIDTH, METAL_WIDTH as RING_METAL
 from serac.primitives.row import RowRecord
 from serac.router import STRAP_END, Router, RoutingError
-from serac.tech import RULES, TRACK_PITCH, WIRE_WIDTH, dbu
+from serac.tech import RULES, TRACK_PITCH, dbu
 
 STRIP = RULES["V1.a"] + 2 * RULES["V1.c"]   # Metal1 that holds a Via1
 ISLAND_GAP = 0.27                             # Activ to Activ, keeps the widened end strips apart

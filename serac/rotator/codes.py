@@ -68,3 +68,13 @@ def phasor(gain_i, gain_q):
 # every valid (I code, Q code), I first
 VALID_CODES = tuple(code for code in range(CODES) if code != REFUSED_CODE)
 PAIRS = tuple((code_i, code_q) for code_i in VALID_CODES for code_q in VALID_CODES)
+
+
+def select_levels(axis, code, supply):
+    """Levels of the select lines of AXIS for CODE: S and SB of bits 0 to 3, then DX and DXB."""
+    digits = bits(code)
+    levels = []
+    for index in range(4):
+        levels += [(f"S{axis}{index}", supply * digits[index]), (f"SB{axis}{index}", supply * (1 - digits[index]))]
+    levels += [(f"DX{axis}", supply * digits[4]), (f"DXB{axis}", supply * (1 - digits[4]))]
+    return levels
