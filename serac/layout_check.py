@@ -256,7 +256,11 @@ def judge_placement(fingers, matched, axis):
             findings.append(("centroid", f"group {group} of {len(members)} fingers is centred ({dx:+.1f}, {dy:+.1f}) "
                                          f"database units off the array centre"))
     for first, second in matched:
+        if first not in groups and second not in groups:
+            continue
         if first not in groups or second not in groups:
+            absent, present = (first, second) if first not in groups else (second, first)
+            findings.append(("centroid", f"{present} has no twin: {absent} has no fingers in the mirror"))
             continue
         reflected = sorted((2 * axis - f.x, f.y) for f in groups[first])
         others = sorted((f.x, f.y) for f in groups[second])

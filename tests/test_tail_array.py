@@ -96,6 +96,12 @@ def test_pair_with_a_missing_finger_fails():
     assert any("no mirror image" in message and "2 against 1" in message for _, message in found)
 
 
+@pytest.mark.parametrize("pair", [["B", "D"], ["D", "B"]])
+def test_pair_with_an_absent_twin_fails(pair):
+    found = judge_placement(square(balanced()), [pair], 150)
+    assert ("centroid", "B has no twin: D has no fingers in the mirror") in found
+
+
 @pytest.mark.parametrize("fingers", [[], [Finger(0, 0, "VSS"), Finger(100, 0, "VSS")]])
 def test_empty_or_dummy_mirror_fails(fingers):
     assert judge_placement(fingers, [], 0) != []
