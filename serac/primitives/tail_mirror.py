@@ -111,7 +111,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
 
     # row heights, from the bottom dummy row's Activ
     base = [0.0] * rows
-    y = DUMMY_GAP + 1.0 * height
+    y = height + DUMMY_GAP
     for row in range(rows):
         if row % 2 == 0:
             if row:
@@ -149,7 +149,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
     high_exit = inner_top + RING_METAL + EXIT
 
     # islands
-    placed = []   # (row, column, net, island, x of Activ's left edge, mirrored)
+    placed = []   # (row, column, net, island, x of Activ's left edge, mirrored, y of Activ's bottom)
     for row in range(-1, rows + 1):
         for column in range(-1, columns + 1):
             inside = 0 <= row < rows and 0 <= column < columns
@@ -165,7 +165,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
             else:
                 trans = db.Trans(0, False, dbu(left_edge) - box.left, dbu(y_base) - box.bottom)
             cell.insert(db.CellInstArray(device.cell_index(), trans))
-            placed.append((row, column, net, island, left_edge, mirrored, y_base, inside))
+            placed.append((row, column, net, island, left_edge, mirrored, y_base))
 
     def strips_of(island, left_edge, mirrored):
         """(x, role) of every strip, role 'source' for even strips of the PCell's own order."""
@@ -204,7 +204,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
 
     # unit rows: gate bars, strips to the bundle, vias on the tracks
     pad = STRIP_END
-    for row, column, net, island, left_edge, mirrored, y_base, inside in placed:
+    for row, column, net, island, left_edge, mirrored, y_base in placed:
         if not 0 <= row < rows:
             continue
         direction = gate_side(row)
@@ -236,7 +236,7 @@ def draw_tail_mirror(layout, name, grid, tail, reference, reference_net, gate, s
             router.via(strip_net, "Via1", x, track_y(row, track), horizontal_below=False, horizontal_above=True)
 
     # dummy rows: gates outward on a bar that runs into the ring, strips inward onto a bar
-    for row, column, net, island, left_edge, mirrored, y_base, inside in placed:
+    for row, column, net, island, left_edge, mirrored, y_base in placed:
         if 0 <= row < rows:
             continue
         direction = 1 if row >= rows else -1       # the gate side faces the ring
