@@ -52,16 +52,19 @@ replica switch     2 x 0.4 um                     0.13 um     1
 replica pair       2 x 0.6 um                     0.13 um     1
 =================  =============================  ==========  ======
 
-The unit is 16 um by 0.5 um, twice the plan's starting width. At 8 um by 0.5 um our first probe
-runs put the tail's VDS below the model's saturation voltage at mos_ss, 125 C and 1.14 V. The
-reference has the same 1.6 um fingers as the tails, four against the unit's ten, which gives
+The unit is 16 um by 0.5 um, twice the plan's starting width. The sizes were chosen with probe
+decks run by hand before the DC bench existed. Those decks are not in the repository, so their
+figures here are for orientation only, and the committed figures are those of
+``doc/tail_bias.rst``. At 8 um by 0.5 um the probes put the tail's VDS below the model's
+saturation voltage at mos_ss, 125 C and 1.14 V. The reference has the same 1.6 um fingers as the tails, four against the unit's ten, which gives
 the ratio of 25 uA to 62.5 uA. With one 1.6 um finger against one 4 um finger the same probe
 gave 14 % to 21 % more current than the ratio, from narrow-width effects.
 
 The replica switch is one unit's switch scaled by the current ratio (0.4). The replica pair
 source is wider than 0.4 of a unit's pair, because its drain sits at the gate voltage, about
 0.3 V below the real pair drains, and needs a little more width to reach the same source
-voltage. The sizing runs, the corners and crossings, and the mismatch of a unit are in
+voltage. At 0.4 the probes left REFD 16 mV to 53 mV below the tails' drains, mos_ff the worst.
+The bench runs at the corners and crossings, and the mismatch of a unit are in
 ``doc/tail_bias.rst``.
 
 Placement
@@ -153,7 +156,7 @@ TI3A (and between TQ2 and TQ3A). The tail nodes carry the pairs' common-source r
 the LO frequency, so this coupling reaches the other cells' currents. We have not simulated its
 effect on the phase yet. The phase bench on the extracted core will include it. The first
 ordering of the bundles, I and Q tracks interleaved with the source track alone at one end,
-left TQ3A 5 % and TQX 14 % below their I twins, which is why the order is mirrored now.
+left TQ3A 5 % and TQX 14 % below their I twins in the same extraction of that earlier layout, which is why the order is mirrored now.
 
 Not built yet
 -------------
