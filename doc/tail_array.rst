@@ -53,18 +53,18 @@ replica pair       2 x 0.6 um                     0.13 um     1
 =================  =============================  ==========  ======
 
 The unit is 16 um by 0.5 um, twice the plan's starting width. The sizes were chosen with probe
-decks run by hand before the DC bench existed. Those decks are not in the repository, so their
+decks written before the DC bench existed. Those decks are not in the repository, so their
 figures here are for orientation only, and the committed figures are those of
 ``doc/tail_bias.rst``. At 8 um by 0.5 um the probes put the tail's VDS below the model's
-saturation voltage at mos_ss, 125 C and 1.14 V. The reference has the same 1.6 um fingers as the tails, four against the unit's ten, which gives
-the ratio of 25 uA to 62.5 uA. With one 1.6 um finger against one 4 um finger the same probe
+saturation voltage at mos_ss, 125 C and 1.14 V. The reference has the same 1.6 um fingers as
+the tails, four against the unit's ten, which gives the ratio of 25 uA to 62.5 uA. With one 1.6 um finger against one 4 um finger the same probe
 gave 14 % to 21 % more current than the ratio, from narrow-width effects.
 
 The replica switch is one unit's switch scaled by the current ratio (0.4). The replica pair
 source is wider than 0.4 of a unit's pair, because its drain sits at the gate voltage, about
 0.3 V below the real pair drains, and needs a little more width to reach the same source
 voltage. At 0.4 the probes left REFD 16 mV to 53 mV below the tails' drains, mos_ff the worst.
-The bench runs at the corners and crossings, and the mismatch of a unit are in
+The bench runs at the corners and crossings and the mismatch of a unit are described in
 ``doc/tail_bias.rst``.
 
 Placement
