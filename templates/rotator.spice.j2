@@ -1,4 +1,3 @@
-{%- set load = "w=%gu l=%gu m=1 b=0" % (p.load.w, p.load.l) -%}
 * {{ p.cell.name }}: both axes of selector cells on one pair of rppd loads, rendered from cells/rotator.toml
 * Q lags I, and every pair inverts, so the output is -(g_I - j g_Q) in unit gains.
 .subckt {{ p.cell.name }} IP IN QP QN
@@ -18,6 +17,5 @@ X{{ axis }}3B T{{ axis }}3B S{{ axis }}3 SB{{ axis }}3 {{ inputs }} OUTP OUTN VS
 X{{ axis }}X T{{ axis }}X DX{{ axis }} DXB{{ axis }} {{ inputs }} OUTP OUTN VSS selector_x
 {%- endfor %}
 * loads
-XRLP VDD OUTP VSS rppd {{ load }}
-XRLN VDD OUTN VSS rppd {{ load }}
+XL OUTP OUTN VDD VSS loads
 .ends

@@ -18,6 +18,7 @@ COMMON_MODE = 1.0
 
 def render_bench(entries, folder):
     netlists = [build.render_netlist("selector", name, folder) for name in build.cells_of("selector")]
+    loads = build.render_netlist("loads", "loads", folder)
     core = build.render_netlist("rotator", "rotator_core", folder)
     _, ports, instances = bench.read_subcircuit(core)
 
@@ -33,7 +34,7 @@ def render_bench(entries, folder):
     # a pair device of the weight-1 I cell that conducts at entry 1: pair A with D[0] high
     probe = "xi0.xpa1" if codes.bits(entries[0].code_i)[0] else "xi0.xpb2"
     units = round(sum(current for _, current in tails) / unit)
-    deck = bench.render("rotator_schematic.sp.j2", folder, entries=rows, netlists=[*netlists, core], ports=ports,
+    deck = bench.render("rotator_schematic.sp.j2", folder, entries=rows, netlists=[*netlists, loads, core], ports=ports,
                         tails=tails, selects=selects, supply=SUPPLY, common_mode=COMMON_MODE,
                         frequency=f"{FREQUENCY:g}", probe=probe)
     return units, deck

@@ -45,7 +45,7 @@ def render_bench(folder, corner, temperature, supply, seeds=()):
     selectors = [(name, [f"{nodes[0]}_CELL", *nodes[1:]], cell) for name, nodes, cell in instances
                  if cell in selector_cells]
     others = sorted((nodes[0], nodes[1], cell) for _, nodes, cell in instances if cell not in selector_cells)
-    assert others == [("VDD", "OUTN", "rppd"), ("VDD", "OUTP", "rppd")], f"rotator_core also holds {others}"
+    assert others == [("OUTP", "OUTN", "loads")], f"rotator_core also holds {others}"
     assert sorted(nodes[0] for _, nodes, _ in instances if nodes[0].startswith("T")) == sorted(group_ports)
 
     entry = table.read()[0]
