@@ -21,7 +21,7 @@ import klayout.db as db
 from serac.tech import DEVICE_LAYERS, LAYERS, METALS, PARASITICS, VIAS
 
 TOLERANCE = 0.05
-PRIMITIVES = ("pair", "array", "mirror")
+PRIMITIVES = ("pair", "array", "mirror", "resistors")
 KINDS = PRIMITIVES + ("ring",)
 WIRING = METALS + VIAS
 SHOWN = 5  # difference polygons listed per layer before the rest are counted
@@ -272,6 +272,114 @@ def judge_placement(fingers, matched, axis):
     return findings
 
 
+@dataclass
+class Segment:
+    x: float        # body centre in database units
+    y: float
+    width: int      # body size in database units, across and along the current
+    length: int
+    nets: tuple     # the nets of its two heads, bottom first, by their labels
+
+
+def resistor_segments(layout, top, instance):
+    """Every rppd segment of INSTANCE, with the nets of its two heads.
+
+    A segment is a PolyRes body; its heads are the GatPoly beyond the body, traced through
+    contacts and metal to a net, named by the Metal3 label on it or 'unlabelled N' without one.
+    """
+    flat_layout = layout.dup()
+    flat_top = flat_layout.cell(top.name)
+    flat_top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
+    layers = {}
+    for name in WIRING + ["GatPoly", "Cont", "PolyRes"]:
+        index = _layer(flat_layout, name)
+        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    layers["heads"] = layers["GatPoly"] - layers["PolyRes"]
+    l2n.register(layers["heads"], "heads")
+    for name in WIRING + ["heads", "Cont"]:
+        l2n.connect(layers[name])
+    l2n.connect(layers["Cont"], layers["heads"])
+    l2n.connect(layers["Cont"], layers["Metal1"])
+    for index, via in enumerate(VIAS):
+        l2n.connect(layers[METALS[index]], layers[via])
+        l2n.connect(layers[via], layers[METALS[index + 1]])
+    l2n.extract_netlist()
+
+    labels = {}
+    index = _layer(flat_layout, "Metal3.text")
+    if index is not None:
+        for shape in flat_top.shapes(index).each():
+            if shape.is_text():
+                net = l2n.probe_net(layers["Metal3"], db.Point(shape.text_pos.x, shape.text_pos.y))
+                if net is not None:
+                    labels[net.cluster_id] = shape.text_string
+
+    window = db.Region(instance.bbox())
+    bodies = _flat(flat_layout, flat_top, "PolyRes")
+    segments = []
+    step = 20  # database units beyond the body, inside its head
+    for polygon in (bodies & window).merged().each():
+        box = polygon.bbox()
+        middle = (box.left + box.right) // 2
+        ends = []
+        for y in (box.bottom - step, box.top + step):
+            net = l2n.probe_net(layers["heads"], db.Point(middle, y))
+            if net is None:
+                raise InputError(f"the segment at {_um(box, layout.dbu)} has no head at one end")
+            ends.append(labels.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
+        segments.append(Segment(middle, (box.bottom + box.top) / 2, box.width(), box.height(), tuple(ends)))
+    return segments
+
+
+def judge_segments(segments, matched, axis):
+    """Findings of a load pair: dummies at both ends, every load centred, twins alike.
+
+    A segment with both heads on VSS is a dummy, and the segments with the same two nets form
+    one load.  Each load's centroid may miss the row's centre (that of all segments) by one
+    database unit; the loads of a matched pair must have as many segments of the same sizes,
+    and the row must be centred on AXIS (database units).
+    """
+    if not segments:
+        return [("segments", "the load pair has no resistor segments")]
+    findings = []
+    row = sorted(segments, key=lambda s: s.x)
+    for side, segment in (("left", row[0]), ("right", row[-1])):
+        if set(segment.nets) != {"VSS"}:
+            findings.append(("segments", f"the row ends on the {side} in a segment of {'/'.join(segment.nets)}, "
+                                         f"not in a dummy"))
+    centre_x = (row[0].x + row[-1].x) / 2
+    centre_y = (min(s.y for s in row) + max(s.y for s in row)) / 2
+    if abs(centre_x - axis) > 1:
+        findings.append(("segments", f"the row is centred {centre_x - axis:+.1f} database units off the axis"))
+    loads = {}
+    for segment in row:
+        if set(segment.nets) != {"VSS"}:
+            loads.setdefault(frozenset(segment.nets), []).append(segment)
+    if not loads:
+        findings.append(("segments", "the load pair has only dummies"))
+    for nets, members in sorted(loads.items(), key=lambda item: sorted(item[0])):
+        dx = sum(s.x for s in members) / len(members) - centre_x
+        dy = sum(s.y for s in members) / len(members) - centre_y
+        if abs(dx) > 1 or abs(dy) > 1:
+            findings.append(("segments", f"load {'/'.join(sorted(nets))} of {len(members)} segments is centred "
+                                         f"({dx:+.1f}, {dy:+.1f}) database units off the row centre"))
+    for first, second in matched:
+        found = {net: [s for nets, members in loads.items() if net in nets for s in members] for net in (first, second)}
+        if not found[first] and not found[second]:
+            continue
+        if not found[first] or not found[second]:
+            absent, present = (first, second) if not found[first] else (second, first)
+            findings.append(("segments", f"{present} has no twin: {absent} has no segments in the load pair"))
+            continue
+        sizes = {net: sorted((s.width, s.length) for s in found[net]) for net in (first, second)}
+        if sizes[first] != sizes[second]:
+            findings.append(("segments", f"{first} and {second} differ in their segments: "
+                                         f"{len(sizes[first])} against {len(sizes[second])}, sizes "
+                                         f"{sorted(set(sizes[first]))} against {sorted(set(sizes[second]))}"))
+    return findings
+
+
 def check_cell(record, layout, top):
     """Findings (rule, message) of one cell; an empty list is a pass."""
     findings = []
@@ -417,6 +525,18 @@ def check_cell(record, layout, top):
                    if any(f.group == pair[0] for f in fingers) or any(f.group == pair[1] for f in fingers)]
         findings += [(rule, f"{name}: {message}")
                      for rule, message in judge_placement(fingers, matched, record["axis"] / unit)]
+
+    # load pairs: traced on the drawn segments
+    for name, instance in sorted(primitives.items()):
+        if kinds[name] != "resistors":
+            continue
+        try:
+            segments = resistor_segments(layout, top, instance)
+        except InputError as error:
+            findings.append(("segments", f"{name}: {error}"))
+            continue
+        findings += [(rule, f"{name}: {message}")
+                     for rule, message in judge_segments(segments, record["matched"], record["axis"] / unit)]
     return findings
 
 
