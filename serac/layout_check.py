@@ -169,34 +169,28 @@ def _labels(top, layout):
     return found
 
 
-@dataclass
-class Finger:
-    x: float        # gate centre in database units
-    y: float
-    group: str      # drain net, by its label, or VSS for a dummy
+def _traced(layout, top, conductors):
+    """Flat connectivity of TOP over the wiring and CONDUCTORS, with the Metal3 label of each net.
 
-
-def mirror_fingers(layout, top, instance):
-    """Every gate finger of INSTANCE, with the net of its drain.
-
-    A finger's two diffusion sides are traced through contacts and metal to a net; the side
-    that is not VSS is its drain, and a finger with VSS on both sides is a dummy.  A drain is
-    named by the Metal3 label on its net, or 'unlabelled N' without one.
+    CONDUCTORS maps a name to a function of the drawn layers that gives a region joined to
+    Metal1 through Cont, or to None for a drawn layer that joins as it is.  Returns the
+    LayoutToNetlist, its layers and the labels by cluster id.
     """
     flat_layout = layout.dup()
     flat_top = flat_layout.cell(top.name)
     flat_top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
     layers = {}
-    for name in WIRING + ["Activ", "GatPoly", "Cont"]:
+    for name in WIRING + ["Activ", "GatPoly", "Cont", "PolyRes"]:
         index = _layer(flat_layout, name)
         layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    gates = layers["Activ"] & layers["GatPoly"]
-    layers["diffusion"] = layers["Activ"] - layers["GatPoly"]
-    l2n.register(layers["diffusion"], "diffusion")
-    for name in WIRING + ["GatPoly", "Cont", "diffusion"]:
+    for name, derive in conductors.items():
+        if derive is not None:
+            layers[name] = derive(layers)
+            l2n.register(layers[name], name)
+    for name in WIRING + ["Cont", *conductors]:
         l2n.connect(layers[name])
-    for name in ("GatPoly", "diffusion", "Metal1"):
+    for name in ["Metal1", *conductors]:
         l2n.connect(layers["Cont"], layers[name])
     for index, via in enumerate(VIAS):
         l2n.connect(layers[METALS[index]], layers[via])
@@ -211,6 +205,26 @@ def mirror_fingers(layout, top, instance):
                 net = l2n.probe_net(layers["Metal3"], db.Point(shape.text_pos.x, shape.text_pos.y))
                 if net is not None:
                     labels[net.cluster_id] = shape.text_string
+    return l2n, layers, labels
+
+
+@dataclass
+class Finger:
+    x: float        # gate centre in database units
+    y: float
+    group: str      # drain net, by its label, or VSS for a dummy
+
+
+def mirror_fingers(layout, top, instance):
+    """Every gate finger of INSTANCE, with the net of its drain.
+
+    A finger's two diffusion sides are traced through contacts and metal to a net; the side
+    that is not VSS is its drain, and a finger with VSS on both sides is a dummy.  A drain is
+    named by the Metal3 label on its net, or 'unlabelled N' without one.
+    """
+    l2n, layers, labels = _traced(layout, top, {"GatPoly": None,
+                                                "diffusion": lambda drawn: drawn["Activ"] - drawn["GatPoly"]})
+    gates = layers["Activ"] & layers["GatPoly"]
 
     window = db.Region(instance.bbox())
     fingers = []
@@ -287,36 +301,10 @@ def resistor_segments(layout, top, instance):
     A segment is a PolyRes body; its heads are the GatPoly beyond the body, traced through
     contacts and metal to a net, named by the Metal3 label on it or 'unlabelled N' without one.
     """
-    flat_layout = layout.dup()
-    flat_top = flat_layout.cell(top.name)
-    flat_top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
-    layers = {}
-    for name in WIRING + ["GatPoly", "Cont", "PolyRes"]:
-        index = _layer(flat_layout, name)
-        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    layers["heads"] = layers["GatPoly"] - layers["PolyRes"]
-    l2n.register(layers["heads"], "heads")
-    for name in WIRING + ["heads", "Cont"]:
-        l2n.connect(layers[name])
-    l2n.connect(layers["Cont"], layers["heads"])
-    l2n.connect(layers["Cont"], layers["Metal1"])
-    for index, via in enumerate(VIAS):
-        l2n.connect(layers[METALS[index]], layers[via])
-        l2n.connect(layers[via], layers[METALS[index + 1]])
-    l2n.extract_netlist()
-
-    labels = {}
-    index = _layer(flat_layout, "Metal3.text")
-    if index is not None:
-        for shape in flat_top.shapes(index).each():
-            if shape.is_text():
-                net = l2n.probe_net(layers["Metal3"], db.Point(shape.text_pos.x, shape.text_pos.y))
-                if net is not None:
-                    labels[net.cluster_id] = shape.text_string
+    l2n, layers, labels = _traced(layout, top, {"heads": lambda drawn: drawn["GatPoly"] - drawn["PolyRes"]})
 
     window = db.Region(instance.bbox())
-    bodies = _flat(flat_layout, flat_top, "PolyRes")
+    bodies = _flat(layout, top, "PolyRes")
     segments = []
     step = 20  # database units beyond the body, inside its head
     for polygon in (bodies & window).merged().each():
@@ -378,6 +366,11 @@ def judge_segments(segments, matched, axis):
                                          f"{len(sizes[first])} against {len(sizes[second])}, sizes "
                                          f"{sorted(set(sizes[first]))} against {sorted(set(sizes[second]))}"))
     return findings
+
+
+# kinds whose placement is measured: the rule, how the parts are traced and how judged
+MEASURED = {"mirror": ("centroid", mirror_fingers, judge_placement),
+            "resistors": ("segments", resistor_segments, judge_segments)}
 
 
 def check_cell(record, layout, top):
@@ -511,32 +504,19 @@ def check_cell(record, layout, top):
                 if difference > TOLERANCE:
                     findings.append(("match", f"{first}/{second} inside {box_name} differ by {100 * difference:.1f} % "
                                               f"in {quantity} ({a:.2f} against {b:.2f} {scale})"))
-    # mirrors: every group centred and every I group the mirror image of its Q twin, measured
-    # on the drawn gates
+    # mirrors and load pairs: every group or load centred, and twins alike, measured on the
+    # drawn gates and resistor segments
     for name, instance in sorted(primitives.items()):
-        if kinds[name] != "mirror":
+        if kinds[name] not in MEASURED:
             continue
+        rule, trace, judge = MEASURED[kinds[name]]
         try:
-            fingers = mirror_fingers(layout, top, instance)
+            parts = trace(layout, top, instance)
         except InputError as error:
-            findings.append(("centroid", f"{name}: {error}"))
+            findings.append((rule, f"{name}: {error}"))
             continue
-        matched = [pair for pair in record["matched"]
-                   if any(f.group == pair[0] for f in fingers) or any(f.group == pair[1] for f in fingers)]
-        findings += [(rule, f"{name}: {message}")
-                     for rule, message in judge_placement(fingers, matched, record["axis"] / unit)]
-
-    # load pairs: traced on the drawn segments
-    for name, instance in sorted(primitives.items()):
-        if kinds[name] != "resistors":
-            continue
-        try:
-            segments = resistor_segments(layout, top, instance)
-        except InputError as error:
-            findings.append(("segments", f"{name}: {error}"))
-            continue
-        findings += [(rule, f"{name}: {message}")
-                     for rule, message in judge_segments(segments, record["matched"], record["axis"] / unit)]
+        findings += [(found, f"{name}: {message}")
+                     for found, message in judge(parts, record["matched"], record["axis"] / unit)]
     return findings
 
 
