@@ -149,8 +149,8 @@ res_high    98.2            115.5           100.4        0.655 V      88.3      
 
 The amplitude is 97.9 mVpp at worst (res_low) and 99.4 mVpp at best (mos_ff), against
 250 mVpp. The headroom fails at mos_ff (60.5 mV) and res_high (88.3 mV) and passes at the
-other three corners. One ngspice run took 2.0 s to 4.2 s of CPU in the runs made for this
-note, and the whole test file 18 s to 21 s.
+other three corners. In the runs made for this note one ngspice run took 1.8 s to 4.2 s of
+CPU (10.4 s to 16.5 s for the five corners), and the whole test file 16 s to 21 s.
 
 Second calculation
 ------------------
