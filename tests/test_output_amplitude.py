@@ -2,7 +2,6 @@
 
 import math
 import os
-import shutil
 
 import pytest
 
@@ -48,7 +47,8 @@ def corner_figures(corner_run):
         print(f"{name}: {values['amplitude'] * 1e3:.1f} mVpp at entry {deck.small.entry}, "
               f"{values['amplitude_large'] * 1e3:.1f} mVpp at entry {deck.large.entry}, .ac x 0.2 V "
               f"{values['ac_magnitude'] * amplitude.INPUT * 1e3:.1f} mVpp, headroom {values['headroom'] * 1e3:.1f} mV "
-              f"({device}), output common mode {values['common_mode']:.3f} V at entry {deck.large.entry}, {cpu:.2f} s of CPU")
+              f"({device}), output common mode {values['common_mode']:.3f} V at entry {deck.large.entry}, "
+              f"{cpu:.2f} s of CPU")
     print(f"{len(NAMES)} corners, {total:.2f} s of CPU in ngspice")
     return runs
 
