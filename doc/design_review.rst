@@ -67,7 +67,12 @@ Findings
      - medium
      - The budget is taken at the smallest table code, at 2 GHz, at res_low and ss, from
        simulated gm.
-     - Not built yet: the chain bench prints that amplitude (step 4).
+     - The output amplitude bench (``serac/amplitude.py``, ``doc/output_amplitude.rst``) runs
+       the schematic core with the tail array, the loads and a stated wiring estimate at the
+       five corners and holds the smallest table code to 250 mVpp at 2 GHz and the pair drains
+       to 0.1 V of headroom at the largest code. The amplitude misses at every corner (116.5 to
+       120.2 mVpp) and is listed as ``serac:miss:output_amplitude``. The chain bench prints the
+       comparator's input on the extracted block (step 4).
    * - R7
      - The pair sources sit lower than first estimated, so a plain diode reference leaves the
        tails 12 % to 16 % short, and at ss and 125 C the tail leaves saturation.
@@ -157,17 +162,16 @@ Findings
        core (step 3).
    * - C4
      - The plan budgets the output at the smallest table code from the gain of one unit
-       (0.105 at tt on ideal 400 Ohm loads). In the schematic core the 32 conducting pair
-       devices load each output with 0.59 mS (gds 18.3 uS each at the core's 0.8 V output
-       common mode) beside the 2.5 mS of the load, so the gain per unit weight is 0.0844 at
-       1 kHz and 0.0815 at 2 GHz. The smallest table code (amplitude 13) then gives about
-       212 mVpp at tt for 200 mVpp in, before any wiring or comparator load, against the
-       comparator's 200 mVpp.
+       (0.105 at tt on ideal 400 Ohm loads) and an output pole of about 120 fF. In the
+       schematic core the 32 conducting pair devices load each output with about 0.6 mS beside
+       the load, and the extracted selector cells put about 235 fF of wiring on each output
+       (the coupling between the outputs counted twice), so the smallest table code gives about
+       118 mVpp at 2 GHz with a bus and the comparator added, against the comparator's 200 mVpp.
      - medium
-     - Not fixed yet. The loads and the pair length are to be sized with the load pair and
-       the assembled core (the plan's operating point lets R_L or the pair width grow), at ss
-       and res_low and with the extracted wiring.
+     - Not fixed. The loads were sized from runs (440 Ohm, ``doc/loads.rst``), but neither R_L
+       nor the pair width recovers the amplitude. It needs less output capacitance in the
+       selector cells and more gm per unit, a change to the plan's operating point.
      - ``test_gain_per_unit_weight_by_hand`` in ``tests/test_rotator_schematic.py`` holds the
-       figure to gm / (1/R_L + 32 gds) within 1 %. The margin itself is not built yet: the
-       chain bench prints the comparator input amplitude at that code (step 4), and
-       ``serac:bench:chain`` is pending.
+       gain to gm / (1/R_L + 32 gds) within 1 %. ``tests/test_output_amplitude.py`` judges the
+       amplitude and the headroom at the five corners, and the miss
+       ``serac:miss:output_amplitude`` stays in ``signoff/pending`` while it fails.

@@ -2,7 +2,7 @@ Output loads
 ============
 
 Each output of the rotator core has one rppd load to VDD. The cell ``loads`` holds both: every
-load is two segments of 2 um by 7.4 um in parallel, and the four segments are interdigitated
+load is two segments of 2 um by 6.5 um in parallel (about 440 Ohm), and the four segments are interdigitated
 A B B A (A to OUTP, B to OUTN), with a dummy segment at each end, in a closed ptap ring of
 their own. Both loads then share one centroid, so a gradient of sheet resistance across the
 cell moves them together, and each segment has a neighbour on both sides. The sizes are in
@@ -26,7 +26,7 @@ Resistance
 
 A segment is ``rsh * l / w`` plus a head resistance of ``rzspec / w`` at each end, from the
 kit's rppd model (``rsh_rppd`` = 260 Ohm per square at res_typ, 234 at res_bcs and 286 at
-res_wcs, and ``rzspec`` = 35 Ohm um). Two segments in parallel then give 498.5 Ohm at res_typ.
+res_wcs, and ``rzspec`` = 35 Ohm um). Two segments in parallel then give 440.0 Ohm at res_typ.
 ``tests/test_loads.py`` reads both values from the kit's model files, runs the loads alone in
 ngspice .op with 1 mA drawn from each output (16 unit currents, the core's operating point),
 and requires the two to agree within 5 %. A factor of 2 and a wrong segment count both fail
@@ -35,9 +35,9 @@ the same judgement in the tests. This commit's run gives:
 =========  ==========  =========  ======
 Corner     ngspice     By hand    Error
 =========  ==========  =========  ======
-res_typ    495.64 Ohm  498.5 Ohm  -0.57 %
-res_bcs    447.82 Ohm  450.4 Ohm  -0.57 %
-res_wcs    543.45 Ohm  546.6 Ohm  -0.58 %
+res_typ    437.48 Ohm  440.0 Ohm  -0.57 %
+res_bcs    395.48 Ohm  397.8 Ohm  -0.57 %
+res_wcs    479.48 Ohm  482.3 Ohm  -0.57 %
 =========  ==========  =========  ======
 
 The res_typ row is the test. The other two rows come from the same deck run once at those
@@ -61,7 +61,7 @@ The wiring is wide because each output carries about 1 mA. We did not read the k
 electromigration limits for the metals (the process specification could not be read as
 text on this machine), so the 1 um and 2 um widths are a customary margin, not a checked one.
 
-The cell measures 20.2 um by 14.3 um. It is a ``[[cell]]`` of ``signoff/rotator.toml`` and
+The cell measures 20.2 um by 13.4 um. It is a ``[[cell]]`` of ``signoff/rotator.toml`` and
 passes DRC, LVS and extraction there. The extracted netlist of this commit holds these wiring
 capacitances on the outputs:
 
@@ -69,13 +69,15 @@ capacitances on the outputs:
 Pair of nets     fF
 ===============  ========
 OUTP to OUTN     2.12
-OUTP to VSS      1.78
+OUTP to VSS      1.70
 OUTN to VSS      1.97
 ===============  ========
 
-A grounded Metal2 strap between the two output straps was tried. It cut OUTP to OUTN to
-1.15 fF but raised each output to VSS to about 4.5 fF, so the capacitance that the
-differential output sees grew by about 0.8 fF a side, and the shield was taken out again.
+The rest of each output's 2.1 fF goes to the segments' bodies, VDD and the ring. With 7.4 um
+segments a grounded Metal2 strap between the two output straps was tried. It cut OUTP to OUTN
+from 2.12 fF to 1.15 fF but raised each output to VSS from about 1.9 fF to 4.5 fF, so the
+capacitance that the differential output sees grew by about 0.8 fF a side, and the shield was
+taken out again.
 
 Layout check
 ------------
@@ -96,42 +98,47 @@ Sizing the loads against the output amplitude
 The loads were sized for the output at the smallest-amplitude table code (amplitude 13) at
 2 GHz with 200 mVpp on each axis, which must stay above 250 mVpp at tt, mos_ss, mos_ff,
 res_low and res_high, while the pair drains stay 0.1 V above saturation at the largest code.
-At 2 GHz the output sees the gm of the conducting pairs against the load,
-the pairs' own conductance and the capacitance on each output, so the gain per unit weight can
-never exceed gm / (2 pi f C).
+At 2 GHz the output sees the gm of the conducting pairs against the load, the pairs' own
+conductance and the capacitance on each output, so the gain per unit weight can never exceed
+gm / (2 pi f C).
 
 The capacitance is where the plan's budget does not hold. The extracted selector cells alone
-hold 114 fF from OUTP to other nets (119 fF on OUTN) and 60 fF between the outputs, summed over
-the twelve cells of the core, most of it in the drain straps of the pairs (OUTP to OUTN 7.1 fF,
-OUTP to the pair's source 5.3 fF in one ``selector_w4``). The differential output sees the
-coupling between the outputs twice, so the cells alone put about 230 fF on each output, beside
-about 66 fF of device capacitance. The plan's budget was 120 fF in all. With a bus and the
-comparator's input added, ``doc/output_amplitude.rst`` gives the stated estimate that the
-amplitude bench uses and its results at the five corners.
+hold 114 fF from OUTP to other nets (124 fF on OUTN) and 60 fF between the outputs, summed over
+the twelve cells of the core, most of it in the drain straps of the pairs (OUTP to OUTN 7.1 fF
+and OUTP to the pair's source 5.3 fF in one ``selector_w4``). The differential output sees the
+coupling between the outputs twice, so the cells alone put about 235 fF on each output, beside
+about 66 fF of device capacitance. The plan's budget was 120 fF in all. The output amplitude
+bench (``doc/output_amplitude.rst``) adds a bus and the comparator's input and gives the
+figures of the chosen loads at the five corners.
 
 Before that bench existed, the choice was made with probe decks outside the repository. Each
 was the schematic core with ideal tails, .ac at 2 GHz at entry 3, and 183 fF to ground on each
-output plus 59.6 fF between them (the extracted cells, a 30 fF bus and the comparator's 30 fF).
-The output for 200 mVpp in was:
+output plus 59.6 fF between them (the extracted selector cells, a 30 fF bus and the
+comparator's 30 fF). The output for 200 mVpp in was:
 
 =========================================================  ===  ======  ======  =======  ========
 Attempt                                                    tt   mos_ss  mos_ff  res_low  res_high
 =========================================================  ===  ======  ======  =======  ========
 R_L 400 Ohm (the plan)                                     122  123     122     119      124
-R_L 500 Ohm (chosen)                                       125  127     125     124      126
+R_L 500 Ohm                                                125  127     125     124      126
 R_L 600 Ohm                                                125  128     120     126      121
 pair devices twice as wide, R_L 500 Ohm                         146             141
 pair twice as wide, 1.5 times the unit current, 335 Ohm         172             165
 pair twice as wide, R_L 500 Ohm, no cell wiring (a bound)       242             226
 =========================================================  ===  ======  ======  =======  ========
 
-All figures are in mVpp, and an empty field was not run. At 600 Ohm the output common mode
-falls to 0.55 V at res_high and mos_ff loses amplitude, so 500 Ohm gives the best worst corner
-(124 mVpp against 119 and 120). Neither R_L nor the pair makes
-up the gap. A wider pair adds gm roughly as the square root of its width but adds drain
-capacitance in proportion, and more current needs a smaller R_L for the same drop. Even
-without any wiring in the cells the output stays under 250 mVpp at mos_ss and res_low. The
-amplitude requirement is therefore listed as a miss in ``signoff/pending`` with the bench's
-figure. Meeting it needs the output capacitance of the selector cells cut to a fraction of
-today's (shorter drain straps, shared drains, no side-by-side output straps) together with
-more gm per unit, which is a change to the plan's operating point and not to the loads.
+All figures are in mVpp, and an empty field was not run. The amplitude hardly moves with R_L,
+because the capacitance sets it, and 500 Ohm gave the best worst corner (124 mVpp). The
+amplitude bench then showed that 500 Ohm leaves a pair device only 60.5 mV from saturation at
+mos_ff and 88.3 mV at res_high, with the outputs near 0.69 V and 0.66 V. So the loads were
+cut to 440 Ohm, the largest value that keeps 0.1 V of headroom at every corner with some
+margin (113.9 mV at mos_ff), at a cost of about 2 % in amplitude (116.5 mVpp at worst).
+
+Neither R_L nor the pair makes up the gap to 250 mVpp. A wider pair adds gm roughly as the
+square root of its width but adds drain capacitance in proportion, and more current needs a
+smaller R_L for the same drop. Even without any wiring in the cells the output stays under
+250 mVpp at mos_ss and res_low. The amplitude requirement is therefore listed as the miss
+``serac:miss:output_amplitude`` in ``signoff/pending`` with the bench's figure. Meeting it needs
+the output capacitance of the selector cells cut to a fraction of today's (shorter drain straps,
+shared drains, no output straps side by side), together with more gm per unit, which is a
+change to the plan's operating point and not to the loads.

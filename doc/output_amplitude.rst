@@ -14,8 +14,8 @@ Headroom    largest of the table (15.297, entry 2)  VDS - vdss of every conducti
                                                     0.1 V or more, at every point of the output swing
 ==========  ======================================  ===================================================
 
-vdss is the drain saturation voltage of the PSP model. The core misses the amplitude at every
-corner and the headroom at two, as described under Results.
+vdss is the drain saturation voltage of the PSP model. The core meets the headroom at every
+corner and misses the amplitude at every corner, as described under Results.
 
 Bench
 -----
@@ -39,9 +39,10 @@ Output wiring      lumped capacitors, see Wiring estimate below
 One ngspice session runs one corner. At the smallest code it runs an .ac at 2 GHz and a
 transient, then it alters the select sources to the largest code and runs a second transient.
 Each transient runs 2.5 ns with a largest step of 5 ps (100 points a cycle) and stores only the
-last two cycles, from 1.5 ns on. With the estimated wiring the output's time constant is
-near 0.2 ns, so the window opens after six or seven of them. In one-off runs of the tt deck, a
-window at 4.5 ns moved the amplitude by 0.01 % and a largest step of 2 ps by 0.02 %. The deck
+last two cycles, from 1.5 ns on. With the estimated wiring the output's time constant is about
+0.1 ns, so the window opens after more than ten of them. In one-off runs of the tt deck with
+the first, heavier estimate (see below), a window at 4.5 ns moved the amplitude by 0.01 % and a
+largest step of 2 ps by 0.02 %. The deck
 prints:
 
 ==================  ==========================================================================
@@ -58,9 +59,9 @@ The conducting pair devices are found from the select levels and the selector sc
 tail switch whose gate is high conducts, and the two devices whose sources sit on its drain and
 whose drains sit on OUTP or OUTN are its pair. For an idle -1 cell that is the dump pair. At
 entry 2 this gives 24 devices. The least value over the whole window covers the lowest point of
-the swing and the moments around it. In a one-off run of the mos_ff deck with the waveforms
-written out, the worst device had 63.5 mV at the lowest point of OUTP and 60.5 mV as its least
-value over the cycle.
+the swing and the moments around it. In a one-off run of the mos_ff deck with 500 Ohm loads and
+the waveforms written out, the worst device had 63.5 mV at the lowest point of OUTP and 60.5 mV
+as its least value over the cycle.
 
 ``serac/amplitude.py`` then reads the printed results. A missing or unreadable value, an error
 line from ngspice or a missing corner fails the check with an error, and a run is never taken
@@ -78,9 +79,9 @@ The outputs carry three kinds of wiring, and the bench adds each as lumped capac
   shields) becomes one capacitor to ground on OUTP, and the same for OUTN. A cell with no
   extracted netlist is an error.
 * The output bus of the assembled core, which is not drawn yet. ``cells/rotator.toml`` states
-  it as one Metal3 line of 0.5 um for each output, 280 um long, with a grounded Metal3 shield at
-  the minimum space of 0.21 um on each side. The length is the width of the selector cells of
-  both axes (2 x 100.3 um) and of the tail array (64.7 um), rounded up for the gaps.
+  it as one Metal3 line of 0.5 um for each output, 280 um long, with a grounded Metal3 shield
+  1 um away on each side. The length is the width of the selector cells of both axes
+  (2 x 100.3 um) and of the tail array (64.7 um), rounded up for the gaps.
 * The comparator's input, 30 fF a side, the budget that the architecture gives cml2cmos
   (section Operating point and budgets).
 
@@ -95,21 +96,22 @@ Part                                             aF per um
 ===============================================  ==============
 area, 0.5 um x 11.994 aF/um2                     6.00
 fringe, 2 x 31.352 aF/um                         62.70
-sidewall, 2 x 37.679 aF / (0.21 - 0.045)         456.72
-in all                                           525.42
+sidewall, 2 x 37.679 aF / (1.0 - 0.045)          78.91
+in all                                           147.61
 ===============================================  ==============
 
-Over 280 um this is 147.1 fF a side. As a check we drew a 100 um stretch of the same line and
-its shields and extracted it with Magic, outside the repository. Magic gave 22.16 fF to each
-shield (221.6 aF/um a side, against 228.4 from the entry) but only 0.83 fF to substrate,
-because the shields take most of the fringe field. Magic would therefore put about 451 aF/um
-on the line, and the stated estimate, which keeps the fringe to substrate, is about 21 fF a
-side above it.
+Over 280 um this is 41.3 fF a side. The first estimate put the shields at the minimum space of
+0.21 um, where the sidewall alone is 456.72 aF/um and the bus 147.1 fF a side. As a check of
+the formula at that space we drew a 100 um stretch of the line and its shields and extracted it
+with Magic, outside the repository. Magic gave 221.6 aF/um to each shield against 228.4 from
+the entry, but only 8.3 aF/um to substrate, because the shields take most of the fringe field.
+The formula was not checked again at 1 um, where the shields take less of the fringe, so the
+stated estimate, which keeps the whole fringe to substrate, should be on the high side there
+too. A shield at the minimum space would cost more than a third of the output amplitude, so
+the bus of the assembled core must keep its shields away from the output lines.
 
-The run on this commit gives these parts (fF). The selector figures come from
-``make extracted`` on this commit. The loads cell is not in the sign-off yet, so its figures
-come from a hand-written stand-in for its extracted netlist, outside the repository, and will
-change when the loads are extracted.
+The run on this commit gives these parts (fF), the cells' figures from ``make extracted`` on
+this commit:
 
 =====================================  ==============  ==============  ==============
 Part                                   OUTP to ground  OUTN to ground  OUTP to OUTN
@@ -118,39 +120,39 @@ selector_w1, each of 2                 5.08            5.97            2.03
 selector_w2, each of 2                 7.38            8.28            3.50
 selector_w4, each of 6                 12.39           13.29           7.13
 selector_x, each of 2                  7.55            7.62            2.86
-loads (stand-in)                       5.50            5.70            0.40
-cells, sum over the core               119.84          129.18          59.97
-output bus                             147.12          147.12
+loads                                  2.12            2.16            2.12
+cells, sum over the core               116.46          125.64          61.69
+output bus                             41.33           41.33
 comparator input                       30.00           30.00
-lumped in all                          296.95          306.30          59.97
+lumped in all                          187.79          196.97          61.69
 =====================================  ==============  ==============  ==============
 
-The selector cells alone give 114.3 fF, 123.5 fF and 59.6 fF. Note that the 60 fF between
-the outputs loads each side like 120 fF to ground for the differential signal.
+Note that the 62 fF between the outputs loads each side like 123 fF to ground for the
+differential signal, and that OUTN carries 9.2 fF more than OUTP. The difference comes from the
+selector cells (0.9 fF in each ``selector_w1``, ``selector_w2`` and ``selector_w4``), so the two
+outputs do not have quite the same pole, which turns a common-mode disturbance on the outputs
+into a small differential one.
 
 Results
 -------
 
-These figures were made by ``python3 -m pytest -q -s tests/test_output_amplitude.py`` on this
-commit, with ``SERAC_EXTRACTED`` set to a folder that holds the netlists of ``build/extracted``
-and the stand-in for the loads. ``python3 -m serac.amplitude`` runs the same decks and printed
-the same figures.
+These figures were made by ``python3 -m serac.amplitude`` on this commit, and
+``python3 -m pytest -q -s tests/test_output_amplitude.py`` printed the same figures:
 
 ==========  ==============  ==============  ===========  ===========  ============  ==========
 Corner      Entry 3, mVpp   Entry 2, mVpp   .ac x 0.2 V  Output CM,   Headroom, mV  Device
                                             mVpp         entry 2
 ==========  ==============  ==============  ===========  ===========  ============  ==========
-tt          98.3            115.7           100.5        0.702 V      134.1         XQ1.XPB2
-mos_ff      99.4            117.0           101.7        0.685 V      60.5          XQ1.XPB2
-mos_ss      98.4            115.8           100.5        0.709 V      201.2         XQ1.XPB2
-res_low     97.9            115.3           100.1        0.749 V      180.5         XQ1.XPB2
-res_high    98.2            115.5           100.4        0.655 V      88.3          XQ1.XPB2
+tt          118.3           139.2           120.9        0.759 V      186.0         XQ1.XPB2
+mos_ff      120.2           141.4           122.8        0.744 V      113.9         XQ1.XPB2
+mos_ss      118.5           139.4           120.9        0.765 V      252.4         XQ1.XPB2
+res_low     116.5           137.0           119.0        0.801 V      227.6         XI0.XPB2
+res_high    119.4           140.5           122.0        0.717 V      144.9         XQ1.XPB2
 ==========  ==============  ==============  ===========  ===========  ============  ==========
 
-The amplitude is 97.9 mVpp at worst (res_low) and 99.4 mVpp at best (mos_ff), against
-250 mVpp. The headroom fails at mos_ff (60.5 mV) and res_high (88.3 mV) and passes at the
-other three corners. In the runs made for this note one ngspice run took 1.8 s to 4.2 s of
-CPU (10.4 s to 16.5 s for the five corners), and the whole test file 16 s to 21 s.
+The amplitude is 116.5 mVpp at worst (res_low) and 120.2 mVpp at best (mos_ff), against
+250 mVpp. The headroom is 113.9 mV at worst (mos_ff), against 100 mV. The five corners took
+9.6 s of CPU in ngspice in that run.
 
 Second calculation
 ------------------
@@ -158,36 +160,36 @@ Second calculation
 Two checks in ``tests/test_output_amplitude.py`` hold the bench against other figures at tt:
 
 * The transient amplitude against the .ac magnitude times the 0.2 V input, within 10 %. The
-  transient gives 98.35 mVpp and the .ac 0.50241 x 0.2 V = 100.48 mVpp, a ratio of 0.9787. The
+  transient gives 118.33 mVpp and the .ac 0.60428 x 0.2 V = 120.86 mVpp, a ratio of 0.9791. The
   pairs compress a little at 200 mVpp, so the transient comes out about 2 % low.
 * The lumped estimate against the same core with the extracted selector and loads netlists in
   place of the schematics, where only the bus and the comparator are lumped, within 5 % in .ac
-  magnitude at 2 GHz. The lumped deck gives 0.50241 and the extracted cells 0.51248, a ratio of
-  0.9804. The lumped estimate loads the outputs a little more, because it puts the coupling to
+  magnitude at 2 GHz. The lumped deck gives 0.60428 and the extracted cells 0.61767, a ratio of
+  0.9783. The lumped estimate loads the outputs a little more, because it puts the coupling to
   nets that move with the signal (the inputs and the pair sources) to ground.
 
 The miss
 --------
 
-The core does not reach 250 mVpp at the smallest code at any corner. It gives about 98 mVpp,
-2.5 times short. In one-off .ac runs of the tt deck the same code gave 1.254 per volt at 1 kHz
-(251 mVpp for 200 mVpp in) against 0.502 at 2 GHz, with the output lagging the model's phase by
-about 67 degrees. The output pole, not the gain of the pairs, sets the figure: with about
-300 fF a side to ground and 60 fF between the outputs, omega R_L C is near 3 at 2 GHz, so the
-gain is close to gm / (omega C) and the resistor corners hardly move it (97.9 mVpp to
-98.3 mVpp). With the lumped capacitors removed, the same .ac gave 239 mVpp, and with only the
-capacitance between the outputs removed, 126 mVpp. Even the bare core is therefore below
-250 mVpp at 2 GHz.
+The core does not reach 250 mVpp at the smallest code at any corner. It gives about 118 mVpp,
+2.1 times short. The output pole, not the gain of the pairs, sets the figure: with about 190 fF
+a side to ground and 62 fF between the outputs beside the devices' own capacitance, omega R_L C
+is well above 1 at 2 GHz, so the gain is close to gm / (omega C) and the resistor corners hardly
+move it. In one-off .ac runs of the tt deck with 500 Ohm loads and the first estimate, removing
+every lumped capacitor gave 239 mVpp, so even the bare core is below 250 mVpp at 2 GHz. The
+loads' notes (``doc/loads.rst``) give the attempts with R_L, the pair width and the unit
+current.
 
-The headroom misses at mos_ff and res_high. The 500 Ohm loads drop about 0.5 V, so the
-outputs sit at 0.685 V (mos_ff) and 0.655 V (res_high) at the largest code, and at mos_ff the
-pair sources also sit higher, because the pairs need less VGS. The worst device is a Q-axis pair device at every corner,
-because the output lags its inputs, so its lowest point falls close to the crest of the Q
-inputs, when those pair devices have their gate high and their drain low together.
+The miss is listed as ``serac:miss:output_amplitude`` in ``signoff/pending``. ``test_corners``
+judges both figures at all five corners and is expected to fail while the row stands, and it
+fails once every corner passes, so that the row is removed. ``test_headroom`` judges the
+headroom alone and gates on its own, because the row does not name it. It may fail only while
+the row names the headroom.
 
-Both are listed as ``serac:miss:output_amplitude`` in ``signoff/pending``.
-``test_corners`` judges both figures at all five corners and ``test_headroom`` the headroom
-alone. While the row stands they are expected to fail, and ``test_corners`` fails once every
-corner passes, so that the row is removed. ``test_headroom`` may fail only while the row names
-the headroom, and fails if the headroom passes while the row still names it. Once the
-headroom is mended and the row no longer names it, the headroom gates on its own again.
+With the first choice of 500 Ohm loads the headroom also failed, at mos_ff (60.5 mV) and
+res_high (88.3 mV), because the loads put the outputs at 0.685 V and 0.655 V at the largest
+code, and at mos_ff the pair sources also sit higher, since the pairs need less VGS. The loads
+were cut to 440 Ohm, which passes the headroom with 13.9 mV to spare at mos_ff. The worst
+device is a Q-axis pair device at four corners, because the output lags its inputs, so its
+lowest point falls close to the crest of the Q inputs, when those pair devices have their gate
+high and their drain low together.

@@ -135,9 +135,7 @@ class Deck:
         return [*RESULTS, *(name for name, _ in self.devices)]
 
 
-def extracted_folder():
-    """The folder of the extracted netlists: $SERAC_EXTRACTED, or build/extracted."""
-    return os.environ.get("SERAC_EXTRACTED") or os.path.join(params.ROOT, "build", "extracted")
+EXTRACTED = os.path.join(params.ROOT, "build", "extracted")
 
 
 def corners(root=params.ROOT):
@@ -247,12 +245,12 @@ def code_rows(entry, supply):
             "levels": codes.select_levels("I", entry.code_i, supply) + codes.select_levels("Q", entry.code_q, supply)}
 
 
-def render(folder, corner, extracted=False, root=params.ROOT):
-    """The deck of one corner in FOLDER.
+def render(folder, corner, extracted=False, root=params.ROOT, source=EXTRACTED):
+    """The deck of one corner in FOLDER, with the cells' wiring read from the netlists in SOURCE.
 
     By default the cells are schematics with the whole estimate lumped, and the deck runs the
     transients and the .ac. With EXTRACTED the selector cells and the loads are the netlists of
-    the extracted folder, only the bus and the comparator are lumped, and the deck runs the .ac alone.
+    SOURCE, only the bus and the comparator are lumped, and the deck runs the .ac alone.
     """
     folder = os.path.abspath(folder)
     schematics, core, array = schematic_netlists(folder, root)
@@ -260,7 +258,6 @@ def render(folder, corner, extracted=False, root=params.ROOT):
     _, array_ports, _ = bench.read_subcircuit(array)
 
     # the estimate, read in either case so that a missing cell is never passed over
-    source = extracted_folder()
     wiring = estimate(core, schematics, source, root)
     if extracted:
         cells = [path for path, _ in extracted_cells(core, schematics, source).values()]
@@ -380,9 +377,9 @@ def judge_extracted(lumped, extracted, limit=EXTRACTED_LIMIT):
 
 # runs
 
-def simulate(folder, corner, extracted=False):
+def simulate(folder, corner, extracted=False, source=EXTRACTED):
     """Render and run one corner: its deck, its printed results and the CPU time of ngspice."""
-    deck = render(folder, corner, extracted)
+    deck = render(folder, corner, extracted, source=source)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = bench.run(deck.path, deck.result_names())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
