@@ -70,8 +70,9 @@ Findings
      - The output amplitude bench (``serac/amplitude.py``, ``doc/output_amplitude.rst``) runs
        the schematic core with the tail array, the loads and a stated wiring estimate at the
        five corners and holds the smallest table code to 250 mVpp at 2 GHz and the pair drains
-       to 0.1 V of headroom at the largest code. The amplitude misses at every corner (116.5 to
-       120.2 mVpp) and is listed as ``serac:miss:output_amplitude``. The chain bench prints the
+       to 0.1 V of headroom at the largest code, the headroom also at the plan's crossings. The
+       amplitude misses at every corner (106.8 to 112.8 mVpp) and is listed as
+       ``serac:miss:output_amplitude``. The chain bench prints the
        comparator's input on the extracted block (step 4).
    * - R7
      - The pair sources sit lower than first estimated, so a plain diode reference leaves the
@@ -166,11 +167,12 @@ Findings
        schematic core the 32 conducting pair devices load each output with about 0.6 mS beside
        the load, and the extracted selector cells put about 235 fF of wiring on each output
        (the coupling between the outputs counted twice), so the smallest table code gives about
-       118 mVpp at 2 GHz with a bus and the comparator added, against the comparator's 200 mVpp.
+       110 mVpp at 2 GHz with a bus and the comparator added, against the comparator's 200 mVpp.
      - medium
-     - Not fixed. The loads were sized from runs (440 Ohm, ``doc/loads.rst``), but neither R_L
-       nor the pair width recovers the amplitude. It needs less output capacitance in the
-       selector cells and more gm per unit, a change to the plan's operating point.
+     - Not fixed. The loads were sized from runs (310 Ohm, ``doc/loads.rst``), where the pair
+       headroom at mos_ff, 125 C and 1.14 V caps R_L, and neither R_L nor the pair width recovers
+       the amplitude. It needs less output capacitance in the selector cells and more gm per
+       unit at the same drop, a change to the plan's operating point.
      - ``test_gain_per_unit_weight_by_hand`` in ``tests/test_rotator_schematic.py`` holds the
        gain to gm / (1/R_L + 32 gds) within 1 %. ``tests/test_output_amplitude.py`` judges the
        amplitude and the headroom at the five corners, and the miss

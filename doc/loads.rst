@@ -2,7 +2,7 @@ Output loads
 ============
 
 Each output of the rotator core has one rppd load to VDD. The cell ``loads`` holds both: every
-load is two segments of 2 um by 6.5 um in parallel (about 440 Ohm), and the four segments are interdigitated
+load is two segments of 2 um by 4.5 um in parallel (about 310 Ohm), and the four segments are interdigitated
 A B B A (A to OUTP, B to OUTN), with a dummy segment at each end, in a closed ptap ring of
 their own. Both loads then share one centroid, so a gradient of sheet resistance across the
 cell moves them together, and each segment has a neighbour on both sides. The sizes are in
@@ -26,7 +26,7 @@ Resistance
 
 A segment is ``rsh * l / w`` plus a head resistance of ``rzspec / w`` at each end, from the
 kit's rppd model (``rsh_rppd`` = 260 Ohm per square at res_typ, 234 at res_bcs and 286 at
-res_wcs, and ``rzspec`` = 35 Ohm um). Two segments in parallel then give 440.0 Ohm at res_typ.
+res_wcs, and ``rzspec`` = 35 Ohm um). Two segments in parallel then give 310.0 Ohm at res_typ.
 ``tests/test_loads.py`` reads both values from the kit's model files, runs the loads alone in
 ngspice .op with 1 mA drawn from each output (16 unit currents, the core's operating point),
 and requires the two to agree within 5 %. A factor of 2 and a wrong segment count both fail
@@ -35,9 +35,9 @@ the same judgement in the tests. This commit's run gives:
 =========  ==========  =========  ======
 Corner     ngspice     By hand    Error
 =========  ==========  =========  ======
-res_typ    437.48 Ohm  440.0 Ohm  -0.57 %
-res_bcs    395.48 Ohm  397.8 Ohm  -0.57 %
-res_wcs    479.48 Ohm  482.3 Ohm  -0.57 %
+res_typ    308.26 Ohm  310.0 Ohm  -0.56 %
+res_bcs    279.18 Ohm  280.8 Ohm  -0.56 %
+res_wcs    337.33 Ohm  339.3 Ohm  -0.56 %
 =========  ==========  =========  ======
 
 The res_typ row is the test. The other two rows come from the same deck run once at those
@@ -61,7 +61,7 @@ The wiring is wide because each output carries about 1 mA. We did not read the k
 electromigration limits for the metals (the process specification could not be read as
 text on this machine), so the 1 um and 2 um widths are a customary margin, not a checked one.
 
-The cell measures 20.2 um by 13.4 um. It is a ``[[cell]]`` of ``signoff/rotator.toml`` and
+The cell measures 20.2 um by 11.4 um. It is a ``[[cell]]`` of ``signoff/rotator.toml`` and
 passes DRC, LVS and extraction there. The extracted netlist of this commit holds these wiring
 capacitances on the outputs:
 
@@ -128,17 +128,41 @@ pair twice as wide, R_L 500 Ohm, no cell wiring (a bound)       242             
 =========================================================  ===  ======  ======  =======  ========
 
 All figures are in mVpp, and an empty field was not run. The amplitude hardly moves with R_L,
-because the capacitance sets it, and 500 Ohm gave the best worst corner (124 mVpp). The
-amplitude bench then showed that 500 Ohm leaves a pair device only 60.5 mV from saturation at
-mos_ff and 88.3 mV at res_high, with the outputs near 0.69 V and 0.66 V. So the loads were
-cut to 440 Ohm, the largest value that keeps 0.1 V of headroom at every corner with some
-margin (113.9 mV at mos_ff), at a cost of about 2 % in amplitude (116.5 mVpp at worst).
+because the capacitance sets it, and 500 Ohm gave the best worst corner (124 mVpp) in these
+probes.
+
+The output amplitude bench then gave the headroom, which the probes had not measured. It was
+run at the five corners and at the crossings of the operating range that the plan names (mos_ss
+at -40 C and at 125 C, mos_ff at 125 C, all three at 1.14 V, and mos_ss with res_bcs and mos_ff
+with res_wcs at 27 C and 1.2 V). The worst headroom of a conducting pair device at the largest
+code and the worst amplitude at the five corners were:
+
+========================  =================  =====================  ====================
+R_L                       Headroom, corners  Headroom, crossings    Amplitude, corners
+========================  =================  =====================  ====================
+500 Ohm (7.4 um)          55.9 mV (mos_ff)   -76.2 mV (ff_hot_low)  118.6 mVpp (res_low)
+440 Ohm (6.5 um)          113.9 mV (mos_ff)  -19.7 mV (ff_hot_low)  116.5 mVpp (res_low)
+330 Ohm (4.8 um)          225.1 mV (mos_ff)  93.8 mV (ff_hot_low)   108.8 mVpp (res_low)
+310 Ohm (4.5 um, chosen)  245.0 mV (mos_ff)  114.4 mV (ff_hot_low)  106.8 mVpp (res_low)
+========================  =================  =====================  ====================
+
+The 310 Ohm row is the committed design, from ``tests/test_output_amplitude.py``. The other
+rows come from the same bench on this commit with only the segment length in
+``cells/loads.toml`` changed, run with ``python3 -m serac.amplitude`` and with a short script
+outside the repository for the crossing points. A negative headroom means that a pair device is in triode at the low point
+of its swing. At 440 Ohm that happens at mos_ff, 125 C and 1.14 V, where the lower supply drops
+the outputs and the fast, hot pairs lift their sources. So the loads were cut to 310 Ohm, which
+keeps every pair device 0.1 V from saturation at the corners and at the crossings, at a cost of
+8 % in amplitude against 440 Ohm. ``test_headroom_at_crossings`` holds the crossings to the
+same 0.1 V.
 
 Neither R_L nor the pair makes up the gap to 250 mVpp. A wider pair adds gm roughly as the
 square root of its width but adds drain capacitance in proportion, and more current needs a
 smaller R_L for the same drop. Even without any wiring in the cells the output stays under
-250 mVpp at mos_ss and res_low. The amplitude requirement is therefore listed as the miss
-``serac:miss:output_amplitude`` in ``signoff/pending`` with the bench's figure. Meeting it needs
-the output capacitance of the selector cells cut to a fraction of today's (shorter drain straps,
-shared drains, no output straps side by side), together with more gm per unit, which is a
-change to the plan's operating point and not to the loads.
+250 mVpp at mos_ss and res_low, and the headroom at the crossings caps the drop across the
+load near 0.33 V, so R_L cannot rise to buy gain either. The amplitude requirement is therefore
+listed as the miss ``serac:miss:output_amplitude`` in ``signoff/pending`` with the bench's
+figure. Meeting it needs the output capacitance of the selector cells cut to a fraction of
+today's (shorter drain straps, shared drains, no output straps side by side), together with
+more gm per unit at the same drop (a lower overdrive in the pairs), which is a change to the
+plan's operating point and not to the loads.

@@ -14,8 +14,9 @@ Headroom    largest of the table (15.297, entry 2)  VDS - vdss of every conducti
                                                     0.1 V or more, at every point of the output swing
 ==========  ======================================  ===================================================
 
-vdss is the drain saturation voltage of the PSP model. The core meets the headroom at every
-corner and misses the amplitude at every corner, as described under Results.
+vdss is the drain saturation voltage of the PSP model. The headroom is also held at the
+crossings of the operating range that the plan runs before the corners close. The core meets
+the headroom everywhere and misses the amplitude at every corner, as described under Results.
 
 Bench
 -----
@@ -120,11 +121,11 @@ selector_w1, each of 2                 5.08            5.97            2.03
 selector_w2, each of 2                 7.38            8.28            3.50
 selector_w4, each of 6                 12.39           13.29           7.13
 selector_x, each of 2                  7.55            7.62            2.86
-loads                                  2.12            2.16            2.12
-cells, sum over the core               116.46          125.64          61.69
+loads                                  2.13            2.17            2.12
+cells, sum over the core               116.46          125.65          61.69
 output bus                             41.33           41.33
 comparator input                       30.00           30.00
-lumped in all                          187.79          196.97          61.69
+lumped in all                          187.80          196.98          61.69
 =====================================  ==============  ==============  ==============
 
 Note that the 62 fF between the outputs loads each side like 123 fF to ground for the
@@ -143,16 +144,38 @@ These figures were made by ``python3 -m serac.amplitude`` on this commit, and
 Corner      Entry 3, mVpp   Entry 2, mVpp   .ac x 0.2 V  Output CM,   Headroom, mV  Device
                                             mVpp         entry 2
 ==========  ==============  ==============  ===========  ===========  ============  ==========
-tt          118.3           139.2           120.9        0.759 V      186.0         XQ1.XPB2
-mos_ff      120.2           141.4           122.8        0.744 V      113.9         XQ1.XPB2
-mos_ss      118.5           139.4           120.9        0.765 V      252.4         XQ1.XPB2
-res_low     116.5           137.0           119.0        0.801 V      227.6         XI0.XPB2
-res_high    119.4           140.5           122.0        0.717 V      144.9         XQ1.XPB2
+tt          110.1           129.5           112.5        0.888 V      313.5         XI0.XPB2
+mos_ff      112.6           132.4           115.1        0.877 V      245.0         XI0.XPB2
+mos_ss      110.1           129.4           112.4        0.892 V      378.5         XI0.XPB2
+res_low     106.8           125.5           109.1        0.917 V      342.6         XI0.XPB2
+res_high    112.8           132.6           115.2        0.859 V      284.7         XI0.XPB2
 ==========  ==============  ==============  ===========  ===========  ============  ==========
 
-The amplitude is 116.5 mVpp at worst (res_low) and 120.2 mVpp at best (mos_ff), against
-250 mVpp. The headroom is 113.9 mV at worst (mos_ff), against 100 mV. The five corners took
-9.6 s of CPU in ngspice in that run.
+The amplitude is 106.8 mVpp at worst (res_low) and 112.8 mVpp at best (res_high), against
+250 mVpp. The headroom is 245.0 mV at worst (mos_ff), against 100 mV. The five corners took
+14.1 s of CPU in ngspice in that run.
+
+``test_headroom_at_crossings`` runs the same deck at the crossings and judges the headroom
+alone. The test run gave:
+
+==============  ======  ========  =======  ============  ==============  ============
+Crossing        MOS     RES       Corner   Entry 3,      Output CM,      Headroom, mV
+                                           mVpp          entry 2
+==============  ======  ========  =======  ============  ==============  ============
+ss_cold_low     mos_ss  res_typ   -40 C,   115.6         0.835 V         352.7
+                                  1.14 V
+ss_hot_low      mos_ss  res_typ   125 C,   96.9          0.825 V         258.6
+                                  1.14 V
+ff_hot_low      mos_ff  res_typ   125 C,   99.9          0.801 V         114.4
+                                  1.14 V
+ss_res_bcs      mos_ss  res_bcs   27 C,    106.7         0.921 V         407.2
+                                  1.2 V
+ff_res_wcs      mos_ff  res_wcs   27 C,    115.3         0.847 V         215.2
+                                  1.2 V
+==============  ======  ========  =======  ============  ==============  ============
+
+The inputs stay at a 1.0 V common mode at 1.14 V. The crossing at mos_ff, 125 C and 1.14 V
+sets R_L, as the loads' notes explain.
 
 Second calculation
 ------------------
@@ -160,19 +183,19 @@ Second calculation
 Two checks in ``tests/test_output_amplitude.py`` hold the bench against other figures at tt:
 
 * The transient amplitude against the .ac magnitude times the 0.2 V input, within 10 %. The
-  transient gives 118.33 mVpp and the .ac 0.60428 x 0.2 V = 120.86 mVpp, a ratio of 0.9791. The
+  transient gives 110.14 mVpp and the .ac 0.56236 x 0.2 V = 112.47 mVpp, a ratio of 0.9792. The
   pairs compress a little at 200 mVpp, so the transient comes out about 2 % low.
 * The lumped estimate against the same core with the extracted selector and loads netlists in
   place of the schematics, where only the bus and the comparator are lumped, within 5 % in .ac
-  magnitude at 2 GHz. The lumped deck gives 0.60428 and the extracted cells 0.61767, a ratio of
-  0.9783. The lumped estimate loads the outputs a little more, because it puts the coupling to
+  magnitude at 2 GHz. The lumped deck gives 0.56236 and the extracted cells 0.57262, a ratio of
+  0.9821. The lumped estimate loads the outputs a little more, because it puts the coupling to
   nets that move with the signal (the inputs and the pair sources) to ground.
 
 The miss
 --------
 
-The core does not reach 250 mVpp at the smallest code at any corner. It gives about 118 mVpp,
-2.1 times short. The output pole, not the gain of the pairs, sets the figure: with about 190 fF
+The core does not reach 250 mVpp at the smallest code at any corner. It gives about 110 mVpp,
+2.3 times short. The output pole, not the gain of the pairs, sets the figure: with about 190 fF
 a side to ground and 62 fF between the outputs beside the devices' own capacitance, omega R_L C
 is well above 1 at 2 GHz, so the gain is close to gm / (omega C) and the resistor corners hardly
 move it. In one-off .ac runs of the tt deck with 500 Ohm loads and the first estimate, removing
@@ -182,14 +205,14 @@ current.
 
 The miss is listed as ``serac:miss:output_amplitude`` in ``signoff/pending``. ``test_corners``
 judges both figures at all five corners and is expected to fail while the row stands, and it
-fails once every corner passes, so that the row is removed. ``test_headroom`` judges the
-headroom alone and gates on its own, because the row does not name it. It may fail only while
-the row names the headroom.
+fails once every corner passes, so that the row is removed. ``test_headroom`` and
+``test_headroom_at_crossings`` judge the headroom alone and gate on their own.
 
-With the first choice of 500 Ohm loads the headroom also failed, at mos_ff (60.5 mV) and
-res_high (88.3 mV), because the loads put the outputs at 0.685 V and 0.655 V at the largest
-code, and at mos_ff the pair sources also sit higher, since the pairs need less VGS. The loads
-were cut to 440 Ohm, which passes the headroom with 13.9 mV to spare at mos_ff. The worst
-device is a Q-axis pair device at four corners, because the output lags its inputs, so its
-lowest point falls close to the crest of the Q inputs, when those pair devices have their gate
-high and their drain low together.
+With the first choice of 500 Ohm loads the headroom also failed, at mos_ff and res_high,
+because the loads put the outputs near 0.69 V and 0.66 V at the largest code, and at mos_ff the
+pair sources also sit higher, since the pairs need less VGS. At 440 Ohm the corners passed but
+a pair device was in triode at mos_ff, 125 C and 1.14 V, so the loads were cut to 310 Ohm
+(``doc/loads.rst`` gives the runs). With 500 Ohm the worst device was a Q-axis pair device,
+because the output lags its inputs, so its lowest point fell close to the crest of the Q
+inputs, when those pair devices have their gate high and their drain low together. At
+310 Ohm the worst device is a pair device of the weight-1 I cell at every corner.

@@ -43,6 +43,14 @@ class Corner:
     supply: float
 
 
+# the crossings of the operating range where the plan asks for a run before the corners close
+CROSSINGS = (Corner("ss_cold_low", "mos_ss", "res_typ", -40, 1.14),
+             Corner("ss_hot_low", "mos_ss", "res_typ", 125, 1.14),
+             Corner("ff_hot_low", "mos_ff", "res_typ", 125, 1.14),
+             Corner("ss_res_bcs", "mos_ss", "res_bcs", 27, 1.2),
+             Corner("ff_res_wcs", "mos_ff", "res_wcs", 27, 1.2))
+
+
 @dataclass(frozen=True)
 class Wiring:
     outp: float       # F, OUTP to ground

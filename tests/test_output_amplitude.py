@@ -76,14 +76,36 @@ def test_corners(corner_figures):
 
 
 def test_headroom(corner_figures):
-    # The headroom is judged on its own, so that it gates whatever the amplitude does. It may
-    # fail only while the row of the miss names it, and the row must stop naming it once it passes.
+    # The headroom is judged on its own, so that it gates whatever the amplitude does.
     judgement = amplitude.judge(corner_figures, amplitude_limit=None)
     print(judgement)
-    reason = pending_reason() or ""
-    if "headroom" in reason:
-        assert not judgement.passed, f"the headroom passes, so the row {MISS} must stop naming it"
-        pytest.xfail(f"listed miss {MISS}: {'; '.join(judgement.failures)}")
+    assert judgement.passed, str(judgement)
+
+
+@pytest.fixture(scope="module")
+def crossing_figures(tmp_path_factory):
+    runs = {}
+    for corner in amplitude.CROSSINGS:
+        folder = str(tmp_path_factory.mktemp(f"output_amplitude_{corner.name}"))
+        try:
+            deck, results, cpu = amplitude.simulate(folder, corner)
+            values, device = amplitude.figures(results, deck.devices)
+        except measure.MeasureError as error:
+            pytest.fail(f"{corner.name}: {error}")
+        runs[corner.name] = values
+        print(f"{corner.name} ({corner.mos}, {corner.res}, {corner.temperature:g} C, {corner.supply:g} V): "
+              f"{values['amplitude'] * 1e3:.1f} mVpp at entry {deck.small.entry}, headroom "
+              f"{values['headroom'] * 1e3:.1f} mV ({device}), output common mode {values['common_mode']:.3f} V, "
+              f"{cpu:.2f} s of CPU")
+    return runs
+
+
+def test_headroom_at_crossings(crossing_figures):
+    # The pair drains keep their headroom over the operating range too, at the crossings that the
+    # plan runs before the corners close; the amplitude there is printed, not judged.
+    judgement = amplitude.judge(crossing_figures, [corner.name for corner in amplitude.CROSSINGS],
+                                amplitude_limit=None)
+    print(judgement)
     assert judgement.passed, str(judgement)
 
 
@@ -130,12 +152,12 @@ def test_estimate_sums_each_instance(tmp_path):
                                                                      "C92 OUTN INP 0.5f"]))
     wiring = amplitude.estimate(core, cells, folder)
     print("\n".join(wiring.lines()))
-    assert wiring.cell_wiring.outp == pytest.approx(12e-15)
-    assert wiring.cell_wiring.outn == pytest.approx(3e-15)
-    assert wiring.cell_wiring.between == pytest.approx(6e-15)
+    assert wiring.cell_wiring.outp == pytest.approx(12e-15, rel=1e-9, abs=0)
+    assert wiring.cell_wiring.outn == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert wiring.cell_wiring.between == pytest.approx(6e-15, rel=1e-9, abs=0)
     side = wiring.bus.capacitance + wiring.comparator
-    assert wiring.total.outp == pytest.approx(12e-15 + side)
-    assert wiring.total.between == pytest.approx(6e-15)
+    assert wiring.total.outp == pytest.approx(12e-15 + side, rel=1e-9, abs=0)
+    assert wiring.total.between == pytest.approx(6e-15, rel=1e-9, abs=0)
 
 
 def test_estimate_refuses_missing_cell(tmp_path):
@@ -154,11 +176,11 @@ def test_estimate_refuses_other_ports(tmp_path):
 
 
 def test_bus_by_hand():
-    # 0.5 um x 11.994 aF/um2 + 2 x 31.352 aF/um + 2 x 37.679 aF um / (0.21 - 0.045) um, over 280 um
+    # 0.5 um x 11.994 aF/um2 + 2 x 31.352 aF/um + 2 x 37.679 aF um / (1.0 - 0.045) um, over 280 um
     bus = amplitude.bus_estimate()
-    hand = (0.5 * 11.994 + 2 * 31.352 + 2 * 37.679 / 0.165) * 280 * 1e-18
+    hand = (0.5 * 11.994 + 2 * 31.352 + 2 * 37.679 / 0.955) * 280 * 1e-18
     print(bus)
-    assert bus.capacitance == pytest.approx(hand, rel=1e-9)
+    assert bus.capacitance == pytest.approx(hand, rel=1e-9, abs=0)
 
 
 # the check on given figures
