@@ -51,6 +51,13 @@ RULES = {
     "Cnt.d": 0.07,    # GatPoly enclosure of Cont
     "Cnt.e": 0.14,    # Cont on GatPoly space to Activ
     "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
+    "pSD.d": 0.18,    # pSD space to unrelated N+Activ in PWell
+    "pSD.d1": 0.03,   # pSD space to N+Activ in NWell
+    "pSD.j": 0.30,    # pSD space to NFET gate
+    "NW.c": 0.31,     # NWell enclosure of P+Activ
+    "NW.d": 0.31,     # NWell space to external N+Activ
+    "NW.e": 0.24,     # NWell enclosure of an NWell tie in N+Activ
+    "NW.f": 0.24,     # NWell space to a substrate tie in P+Activ
     "M1.a": 0.16,     # Metal1 width
     "M1.b": 0.18,     # Metal1 space
     "M1.c1": 0.05,    # Metal1 end enclosure of Cont
