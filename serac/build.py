@@ -9,9 +9,9 @@ import jinja2
 import klayout.db as db
 
 from serac import params, pcells
-from serac.cells import selector, tail_array
+from serac.cells import code_drivers, selector, tail_array
 
-LAYOUTS = {"selector": selector.build, "tail_array": tail_array.build}
+LAYOUTS = {"selector": selector.build, "tail_array": tail_array.build, "code_drivers": code_drivers.build}
 
 
 def cells_of(family, root=params.ROOT):

@@ -13,11 +13,8 @@ import os
 import sys
 
 from serac import bench, build, measure, params
+from serac.cells.code_drivers import AXES, CELL, FAMILY, nets, parameters, ports
 from serac.measure import Judgement, MeasureError
-
-FAMILY = "code_drivers"
-CELL = "code_drivers"
-AXES = ("I", "Q")
 
 # the bench's operating point, as in the selector benches
 LOAD = 400.0
@@ -28,64 +25,6 @@ RISE_AT = 1.0
 FALL_AT = 4.0
 STOP = 7.0
 EDGE = "50p"
-
-# inverters of one bit: (role, kind, size key in [unit], gate net, drain net)
-ROLES = (
-    ("SB", "pmos", "out_p", "input", "sb"),
-    ("SB", "nmos", "out_n", "input", "sb"),
-    ("DN", "pmos", "split_p", "input", "inner"),
-    ("DN", "nmos", "split_n", "input", "inner"),
-    ("S", "pmos", "out_p", "inner", "s"),
-    ("S", "nmos", "out_n", "inner", "s"),
-)
-
-
-def parameters(root=params.ROOT):
-    return params.cell_params(FAMILY, CELL, root)
-
-
-def nets(bit, axis):
-    """Input, splitter output, S and SB of one bit of one axis."""
-    index = bit["index"]
-    return {"input": f"D{axis}{index}", "inner": f"DN{axis}{index}",
-            "s": bit["s"].format(axis=axis), "sb": bit["sb"].format(axis=axis)}
-
-
-def fingers(units, per_finger):
-    return math.ceil(units / per_finger)
-
-
-def devices(p, bit, axis):
-    """Every device of one bit as dicts: role, kind, gate, drain, source, w (total, um), ng, l."""
-    names = nets(bit, axis)
-    found = []
-    for role, kind, size_key, gate, drain in ROLES:
-        size = p["unit"][size_key]
-        units = bit["units"]
-        count = fingers(units, size["per_finger"])
-        width = round(size["w"] * units, 6)
-        finger = width / count
-        if abs(finger * 200 - round(finger * 200)) > 1e-6:
-            raise ValueError(f"bit {bit['index']}: a {kind} finger of {finger:g} um is off the 5 nm grid")
-        found.append({"role": role, "kind": kind, "gate": names[gate], "drain": names[drain],
-                      "source": "VDD" if kind == "pmos" else "VSS", "w": width, "ng": count, "l": p["unit"]["l"]})
-    return found
-
-
-def ports(p):
-    inputs = [f"D{axis}{bit['index']}" for axis in AXES for bit in p["bit"]]
-    outputs = [name for axis in AXES for bit in p["bit"] for name in (nets(bit, axis)["s"], nets(bit, axis)["sb"])]
-    return inputs + outputs + ["VDD", "VSS"]
-
-
-def load_units(p, selector):
-    """Load of each bit in units, from the switch widths and weights of the selector cells."""
-    unit = selector["unit"]
-    weights = {cell["name"]: cell["weight"] for cell in selector["cell"]}
-    unit_gate = 2 * unit["switch_half_w"]
-    return {bit["index"]: 2 * weights[bit["load"]] * unit["switch_half_w"] * bit["cells"] / unit_gate
-            for bit in p["bit"]}
-
 
 # bench
 def stdcells():

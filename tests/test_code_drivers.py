@@ -6,6 +6,7 @@ import re
 import pytest
 
 from serac import bench, build, drivers, params
+from serac.cells import code_drivers
 from serac.measure import MeasureError
 
 CASES = os.path.join(params.ROOT, "tests", "cases", "code_drivers")
@@ -18,8 +19,8 @@ def case(name):
 
 # sizes and ports
 def test_units_follow_the_selector_loads():
-    p = drivers.parameters()
-    expected = drivers.load_units(p, params.load("selector"))
+    p = code_drivers.parameters()
+    expected = code_drivers.load_units(p, params.load("selector"))
     assert {bit["index"]: bit["units"] for bit in p["bit"]} == expected
 
 
@@ -30,26 +31,26 @@ def test_ports_are_the_selects_of_the_rotator_core(tmp_path):
     assert len(selects) == 20
     netlist = build.render_netlist("code_drivers", "code_drivers", str(tmp_path))
     _, ports, _ = bench.read_subcircuit(netlist)
-    assert ports == drivers.ports(drivers.parameters())
+    assert ports == code_drivers.ports(code_drivers.parameters())
     assert sorted(port for port in ports if port in selects) == sorted(selects)
     assert ports[:10] == [f"D{axis}{index}" for axis in "IQ" for index in range(5)]
 
 
 def test_netlist_devices_match_the_layout_sizes(tmp_path):
     # the generator draws drivers.devices, so the schematic must hold the same widths and fingers
-    p = drivers.parameters()
+    p = code_drivers.parameters()
     netlist = build.render_netlist("code_drivers", "code_drivers", str(tmp_path))
     with open(netlist) as handle:
         lines = [line.split() for line in handle if line.startswith("X")]
     rendered = sorted((words[1], words[2], words[3], words[5], words[6], words[8]) for words in lines)
     expected = sorted((device["drain"], device["gate"], device["source"], f"sg13_lv_{device['kind']}",
                        f"w={device['w']:g}u", f"ng={device['ng']}")
-                      for axis in drivers.AXES for bit in p["bit"] for device in drivers.devices(p, bit, axis))
+                      for axis in code_drivers.AXES for bit in p["bit"] for device in code_drivers.devices(p, bit, axis))
     assert rendered == expected
 
 
 def test_output_inverters_are_skewed_up_and_the_splitter_down():
-    unit = drivers.parameters()["unit"]
+    unit = code_drivers.parameters()["unit"]
     assert unit["out_p"]["w"] > 2 * unit["out_n"]["w"]
     assert unit["split_n"]["w"] > 2 * unit["split_p"]["w"]
 
