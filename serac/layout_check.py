@@ -22,7 +22,7 @@ from serac.tech import DEVICE_LAYERS, LAYERS, METALS, PARASITICS, VIAS
 
 TOLERANCE = 0.05
 PRIMITIVES = ("pair", "array", "mirror")
-KINDS = PRIMITIVES + ("ring",)
+KINDS = PRIMITIVES + ("ring", "pmos")
 WIRING = METALS + VIAS
 SHOWN = 5  # difference polygons listed per layer before the rest are counted
 
@@ -110,10 +110,11 @@ class Nets:
         flat_top.flatten(-1, True)
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
         self.layers = {}
-        for name in WIRING + ["Activ", "pSD", "Cont"]:
+        for name in WIRING + ["Activ", "pSD", "Cont", "NWell"]:
             index = _layer(flat_layout, name)
             self.layers[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
-        self.layers["ptap"] = self.layers["Activ"] & self.layers["pSD"]
+        # P+ in an NWell is a PMOS's source or drain, not a tie, and would join both through its channel
+        self.layers["ptap"] = (self.layers["Activ"] & self.layers["pSD"]) - self.layers["NWell"]
         self.layers["tie"] = self.layers["Cont"] & self.layers["ptap"]
         self.l2n.register(self.layers["ptap"], "ptap")
         self.l2n.register(self.layers["tie"], "tie")
@@ -272,6 +273,70 @@ def judge_placement(fingers, matched, axis):
     return findings
 
 
+def ntap_ring_findings(record, layout, top, nets, named):
+    """Findings of the PMOS blocks (kind pmos): each in its own closed ntap ring in NWell, tied to VDD.
+
+    An ntap is Activ with nSD in NWell and without pSD.  The innermost ring around a block must
+    enclose its diffusion, poly, contacts and pSD and no other block, the ring and all inside it
+    must lie in NWell, and the ring's contacts must be under Metal1 of the net labelled VDD.
+    """
+    findings = []
+    unit = layout.dbu
+    blocks = sorted(entry["name"] for entry in record["instances"] if entry["kind"] == "pmos")
+    if not blocks:
+        return findings
+    placements = {}
+    for instance in top.each_inst():
+        placements.setdefault(instance.cell.name, []).append(instance)
+
+    well = _flat(layout, top, "NWell").merged()
+    ntap = ((_flat(layout, top, "Activ") & _flat(layout, top, "nSD") & well) - _flat(layout, top, "pSD")).merged()
+    holes = []
+    for polygon in ntap.each():
+        for h in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(h)))
+            holes.append((hole.area(), db.Region(hole), polygon))
+    holes.sort(key=lambda item: item[0])
+
+    boxes = {}
+    for name in blocks:
+        if len(placements.get(name, [])) != 1:
+            continue  # the instance rule reports it
+        box = db.Box()
+        for layer_name in ("Activ", "GatPoly", "Cont", "pSD"):
+            index = _layer(layout, layer_name)
+            if index is not None:
+                box += placements[name][0].bbox(index)
+        boxes[name] = box
+    contacts = _flat(layout, top, "Cont")
+    metal1 = _flat(layout, top, "Metal1")
+    supply = nets.shapes(named["VDD"], "Metal1") if "VDD" in named else None
+    for name, box in sorted(boxes.items()):
+        if box.empty():
+            findings.append(("ntap_rings", f"{name} has no device shapes for a ring to enclose"))
+            continue
+        enclosing = [(hole, polygon) for _, hole, polygon in holes if (db.Region(box) - hole).is_empty()]
+        if not enclosing:
+            findings.append(("ntap_rings", f"{name} at {_um(box, unit)} is in no closed ntap ring"))
+            continue
+        hole, polygon = enclosing[0]
+        for other, other_box in sorted(boxes.items()):
+            if other != name and not other_box.empty() and not (db.Region(other_box) & hole).is_empty():
+                findings.append(("ntap_rings", f"the innermost ntap ring around {name} also encloses {other}"))
+        if not (hole - well).is_empty():
+            findings.append(("ntap_rings", f"the inside of the ntap ring around {name} is not all NWell"))
+        ring_contacts = contacts & db.Region(polygon)
+        if ring_contacts.is_empty():
+            findings.append(("ntap_rings", f"the ntap ring around {name} has no contacts"))
+        elif metal1.interacting(ring_contacts).is_empty():
+            findings.append(("ntap_rings", f"the ntap ring around {name} has no Metal1 over its contacts"))
+        elif supply is None:
+            findings.append(("ntap_rings", f"the ntap ring around {name} cannot be checked without a VDD label"))
+        elif supply.interacting(ring_contacts).is_empty():
+            findings.append(("ntap_rings", f"the ntap ring Metal1 around {name} is not on VDD"))
+    return findings
+
+
 def check_cell(record, layout, top):
     """Findings (rule, message) of one cell; an empty list is a pass."""
     findings = []
@@ -368,6 +433,8 @@ def check_cell(record, layout, top):
             findings.append(("rings", f"the ring around {name} cannot be checked for ground without a VSS label"))
         elif ground.interacting(ring_contacts).is_empty():
             findings.append(("rings", f"the ring Metal1 around {name} is not on VSS"))
+
+    findings += ntap_ring_findings(record, layout, top, nets, named)
 
     # matched pairs: exact mirror outside the exempt boxes
     exempt = [(name, instance.bbox()) for name, instance in sorted(primitives.items())]
