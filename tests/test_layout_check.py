@@ -10,7 +10,7 @@ import pytest
 from serac import layout_check
 from serac.build import draw_layout
 from serac.cells.selector import COLUMN
-from serac.primitives.guard_ring import draw_ring
+from serac.primitives.guard_ring import draw_ntap_ring, draw_ring
 from serac.tech import LAYERS, PARASITICS, TRACK_PITCH
 
 CELLS = ["selector_w1", "selector_w2", "selector_w4", "selector_x"]
@@ -382,3 +382,100 @@ def test_wiring_estimate_against_a_hand_calculation():
     assert capacitance == pytest.approx(746.24, abs=0.05)
     assert resistance == pytest.approx(0.088 * (10.2 ** 2 / 2.0 - 2) + 9.0, rel=1e-9)
     assert resistance == pytest.approx(13.40, abs=0.01)
+
+
+# the code drivers: NMOS rows in ptap rings, PMOS rows in ntap rings tied to VDD
+DRIVERS = "code_drivers"
+
+
+@pytest.fixture(scope="session")
+def drivers_generated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drivers_gds")
+    draw_layout("code_drivers", DRIVERS, str(folder))
+    return folder
+
+
+def test_code_drivers_pass(drivers_generated):
+    record = json.loads((drivers_generated / f"{DRIVERS}.json").read_text())
+    assert sorted(entry["kind"] for entry in record["instances"]).count("pmos") == 2
+    assert findings(drivers_generated / f"{DRIVERS}.json") == []
+
+
+def test_deleted_ntap_ring_fails(drivers_generated, tmp_path):
+    record = copy_cell(drivers_generated, DRIVERS, tmp_path)
+    edit_gds(record, lambda layout, top: layout.delete_cell(layout.cell(f"{DRIVERS}__pmos_i_ring").cell_index()))
+    found = findings(record)
+    assert ("instances", f"instance {DRIVERS}__pmos_i_ring is missing") in found
+    rings = [message for rule, message in found if rule == "ntap_rings"]
+    assert len(rings) == 1 and rings[0].startswith(f"{DRIVERS}__pmos_i at") and "in no closed ntap ring" in rings[0]
+
+
+def test_open_ntap_ring_fails(drivers_generated, tmp_path):
+    record = copy_cell(drivers_generated, DRIVERS, tmp_path)
+
+    def open_ring(layout, top):
+        # the outer side, because the side on the axis is shared with the Q ring
+        shapes = layout.cell(f"{DRIVERS}__pmos_i_ring").shapes(layout.layer(*LAYERS["Activ"]))
+        shapes.erase(min(shapes.each(), key=lambda shape: shape.box.left))
+
+    edit_gds(record, open_ring)
+    found = findings(record)
+    assert [rule for rule, _ in found] == ["ntap_rings"]
+    assert found[0][1].startswith(f"{DRIVERS}__pmos_i at") and "in no closed ntap ring" in found[0][1]
+
+
+def test_ptap_ring_around_pmos_fails(drivers_generated, tmp_path):
+    # the ntap ring swapped for a ptap ring of the same size: closed and grounded, but no well tie
+    record = copy_cell(drivers_generated, DRIVERS, tmp_path)
+
+    def swap(layout, top):
+        ring = layout.cell(f"{DRIVERS}__pmos_q_ring")
+        for name in ("nSD", "NWell"):
+            ring.shapes(layout.layer(*LAYERS[name])).clear()
+        activ = db.Region(ring.shapes(layout.layer(*LAYERS["Activ"])))
+        ring.shapes(layout.layer(*LAYERS["pSD"])).insert(activ.sized(30))
+
+    edit_gds(record, swap)
+    found = messages(record, "ntap_rings")
+    assert any(message.startswith(f"{DRIVERS}__pmos_q at") and "in no closed ntap ring" in message
+               for message in found)
+
+
+def test_ntap_ring_off_vdd_fails(drivers_generated, tmp_path):
+    record = copy_cell(drivers_generated, DRIVERS, tmp_path)
+
+    def cut(layout, top):
+        # the VDD via stack is the only one in the top cell above the rows' middle
+        shapes = top.shapes(layout.layer(*LAYERS["Via1"]))
+        middle = top.dbbox().center().y
+        for shape in [shape for shape in shapes.each() if shape.dbox.center().y > middle]:
+            shapes.erase(shape)
+
+    edit_gds(record, cut)
+    found = messages(record, "ntap_rings")
+    assert sorted(found) == [f"the ntap ring Metal1 around {DRIVERS}__pmos_i is not on VDD",
+                             f"the ntap ring Metal1 around {DRIVERS}__pmos_q is not on VDD"]
+    assert messages(record, "rings") == []
+
+
+def test_ntap_ring_around_both_axes_fails(drivers_generated, tmp_path):
+    record = copy_cell(drivers_generated, DRIVERS, tmp_path)
+
+    def share(layout, top):
+        boxes = {inst.cell.name: inst.dbbox() for inst in top.each_inst()}
+        inner = boxes[f"{DRIVERS}__pmos_i"] + boxes[f"{DRIVERS}__pmos_q"]
+        for side in ("i", "q"):
+            layout.delete_cell(layout.cell(f"{DRIVERS}__pmos_{side}_ring").cell_index())
+        ring, _ = draw_ntap_ring(layout, f"{DRIVERS}__shared_ring",
+                                 (inner.left - 0.5, inner.bottom - 0.5, inner.right + 0.5, inner.top + 0.5))
+        top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+
+    def rename(record_data):
+        kept = [entry for entry in record_data["instances"] if not entry["name"].endswith(("pmos_i_ring", "pmos_q_ring"))]
+        record_data["instances"] = kept + [{"name": f"{DRIVERS}__shared_ring", "kind": "ring"}]
+
+    edit_gds(record, share)
+    edit_record(record, rename)
+    found = messages(record, "ntap_rings")
+    assert f"the innermost ntap ring around {DRIVERS}__pmos_i also encloses {DRIVERS}__pmos_q" in found
+    assert f"the innermost ntap ring around {DRIVERS}__pmos_q also encloses {DRIVERS}__pmos_i" in found
