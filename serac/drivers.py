@@ -10,9 +10,10 @@ conducts before the other turns off and no tail is ever left with both switches 
 import argparse
 import math
 import os
+import shutil
 import sys
 
-from serac import bench, build, measure, params
+from serac import bench, build, coupling, measure, params
 from serac.cells.code_drivers import AXES, CELL, FAMILY, nets, parameters, ports
 from serac.measure import Judgement, MeasureError
 
@@ -39,14 +40,25 @@ def result_names(cells):
     return names + [f"dip_{edge}_{index}" for index in range(cells) for edge in ("rise", "fall")]
 
 
-def render_bench(folder, corner="mos_tt", temperature=27, supply=1.2, bit_index=BENCH_BIT, root=params.ROOT):
-    """Write the switch bench of one I bit into FOLDER and return (deck, bit)."""
+def render_bench(folder, corner="mos_tt", temperature=27, supply=1.2, bit_index=BENCH_BIT, root=params.ROOT,
+                 netlist=None):
+    """Write the switch bench of one I bit into FOLDER and return (deck, bit).
+
+    NETLIST replaces the drivers' schematic, for instance with the extracted one.
+    """
     p = parameters(root)
     bits = {bit["index"]: bit for bit in p["bit"]}
     if bit_index not in bits:
         raise MeasureError(f"{CELL} has no bit {bit_index}")
     bit = bits[bit_index]
-    drivers = build.render_netlist(FAMILY, CELL, folder, root)
+    if netlist is None:
+        drivers = build.render_netlist(FAMILY, CELL, folder, root)
+    else:
+        if not os.path.isfile(netlist):
+            raise MeasureError(f"no drivers' netlist at {netlist}")
+        os.makedirs(folder, exist_ok=True)
+        drivers = os.path.join(folder, f"{CELL}_given.spice")
+        shutil.copy(netlist, drivers)
     selector = build.render_netlist("selector", bit["load"], folder, root)
     _, driver_ports, _ = bench.read_subcircuit(drivers)
     if driver_ports != ports(p):
@@ -118,12 +130,29 @@ def judge(crossing_rise, crossing_fall, supply=1.2):
     return judgement
 
 
-def simulate(folder, corner="mos_tt", temperature=27, supply=1.2, bit_index=BENCH_BIT):
+def simulate(folder, corner="mos_tt", temperature=27, supply=1.2, bit_index=BENCH_BIT, netlist=None):
     """Run the bench and return (figures, judgement)."""
-    deck, bit = render_bench(folder, corner, temperature, supply, bit_index)
+    deck, bit = render_bench(folder, corner, temperature, supply, bit_index, netlist=netlist)
     results = bench.run(deck, result_names(bit["cells"]))
     figures = read(results, bit["cells"])
     return figures, judge(figures["crossing_rise"], figures["crossing_fall"], supply)
+
+
+def select_wiring(netlist, root=params.ROOT):
+    """Wiring capacitance of every S and SB net and between the two, from an extracted NETLIST.
+
+    Returns rows (axis, bit, S, SB, C(S), C(SB), C(S, SB)) in farad, where C(net) sums every
+    capacitor with one end on the net.
+    """
+    rows = []
+    for axis in AXES:
+        for bit in parameters(root)["bit"]:
+            names = nets(bit, axis)
+            rows.append((axis, bit["index"], names["s"], names["sb"],
+                         coupling.net_capacitance(netlist, names["s"]),
+                         coupling.net_capacitance(netlist, names["sb"]),
+                         netlist.capacitance(names["s"], names["sb"])))
+    return rows
 
 
 def main(argv=None):
@@ -133,14 +162,27 @@ def main(argv=None):
     parser.add_argument("--supply", type=float, default=1.2, help="V")
     parser.add_argument("--bit", type=int, default=BENCH_BIT)
     parser.add_argument("--folder", default=os.path.join("build", "benches", "driver_switch"))
+    parser.add_argument("--netlist", help="the drivers' netlist to simulate, the schematic if left out")
+    parser.add_argument("--extracted", help="print the select wiring of this extracted netlist instead")
     args = parser.parse_args(argv)
-    folder = os.path.join(args.folder, f"{args.corner}_{args.temperature:g}C_{args.supply:g}V_bit{args.bit}")
+    if args.extracted:
+        try:
+            rows = select_wiring(coupling.read_netlist_file(args.extracted))
+        except MeasureError as error:
+            print(f"driver_switch: error: {error}")
+            return 1
+        print(f"{'S':<6}{'SB':<6}{'C(S)':>8}{'C(SB)':>8}{'C(S,SB)':>9}   (fF)")
+        for _, _, s, sb, c_s, c_sb, c_pair in rows:
+            print(f"{s:<6}{sb:<6}{c_s * 1e15:8.3f}{c_sb * 1e15:8.3f}{c_pair * 1e15:9.4f}")
+        return 0
+    source = "extracted" if args.netlist else "schematic"
+    folder = os.path.join(args.folder, f"{args.corner}_{args.temperature:g}C_{args.supply:g}V_bit{args.bit}_{source}")
     try:
-        figures, judgement = simulate(folder, args.corner, args.temperature, args.supply, args.bit)
+        figures, judgement = simulate(folder, args.corner, args.temperature, args.supply, args.bit, args.netlist)
     except MeasureError as error:
         print(f"driver_switch: error: {error}")
         return 1
-    print(f"driver_switch bit {args.bit}, {args.corner} at {args.temperature:g} C and {args.supply:g} V: "
+    print(f"driver_switch bit {args.bit} ({source}), {args.corner} at {args.temperature:g} C and {args.supply:g} V: "
           f"crossing {figures['crossing_rise']:.4f} V after the rising bit, {figures['crossing_fall']:.4f} V "
           f"after the falling bit, tail dip {1e3 * figures['dip_rise']:.1f} mV and "
           f"{1e3 * figures['dip_fall']:.1f} mV; {judgement}")

@@ -5,11 +5,13 @@ import re
 
 import pytest
 
-from serac import bench, build, drivers, params
+from serac import bench, build, coupling, drivers, params
 from serac.cells import code_drivers
 from serac.measure import MeasureError
 
 CASES = os.path.join(params.ROOT, "tests", "cases", "code_drivers")
+# the netlist that `make extracted` writes for the sign-off
+EXTRACTED = os.path.join(params.ROOT, "build", "extracted", "code_drivers.spice")
 
 
 def case(name):
@@ -65,6 +67,30 @@ def test_switch_bench_at_tt(tmp_path, bit):
     print(f"bit {bit} at tt: {judgement}; tail dip {1e3 * figures['dip_rise']:.1f} mV after the rising bit, "
           f"{1e3 * figures['dip_fall']:.1f} mV after the falling bit")
     assert judgement.passed, str(judgement)
+
+
+@pytest.mark.parametrize("bit", [3, 0], ids=["bit 3, heaviest load", "bit 0, smallest margin"])
+def test_switch_bench_on_the_extracted_drivers_at_tt(tmp_path, bit):
+    try:
+        figures, judgement = drivers.simulate(str(tmp_path), bit_index=bit, netlist=EXTRACTED)
+    except MeasureError as error:
+        pytest.fail(str(error))
+    print(f"bit {bit} extracted at tt: {judgement}; tail dip {1e3 * figures['dip_rise']:.1f} mV after the rising "
+          f"bit, {1e3 * figures['dip_fall']:.1f} mV after the falling bit")
+    assert judgement.passed, str(judgement)
+
+
+def test_extracted_twins_carry_equal_wiring():
+    # every I net of a bit and its Q twin, drawn as mirror images
+    netlist = coupling.read_netlist_file(EXTRACTED)
+    p = code_drivers.parameters()
+    pairs = [[code_drivers.nets(bit, "I")[key], code_drivers.nets(bit, "Q")[key]]
+             for bit in p["bit"] for key in ("input", "s", "sb")]
+    found = coupling.judge_twins(netlist, pairs)
+    assert found.passed, str(found)
+    for _, _, s, sb, c_s, c_sb, c_pair in drivers.select_wiring(netlist):
+        print(f"{s} {c_s * 1e15:.3f} fF, {sb} {c_sb * 1e15:.3f} fF, between them {c_pair * 1e15:.4f} fF")
+        assert c_s > 0 and c_sb > 0
 
 
 # the judgement
