@@ -8,7 +8,6 @@ conducts before the other turns off and no tail is ever left with both switches 
 """
 
 import argparse
-import math
 import os
 import shutil
 import sys

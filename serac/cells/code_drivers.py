@@ -1,4 +1,4 @@
-"""Code drivers: the S and SB inverters and the splitter of every code bit, in one row along the block's bottom edge.
+"""Code drivers: the S and SB inverters and the splitter of every code bit, along the block's bottom edge.
 
 The NMOS of each axis sit in a row in their own ptap ring, and the PMOS above them in a row in
 an ntap ring, every inverter's two devices on one slot.  The I bits lie left of the cell axis
@@ -14,7 +14,7 @@ import klayout.db as db
 
 from serac import draw, params
 from serac.primitives.guard_ring import METAL_WIDTH as RING_METAL, draw_ntap_ring, draw_ring
-from serac.primitives.inverter_row import Device, VIA_END, draw_inverter_row, geometry
+from serac.primitives.inverter_row import Device, draw_inverter_row, geometry
 from serac.router import STRAP_END, Router, RoutingError
 from serac.tech import RULES, TRACK_PITCH, dbu
 
@@ -119,7 +119,7 @@ def _row_devices(p, slots, kind, side):
     for bit, role, first, count, gate, drain in slots:
         device = next(d for d in devices(p, bit, axis) if d["role"] == role and d["kind"] == kind)
         centre = side * (first + (count - 1) / 2) * TRACK_PITCH
-        placed.append(Device(key=f"{axis}{bit['index']}_{role}", w=device["w"], ng=device["ng"], l=device["l"],
+        placed.append(Device(w=device["w"], ng=device["ng"], l=device["l"],
                              gate=device["gate"], drain=device["drain"], centre=centre,
                              gate_column=side * gate * TRACK_PITCH, drain_column=side * drain * TRACK_PITCH))
     return placed
@@ -147,8 +147,8 @@ def build(layout, name, root=params.ROOT):
     record = {"cell": name, "axis": 0.0, "instances": [], "matched": matched, "crossovers": [],
               "ports": ports(p)}
 
-    # rows of both axes; the ring's inner edge on the axis side sits half a ring width off the
-    # axis, so the rings of I and Q share that side
+    # rows of both axes, each ring's inner edge half a ring width off the axis, so that the rings
+    # of I and Q share their side there
     rows = {}
     for kind in ("nmos", "pmos"):
         for side in (-1, 1):
@@ -164,7 +164,7 @@ def build(layout, name, root=params.ROOT):
                 x0, x1 = RING_METAL / 2, _shared_width(x1, RING_METAL / 2)
             row.boundary = (x0, y0, x1, y1)
             rows[(kind, side)] = (cell, row)
-    # both axes' rows of a kind get the same height, taken from the I side
+    # the Q rows must be the mirror images of the I rows
     for kind in ("nmos", "pmos"):
         left, right = rows[(kind, -1)][1].boundary, rows[(kind, 1)][1].boundary
         if abs(left[0] + right[2]) > 1e-6 or left[1] != right[1] or left[3] != right[3]:
@@ -188,7 +188,7 @@ def build(layout, name, root=params.ROOT):
                                                outer, shift)
             rings[(kind, side)] = (row.boundary[1] + shift, row.boundary[3] + shift)
             for exit_ in row.exits:
-                exits.append({**exit_, "y": exit_["y"] + shift, "kind": kind})
+                exits.append({**exit_, "y": exit_["y"] + shift})
 
     _, nmos_low, _, nmos_high = outer_boxes[("nmos", -1)]
     _, pmos_low, _, pmos_high = outer_boxes[("pmos", -1)]
@@ -197,8 +197,7 @@ def build(layout, name, root=params.ROOT):
     cell_bottom = jumper - STRAP_END - EDGE
     cell_top = pmos_high + EDGE
 
-    # columns: each slot's gate and drain, from the jumpers or its lowest exit to its highest exit
-    # or out to its port's edge
+    # columns: each slot's gate and drain column between its two exits, or on to a jumper or a port
     pins = {}
     for side in (-1, 1):
         axis = "I" if side < 0 else "Q"
@@ -282,5 +281,3 @@ def _cut(router, net, x, y):
     """A Via2 cut where a Metal2 jumper meets a Metal3 column, both running past it by the end rule."""
     size = RULES["Vn.a"]
     router.add("Via2", net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    if VIA_END < size / 2 + RULES["Vn.c1"] - 1e-9:
-        raise RoutingError("jumper ends are too short for Via2")

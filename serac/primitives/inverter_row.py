@@ -38,7 +38,6 @@ SIDE_MARGIN = 0.40      # from a device's Activ to the ring's Metal1, across the
 
 @dataclass
 class Device:
-    key: str
     w: float              # total width, um
     ng: int
     l: float
