@@ -169,7 +169,8 @@ Sign-off and wiring
 -------------------
 
 ``signoff run signoff/rotator.toml --only drc,lvs,pex`` passes on the cell. LVS matches 60
-devices and 42 nets, the fingers of each device merged. These are the wiring capacitances of
+devices and 42 nets, the fingers of each device merged, and extraction reports 95.9 fF of
+wiring capacitance for the whole cell. These are the wiring capacitances of
 the select nets in the extracted netlist (``make extracted``, then
 ``python3 -m serac.drivers --extracted build/extracted/code_drivers.spice``), where C(net) sums
 every capacitor with one end on the net. The Q nets carry the same figures, and a test holds
