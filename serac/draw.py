@@ -36,17 +36,27 @@ def label(cell, metal, text, x, y, width=0.2, height=0.2):
 
 
 def contacts(cell, start, end, across, vertical=False):
-    """Cont cuts spread evenly from START to END along a line at ACROSS, horizontal unless VERTICAL."""
-    size, space = RULES["Cnt.a"], RULES["Cnt.b"]
-    count = max(1, int((end - start + space) // (size + space)))
+    """Cont cuts spread evenly from START to END along a line at ACROSS, horizontal unless VERTICAL.
+
+    The span is first shrunk to the grid, so that every cut keeps its size and its space however
+    START and END fall.
+    """
+    size, space = dbu(RULES["Cnt.a"]), dbu(RULES["Cnt.b"])
+    low = -(-dbu(start) // GRID) * GRID
+    high = dbu(end) // GRID * GRID
+    count = max(1, (high - low + space) // (size + space))
     used = count * size + (count - 1) * space
-    first = start + (end - start - used) / 2
+    first = low + max(0, high - low - used) // 2 // GRID * GRID
+    middle = snap(across)
+    half = size // 2
+    layer_index = layer(cell.layout(), "Cont")
     for index in range(count):
-        low = first + index * (size + space)
+        cut_low = first + index * (size + space)
         if vertical:
-            box(cell, "Cont", across - size / 2, low, across + size / 2, low + size)
+            shape = db.Box(middle - half, cut_low, middle + half, cut_low + size)
         else:
-            box(cell, "Cont", low, across - size / 2, low + size, across + size / 2)
+            shape = db.Box(cut_low, middle - half, cut_low + size, middle + half)
+        cell.shapes(layer_index).insert(shape)
     return count
 
 

@@ -59,6 +59,16 @@ def test_off_centre_loads_fail(pattern, load):
     assert any(message.startswith(f"load {load} ") for _, message in found)
 
 
+@pytest.mark.parametrize("index, load", [(1, "OUTP/VDD"), (2, "OUTN/VDD")])
+@pytest.mark.parametrize("shift, passes", [(2, True), (4, False)])
+def test_centroid_tolerance_is_one_unit(index, load, shift, passes):
+    # one of two segments moved by SHIFT database units moves its load's centroid by half of it
+    segments = row("DABBAD")
+    segments[index].x += shift
+    found = [message for _, message in judge_segments(segments, MATCHED, 0) if message.startswith(f"load {load} ")]
+    assert (found == []) is passes, found
+
+
 @pytest.mark.parametrize("pattern, side", [("ABBAD", "left"), ("DABBA", "right"), ("ABBA", "left")])
 def test_a_row_without_an_end_dummy_fails(pattern, side):
     found = judge_segments(row(pattern), MATCHED, 0)
