@@ -374,6 +374,51 @@ MEASURED = {"mirror": ("centroid", mirror_fingers, judge_placement),
             "resistors": ("segments", resistor_segments, judge_segments)}
 
 
+def _holes(taps):
+    """The holes of every merged tap polygon, smallest first, with the polygon that rings each."""
+    holes = []
+    for polygon in taps.each():
+        for h in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(h)))
+            holes.append((hole.area(), db.Region(hole), polygon))
+    holes.sort(key=lambda item: item[0])
+    return holes
+
+
+def _enclosure_findings(rule, ring, boxes, holes, contacts, metal1, supply, supply_name, unit, inside=None):
+    """Each box in its own closed ring of HOLES, no other box inside, its contacts on SUPPLY.
+
+    RING names the ring in the messages (ptap ring or ntap ring); INSIDE, when given, is a
+    region that must cover the whole inside of each ring.
+    """
+    findings = []
+    short = "ring" if ring == "ptap ring" else ring
+    for name, box in sorted(boxes.items()):
+        if box.empty():
+            findings.append((rule, f"{name} has no device shapes for a ring to enclose"))
+            continue
+        enclosing = [(hole, polygon) for _, hole, polygon in holes if (db.Region(box) - hole).is_empty()]
+        if not enclosing:
+            findings.append((rule, f"{name} at {_um(box, unit)} is in no closed {ring}"))
+            continue
+        hole, polygon = enclosing[0]
+        for other, other_box in sorted(boxes.items()):
+            if other != name and not other_box.empty() and not (db.Region(other_box) & hole).is_empty():
+                findings.append((rule, f"the innermost {short} around {name} also encloses {other}"))
+        if inside is not None and not (hole - inside).is_empty():
+            findings.append((rule, f"the inside of the {short} around {name} is not all NWell"))
+        ring_contacts = contacts & db.Region(polygon)
+        if ring_contacts.is_empty():
+            findings.append((rule, f"the {short} around {name} has no contacts"))
+        elif metal1.interacting(ring_contacts).is_empty():
+            findings.append((rule, f"the {short} around {name} has no Metal1 over its contacts"))
+        elif supply is None:
+            findings.append((rule, f"the {short} around {name} cannot be checked without a {supply_name} label"))
+        elif supply.interacting(ring_contacts).is_empty():
+            findings.append((rule, f"the {short} Metal1 around {name} is not on {supply_name}"))
+    return findings
+
+
 def ntap_ring_findings(record, layout, top, nets, named):
     """Findings of the PMOS blocks (kind pmos): each in its own closed ntap ring in NWell, tied to VDD.
 
@@ -392,13 +437,6 @@ def ntap_ring_findings(record, layout, top, nets, named):
 
     well = _flat(layout, top, "NWell").merged()
     ntap = ((_flat(layout, top, "Activ") & _flat(layout, top, "nSD") & well) - _flat(layout, top, "pSD")).merged()
-    holes = []
-    for polygon in ntap.each():
-        for h in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(h)))
-            holes.append((hole.area(), db.Region(hole), polygon))
-    holes.sort(key=lambda item: item[0])
-
     boxes = {}
     for name in blocks:
         if len(placements.get(name, [])) != 1:
@@ -409,33 +447,9 @@ def ntap_ring_findings(record, layout, top, nets, named):
             if index is not None:
                 box += placements[name][0].bbox(index)
         boxes[name] = box
-    contacts = _flat(layout, top, "Cont")
-    metal1 = _flat(layout, top, "Metal1")
     supply = nets.shapes(named["VDD"], "Metal1") if "VDD" in named else None
-    for name, box in sorted(boxes.items()):
-        if box.empty():
-            findings.append(("ntap_rings", f"{name} has no device shapes for a ring to enclose"))
-            continue
-        enclosing = [(hole, polygon) for _, hole, polygon in holes if (db.Region(box) - hole).is_empty()]
-        if not enclosing:
-            findings.append(("ntap_rings", f"{name} at {_um(box, unit)} is in no closed ntap ring"))
-            continue
-        hole, polygon = enclosing[0]
-        for other, other_box in sorted(boxes.items()):
-            if other != name and not other_box.empty() and not (db.Region(other_box) & hole).is_empty():
-                findings.append(("ntap_rings", f"the innermost ntap ring around {name} also encloses {other}"))
-        if not (hole - well).is_empty():
-            findings.append(("ntap_rings", f"the inside of the ntap ring around {name} is not all NWell"))
-        ring_contacts = contacts & db.Region(polygon)
-        if ring_contacts.is_empty():
-            findings.append(("ntap_rings", f"the ntap ring around {name} has no contacts"))
-        elif metal1.interacting(ring_contacts).is_empty():
-            findings.append(("ntap_rings", f"the ntap ring around {name} has no Metal1 over its contacts"))
-        elif supply is None:
-            findings.append(("ntap_rings", f"the ntap ring around {name} cannot be checked without a VDD label"))
-        elif supply.interacting(ring_contacts).is_empty():
-            findings.append(("ntap_rings", f"the ntap ring Metal1 around {name} is not on VDD"))
-    return findings
+    return _enclosure_findings("ntap_rings", "ntap ring", boxes, _holes(ntap), _flat(layout, top, "Cont"),
+                               _flat(layout, top, "Metal1"), supply, "VDD", unit, inside=well)
 
 
 def check_cell(record, layout, top):
@@ -493,12 +507,6 @@ def check_cell(record, layout, top):
 
     # guard rings
     ptap = (_flat(layout, top, "Activ") & _flat(layout, top, "pSD")).merged()
-    holes = []
-    for polygon in ptap.each():
-        for h in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(h)))
-            holes.append((hole.area(), db.Region(hole), polygon))
-    holes.sort(key=lambda item: item[0])
     # a ring must enclose the primitive's device layers, since its exit wiring reaches into the
     # ring to leave it and its whole bounding box therefore overlaps the ptap
     devices = {}
@@ -509,31 +517,9 @@ def check_cell(record, layout, top):
             if index is not None:
                 box += instance.bbox(index)
         devices[name] = box
-    contacts = _flat(layout, top, "Cont")
-    metal1 = _flat(layout, top, "Metal1")
     ground = nets.shapes(named["VSS"], "Metal1") if "VSS" in named else None
-    for name, box in sorted(devices.items()):
-        if box.empty():
-            findings.append(("rings", f"{name} has no device shapes for a ring to enclose"))
-            continue
-        enclosing = [(hole, polygon) for _, hole, polygon in holes if (db.Region(box) - hole).is_empty()]
-        if not enclosing:
-            findings.append(("rings", f"{name} at {_um(box, unit)} is in no closed ptap ring"))
-            continue
-        hole, polygon = enclosing[0]
-        for other, other_box in sorted(devices.items()):
-            if other != name and not other_box.empty() and not (db.Region(other_box) & hole).is_empty():
-                findings.append(("rings", f"the innermost ring around {name} also encloses {other}"))
-        ring = db.Region(polygon)
-        ring_contacts = contacts & ring
-        if ring_contacts.is_empty():
-            findings.append(("rings", f"the ring around {name} has no contacts"))
-        elif metal1.interacting(ring_contacts).is_empty():
-            findings.append(("rings", f"the ring around {name} has no Metal1 over its contacts"))
-        elif ground is None:
-            findings.append(("rings", f"the ring around {name} cannot be checked for ground without a VSS label"))
-        elif ground.interacting(ring_contacts).is_empty():
-            findings.append(("rings", f"the ring Metal1 around {name} is not on VSS"))
+    findings += _enclosure_findings("rings", "ptap ring", devices, _holes(ptap), _flat(layout, top, "Cont"),
+                                    _flat(layout, top, "Metal1"), ground, "VSS", unit)
 
     findings += ntap_ring_findings(record, layout, top, nets, named)
 
