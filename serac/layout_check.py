@@ -1,12 +1,10 @@
 """Checks every drawn cell against its record: instances, guard rings and matched nets.
 
-Nets are extracted flat with klayout.db.LayoutToNetlist over Metal1 to Metal4 and their vias,
-plus the ptap (Activ AND pSD), which joins Metal1 only through the contacts that land on it.
-There is no substrate layer, so a ring counts as grounded only through its own wiring and never
-through the substrate it shares with the other rings, and a top-cell text on Metal3.text names
-the net of the Metal3 under its origin.  Outside the primitives and the crossover boxes a
-matched pair must be an exact mirror image about the axis, and inside each such box the two
-nets must agree within 5 % (TOLERANCE) on estimated wiring capacitance and resistance.
+The cell is flattened once and its nets are extracted with klayout.db.LayoutToNetlist, named
+by the top cell's own Metal3.text labels.  Outside
+the primitives and the crossover boxes a matched pair must be an exact mirror image about the
+axis, and inside each such box the two nets must agree within 5 % (TOLERANCE) on estimated
+wiring capacitance and resistance.
 """
 
 import argparse
@@ -25,6 +23,7 @@ PRIMITIVES = ("pair", "array", "mirror", "resistors")
 KINDS = PRIMITIVES + ("ring", "pmos")
 WIRING = METALS + VIAS
 SHOWN = 5  # difference polygons listed per layer before the rest are counted
+BLOCK_LAYERS = ("Activ", "GatPoly", "Cont", "pSD")  # what an ntap ring must enclose
 
 
 class InputError(Exception):
@@ -96,44 +95,57 @@ def _layer(layout, name):
     return layout.find_layer(*LAYERS[name])
 
 
-def _flat(layout, top, name):
-    index = _layer(layout, name)
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-
-
 class Nets:
-    """Flat connectivity of a cell copy, with the geometry of each net on the wiring layers."""
+    """Flat connectivity of a cell, from one flattened copy that every rule shares.
+
+    Metal1 reaches poly (GatPoly outside the rppd bodies under PolyRes) and diffusion (Activ
+    outside the gates) through Cont, so that the two sides of a gate and the two heads of a
+    resistor stay apart.  There is no substrate layer, so a ring counts as grounded only through
+    its own wiring and never through the substrate it shares with the other rings.
+    """
 
     def __init__(self, layout, top):
-        flat_layout = layout.dup()
-        flat_top = flat_layout.cell(top.name)
-        flat_top.flatten(-1, True)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
+        self.layout = layout.dup()
+        self.top = self.layout.cell(top.name)
+        self.top.flatten(-1, True)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.layers = {}
-        for name in WIRING + ["Activ", "pSD", "Cont", "NWell"]:
-            index = _layer(flat_layout, name)
+        for name in WIRING + ["Activ", "GatPoly", "Cont", "PolyRes"]:
+            index = _layer(self.layout, name)
             self.layers[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
-        # P+ in an NWell is a PMOS's source or drain, not a tie, and would join both through its channel
-        self.layers["ptap"] = (self.layers["Activ"] & self.layers["pSD"]) - self.layers["NWell"]
-        self.layers["tie"] = self.layers["Cont"] & self.layers["ptap"]
-        self.l2n.register(self.layers["ptap"], "ptap")
-        self.l2n.register(self.layers["tie"], "tie")
+        self.layers["poly"] = self.layers["GatPoly"] - self.layers["PolyRes"]
+        self.layers["diffusion"] = self.layers["Activ"] - self.layers["GatPoly"]
+        for name in ("poly", "diffusion"):
+            self.l2n.register(self.layers[name], name)
 
-        for name in WIRING + ["ptap", "tie"]:
+        for name in WIRING + ["Cont", "poly", "diffusion"]:
             self.l2n.connect(self.layers[name])
-        self.l2n.connect(self.layers["ptap"], self.layers["tie"])
-        self.l2n.connect(self.layers["tie"], self.layers["Metal1"])
+        for name in ("Metal1", "poly", "diffusion"):
+            self.l2n.connect(self.layers["Cont"], self.layers[name])
         for index, via in enumerate(VIAS):
             self.l2n.connect(self.layers[METALS[index]], self.layers[via])
             self.l2n.connect(self.layers[via], self.layers[METALS[index + 1]])
         self.l2n.extract_netlist()
+        self._regions = {}
 
-    def at(self, x, y):
-        """The net of the Metal3 under (x, y) in database units, or None."""
-        return self.l2n.probe_net(self.layers["Metal3"], db.Point(x, y))
+    def at(self, x, y, layer="Metal3"):
+        """The net of LAYER under (x, y) in database units, or None."""
+        return self.l2n.probe_net(self.layers[layer], db.Point(x, y))
 
     def shapes(self, net, name):
         return self.l2n.shapes_of_net(net, self.layers[name], True)
+
+    def flat(self, name):
+        """Every shape of the drawn layer NAME in one flat region."""
+        if name not in self._regions:
+            index = _layer(self.layout, name)
+            self._regions[name] = db.Region() if index is None else db.Region(self.top.shapes(index))
+        return self._regions[name]
+
+    def near(self, name, box):
+        """The shapes of the drawn layer NAME that touch BOX, found through the layout's own index."""
+        index = _layer(self.layout, name)
+        return db.Region() if index is None else db.Region(self.top.begin_shapes_rec_touching(index, box))
 
 
 def wiring_estimate(shapes, unit):
@@ -160,83 +172,92 @@ def relative_difference(a, b):
     return 0.0 if larger == 0 else abs(a - b) / larger
 
 
-def _labels(top, layout):
+def _labels(cell, layout):
+    """The Metal3.text labels drawn in CELL itself, not in the cells it places, as {text: [points]}."""
     index = _layer(layout, "Metal3.text")
     found = {}
     if index is not None:
-        for shape in top.shapes(index).each():
+        for shape in cell.shapes(index).each():
             if shape.is_text():
                 found.setdefault(shape.text_string, []).append((shape.text_pos.x, shape.text_pos.y))
     return found
 
 
-def _traced(layout, top, conductors):
-    """Flat connectivity of TOP over the wiring and CONDUCTORS, with the Metal3 label of each net.
+def name_nets(record, layout, top, nets):
+    """The net of every label, the label of every labelled net by cluster id, and the findings of naming.
 
-    CONDUCTORS maps a name to a function of the drawn layers that gives a region joined to
-    Metal1 through Cont, or to None for a drawn layer that joins as it is.  Returns the
-    LayoutToNetlist, its layers and the labels by cluster id.
+    A name comes from a label on Metal3.text in the top cell itself.
     """
-    flat_layout = layout.dup()
-    flat_top = flat_layout.cell(top.name)
-    flat_top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat_layout, flat_top, []))
-    layers = {}
-    for name in WIRING + ["Activ", "GatPoly", "Cont", "PolyRes"]:
-        index = _layer(flat_layout, name)
-        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    for name, derive in conductors.items():
-        if derive is not None:
-            layers[name] = derive(layers)
-            l2n.register(layers[name], name)
-    for name in WIRING + ["Cont", *conductors]:
-        l2n.connect(layers[name])
-    for name in ["Metal1", *conductors]:
-        l2n.connect(layers["Cont"], layers[name])
-    for index, via in enumerate(VIAS):
-        l2n.connect(layers[METALS[index]], layers[via])
-        l2n.connect(layers[via], layers[METALS[index + 1]])
-    l2n.extract_netlist()
+    unit = layout.dbu
+    findings = []
+    labels = _labels(top, layout)
+    needed = set(record["ports"]) | {net for pair in record["matched"] for net in pair}
+    if any(entry["kind"] in PRIMITIVES for entry in record["instances"]):
+        needed.add("VSS")
+    for text in sorted(needed - set(labels)):
+        findings.append(("labels", f"no label {text} on Metal3.text in the top cell"))
 
-    labels = {}
-    index = _layer(flat_layout, "Metal3.text")
-    if index is not None:
-        for shape in flat_top.shapes(index).each():
-            if shape.is_text():
-                net = l2n.probe_net(layers["Metal3"], db.Point(shape.text_pos.x, shape.text_pos.y))
-                if net is not None:
-                    labels[net.cluster_id] = shape.text_string
-    return l2n, layers, labels
+    # one net a label, one label a net
+    named, names = {}, {}
+    for text, points in sorted(labels.items()):
+        probed = [(point, nets.at(*point)) for point in points]
+        for (x, y), net in probed:
+            if net is None:
+                findings.append(("labels", f"label {text} at ({x * unit:.3f}, {y * unit:.3f}) um is over no Metal3"))
+            else:
+                names.setdefault(net.cluster_id, text)
+        ids = {net.cluster_id for _, net in probed if net is not None}
+        if len(ids) > 1:
+            findings.append(("labels", f"label {text} names {len(ids)} separate nets"))
+        elif ids:
+            named[text] = next(net for _, net in probed if net is not None)
+    by_net = {}
+    for text, net in named.items():
+        by_net.setdefault(net.cluster_id, []).append(text)
+    for texts in by_net.values():
+        if len(texts) > 1:
+            findings.append(("labels", f"labels {', '.join(sorted(texts))} are on one net"))
+    return named, names, findings
+
+
+def _names_of(layout, top, nets):
+    """Names of the nets of TOP by cluster id, from its own labels alone."""
+    return name_nets({"ports": [], "matched": [], "instances": []}, layout, top, nets)[1]
+
+
+def _window(instance):
+    return instance if isinstance(instance, db.Box) else instance.bbox()
 
 
 @dataclass
 class Finger:
     x: float        # gate centre in database units
     y: float
-    group: str      # drain net, by its label, or VSS for a dummy
+    group: str      # drain net, by its name, or VSS for a dummy
 
 
-def mirror_fingers(layout, top, instance):
-    """Every gate finger of INSTANCE, with the net of its drain.
+def mirror_fingers(layout, top, instance, nets=None, names=None):
+    """Every gate finger of INSTANCE (placed in TOP, or its box in TOP), with the net of its drain.
 
     A finger's two diffusion sides are traced through contacts and metal to a net; the side
     that is not VSS is its drain, and a finger with VSS on both sides is a dummy.  A drain is
-    named by the Metal3 label on its net, or 'unlabelled N' without one.
+    named by NAMES (by cluster id, from name_nets), or 'unlabelled N' without a name.  NETS and
+    NAMES are made from TOP and its own labels when not given.
     """
-    l2n, layers, labels = _traced(layout, top, {"GatPoly": None,
-                                                "diffusion": lambda drawn: drawn["Activ"] - drawn["GatPoly"]})
-    gates = layers["Activ"] & layers["GatPoly"]
+    nets = Nets(layout, top) if nets is None else nets
+    names = _names_of(layout, top, nets) if names is None else names
+    window = db.Region(_window(instance))
+    gates = (nets.flat("Activ") & window) & nets.flat("GatPoly")
 
-    window = db.Region(instance.bbox())
     fingers = []
     step = 20  # database units beyond the finger's edge, inside its diffusion
-    for polygon in (gates & window).merged().each():
+    for polygon in gates.merged().each():
         box = polygon.bbox()
         middle = (box.bottom + box.top) // 2
         sides = []
         for x in (box.left - step, box.right + step):
-            net = l2n.probe_net(layers["diffusion"], db.Point(x, middle))
-            sides.append(None if net is None else labels.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
+            net = nets.at(x, middle, "diffusion")
+            sides.append(None if net is None else names.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
         if None in sides:
             raise InputError(f"the finger at {_um(box, layout.dbu)} has no diffusion on one side")
         drains = [side for side in sides if side != "VSS"]
@@ -293,30 +314,30 @@ class Segment:
     y: float
     width: int      # body size in database units, across and along the current
     length: int
-    nets: tuple     # the nets of its two heads, bottom first, by their labels
+    nets: tuple     # the nets of its two heads, bottom first, by their names
 
 
-def resistor_segments(layout, top, instance):
-    """Every rppd segment of INSTANCE, with the nets of its two heads.
+def resistor_segments(layout, top, instance, nets=None, names=None):
+    """Every rppd segment of INSTANCE (placed in TOP, or its box in TOP), with the nets of its two heads.
 
     A segment is a PolyRes body; its heads are the GatPoly beyond the body, traced through
-    contacts and metal to a net, named by the Metal3 label on it or 'unlabelled N' without one.
+    contacts and metal to a net, named by NAMES (as for mirror_fingers) or 'unlabelled N'.
     """
-    l2n, layers, labels = _traced(layout, top, {"heads": lambda drawn: drawn["GatPoly"] - drawn["PolyRes"]})
+    nets = Nets(layout, top) if nets is None else nets
+    names = _names_of(layout, top, nets) if names is None else names
+    window = db.Region(_window(instance))
 
-    window = db.Region(instance.bbox())
-    bodies = _flat(layout, top, "PolyRes")
     segments = []
     step = 20  # database units beyond the body, inside its head
-    for polygon in (bodies & window).merged().each():
+    for polygon in (nets.flat("PolyRes") & window).merged().each():
         box = polygon.bbox()
         middle = (box.left + box.right) // 2
         ends = []
         for y in (box.bottom - step, box.top + step):
-            net = l2n.probe_net(layers["heads"], db.Point(middle, y))
+            net = nets.at(middle, y, "poly")
             if net is None:
                 raise InputError(f"the segment at {_um(box, layout.dbu)} has no head at one end")
-            ends.append(labels.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
+            ends.append(names.get(net.cluster_id, f"unlabelled {net.cluster_id}"))
         segments.append(Segment(middle, (box.bottom + box.top) / 2, box.width(), box.height(), tuple(ends)))
     return segments
 
@@ -375,17 +396,17 @@ MEASURED = {"mirror": ("centroid", mirror_fingers, judge_placement),
 
 
 def _holes(taps):
-    """The holes of every merged tap polygon, smallest first, with the polygon that rings each."""
+    """The holes of every merged tap polygon, smallest first, with their boxes and the polygon that rings each."""
     holes = []
     for polygon in taps.each():
         for h in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(h)))
-            holes.append((hole.area(), db.Region(hole), polygon))
+            holes.append((hole.area(), db.Region(hole), hole.bbox(), polygon))
     holes.sort(key=lambda item: item[0])
     return holes
 
 
-def _enclosure_findings(rule, ring, boxes, holes, contacts, metal1, supply, supply_name, unit, inside=None):
+def _enclosure_findings(rule, ring, boxes, holes, nets, supply, supply_name, unit, inside=None):
     """Each box in its own closed ring of HOLES, no other box inside, its contacts on SUPPLY.
 
     RING names the ring in the messages (ptap ring or ntap ring); INSIDE, when given, is a
@@ -397,20 +418,22 @@ def _enclosure_findings(rule, ring, boxes, holes, contacts, metal1, supply, supp
         if box.empty():
             findings.append((rule, f"{name} has no device shapes for a ring to enclose"))
             continue
-        enclosing = [(hole, polygon) for _, hole, polygon in holes if (db.Region(box) - hole).is_empty()]
+        enclosing = [(hole, hole_box, polygon) for _, hole, hole_box, polygon in holes
+                     if box.inside(hole_box) and (db.Region(box) - hole).is_empty()]
         if not enclosing:
             findings.append((rule, f"{name} at {_um(box, unit)} is in no closed {ring}"))
             continue
-        hole, polygon = enclosing[0]
+        hole, hole_box, polygon = enclosing[0]
         for other, other_box in sorted(boxes.items()):
-            if other != name and not other_box.empty() and not (db.Region(other_box) & hole).is_empty():
+            if (other != name and not other_box.empty() and other_box.touches(hole_box)
+                    and not (db.Region(other_box) & hole).is_empty()):
                 findings.append((rule, f"the innermost {short} around {name} also encloses {other}"))
         if inside is not None and not (hole - inside).is_empty():
             findings.append((rule, f"the inside of the {short} around {name} is not all NWell"))
-        ring_contacts = contacts & db.Region(polygon)
+        ring_contacts = nets.near("Cont", polygon.bbox()) & db.Region(polygon)
         if ring_contacts.is_empty():
             findings.append((rule, f"the {short} around {name} has no contacts"))
-        elif metal1.interacting(ring_contacts).is_empty():
+        elif nets.near("Metal1", polygon.bbox()).interacting(ring_contacts).is_empty():
             findings.append((rule, f"the {short} around {name} has no Metal1 over its contacts"))
         elif supply is None:
             findings.append((rule, f"the {short} around {name} cannot be checked without a {supply_name} label"))
@@ -419,37 +442,107 @@ def _enclosure_findings(rule, ring, boxes, holes, contacts, metal1, supply, supp
     return findings
 
 
-def ntap_ring_findings(record, layout, top, nets, named):
+def ptap_ring_findings(boxes, nets, named, unit):
+    """Findings of the primitives, by name and device box: each in its own closed ptap ring tied to VSS."""
+    # a ring must enclose the primitive's device layers, since its exit wiring reaches into the
+    # ring to leave it and its whole bounding box therefore overlaps the ptap
+    ptap = (nets.flat("Activ") & nets.flat("pSD")).merged()
+    ground = nets.shapes(named["VSS"], "Metal1") if "VSS" in named else None
+    return _enclosure_findings("rings", "ptap ring", boxes, _holes(ptap), nets, ground, "VSS", unit)
+
+
+def ntap_ring_findings(boxes, nets, named, unit):
     """Findings of the PMOS blocks (kind pmos): each in its own closed ntap ring in NWell, tied to VDD.
 
     An ntap is Activ with nSD in NWell and without pSD.  The innermost ring around a block must
-    enclose its diffusion, poly, contacts and pSD and no other block, the ring and all inside it
-    must lie in NWell, and the ring's contacts must be under Metal1 of the net labelled VDD.
+    enclose its diffusion, poly, contacts and pSD (BOXES, by block) and no other block, the ring
+    and all inside it must lie in NWell, and the ring's contacts must be under Metal1 of the net
+    named VDD.
+    """
+    if not boxes:
+        return []
+    well = nets.flat("NWell").merged()
+    ntap = ((nets.flat("Activ") & nets.flat("nSD") & well) - nets.flat("pSD")).merged()
+    supply = nets.shapes(named["VDD"], "Metal1") if "VDD" in named else None
+    return _enclosure_findings("ntap_rings", "ntap ring", boxes, _holes(ntap), nets, supply, "VDD", unit, inside=well)
+
+
+@dataclass
+class Placed:
+    """One placement of a primitive in the top cell."""
+    name: str
+    kind: str
+    box: db.Box            # the whole primitive
+    devices: db.Box        # its DEVICE_LAYERS, which a ptap ring must enclose
+    block: db.Box          # its BLOCK_LAYERS, which an ntap ring must enclose
+
+
+def _box(layout, instance, layer_names):
+    box = db.Box()
+    for name in layer_names:
+        index = _layer(layout, name)
+        if index is not None:
+            box += instance.bbox(index)
+    return box
+
+
+def match_findings(record, nets, named, exempt, unit):
+    """Findings of the matched pairs: mirror images outside the EXEMPT boxes, alike inside them.
+
+    Outside the exempt boxes (name, box) and their reflections, each net of a pair must be the
+    other's exact mirror image about the axis.  Inside, for each box together with its
+    reflection, the two nets must agree within TOLERANCE on estimated capacitance and
+    resistance.
     """
     findings = []
-    unit = layout.dbu
-    blocks = sorted(entry["name"] for entry in record["instances"] if entry["kind"] == "pmos")
-    if not blocks:
-        return findings
-    placements = {}
-    for instance in top.each_inst():
-        placements.setdefault(instance.cell.name, []).append(instance)
+    shift = int(round(2 * record["axis"] / unit))
+    mirror = db.Trans(db.Trans.M90, shift, 0)
+    # an exempt box also exempts its reflection, so that a box drawn on one side of the axis
+    # does not leave the other net's half of the same crossing to the mirror rule
+    outside = db.Region()
+    windows, seen = [], set()
+    for name, box in exempt:
+        reflected = box.transformed(mirror)
+        outside.insert(box)
+        outside.insert(reflected)
+        key = tuple(sorted(((box.left, box.bottom, box.right, box.top),
+                            (reflected.left, reflected.bottom, reflected.right, reflected.top))))
+        if key not in seen:
+            seen.add(key)
+            windows.append((name, box, reflected))
+    outside.merge()
 
-    well = _flat(layout, top, "NWell").merged()
-    ntap = ((_flat(layout, top, "Activ") & _flat(layout, top, "nSD") & well) - _flat(layout, top, "pSD")).merged()
-    boxes = {}
-    for name in blocks:
-        if len(placements.get(name, [])) != 1:
-            continue  # the instance rule reports it
-        box = db.Box()
-        for layer_name in ("Activ", "GatPoly", "Cont", "pSD"):
-            index = _layer(layout, layer_name)
-            if index is not None:
-                box += placements[name][0].bbox(index)
-        boxes[name] = box
-    supply = nets.shapes(named["VDD"], "Metal1") if "VDD" in named else None
-    return _enclosure_findings("ntap_rings", "ntap ring", boxes, _holes(ntap), _flat(layout, top, "Cont"),
-                               _flat(layout, top, "Metal1"), supply, "VDD", unit, inside=well)
+    for first, second in record["matched"]:
+        if first not in named or second not in named:
+            findings.append(("match", f"{first}/{second} cannot be compared without both labels on Metal3"))
+            continue
+        shapes = {net: {name: nets.shapes(named[net], name) for name in WIRING} for net in (first, second)}
+        for name in WIRING:
+            difference = ((shapes[first][name].transformed(mirror) ^ shapes[second][name]) - outside).merged()
+            polygons = sorted((polygon.bbox() for polygon in difference.each()), key=lambda b: (b.bottom, b.left))
+            for box in polygons[:SHOWN]:
+                findings.append(("match", f"{first}/{second} are no mirror images on {name} at {_um(box, unit)}"))
+            if len(polygons) > SHOWN:
+                findings.append(("match", f"{first}/{second} differ in {len(polygons) - SHOWN} more places on {name}"))
+
+        # inside each exempt box: capacitance and resistance within TOLERANCE
+        extent = {net: db.Box() for net in shapes}
+        for net, layers in shapes.items():
+            for region in layers.values():
+                extent[net] += region.bbox()
+        for box_name, box, reflected in windows:
+            if not any(side.touches(extent[net]) for side in (box, reflected) for net in (first, second)):
+                continue
+            window = db.Region(box) + db.Region(reflected)
+            estimates = {net: wiring_estimate({name: shapes[net][name] & window for name in WIRING}, unit)
+                         for net in (first, second)}
+            for index, (quantity, scale) in enumerate((("capacitance", "aF"), ("resistance", "ohm"))):
+                a, b = estimates[first][index], estimates[second][index]
+                difference = relative_difference(a, b)
+                if difference > TOLERANCE:
+                    findings.append(("match", f"{first}/{second} inside {box_name} differ by {100 * difference:.1f} % "
+                                              f"in {quantity} ({a:.2f} against {b:.2f} {scale})"))
+    return findings
 
 
 def check_cell(record, layout, top):
@@ -477,99 +570,38 @@ def check_cell(record, layout, top):
             shapes = top.shapes(index)
             findings.append(("instances", f"{shapes.size()} {name} shapes in the top cell itself, "
                                           f"at {_um(db.Region(shapes).bbox(), unit)}"))
-    primitives = {name: placements[name] for name, kind in kinds.items() if kind in PRIMITIVES and placed[name] == 1}
+    # a primitive placed more than once is left to the instance rule
+    primitives = [Placed(name, kind, placements[name].bbox(), _box(layout, placements[name], DEVICE_LAYERS),
+                         _box(layout, placements[name], BLOCK_LAYERS))
+                  for name, kind in sorted(kinds.items()) if kind in PRIMITIVES + ("pmos",) and placed[name] == 1]
 
     # labels
     nets = Nets(layout, top)
-    labels = _labels(top, layout)
-    needed = set(record["ports"]) | {net for pair in record["matched"] for net in pair}
-    if any(kind in PRIMITIVES for kind in kinds.values()):
-        needed.add("VSS")
-    named = {}
-    for text in sorted(needed - set(labels)):
-        findings.append(("labels", f"no label {text} on Metal3.text in the top cell"))
-    for text, points in sorted(labels.items()):
-        probed = [(point, nets.at(*point)) for point in points]
-        for (x, y), net in probed:
-            if net is None:
-                findings.append(("labels", f"label {text} at ({x * unit:.3f}, {y * unit:.3f}) um is over no Metal3"))
-        ids = {net.cluster_id for _, net in probed if net is not None}
-        if len(ids) > 1:
-            findings.append(("labels", f"label {text} names {len(ids)} separate nets"))
-        elif ids:
-            named[text] = next(net for _, net in probed if net is not None)
-    by_net = {}
-    for text, net in named.items():
-        by_net.setdefault(net.cluster_id, []).append(text)
-    for texts in by_net.values():
-        if len(texts) > 1:
-            findings.append(("labels", f"labels {', '.join(sorted(texts))} are on one net"))
+    named, names, found = name_nets(record, layout, top, nets)
+    findings += found
 
     # guard rings
-    ptap = (_flat(layout, top, "Activ") & _flat(layout, top, "pSD")).merged()
-    # a ring must enclose the primitive's device layers, since its exit wiring reaches into the
-    # ring to leave it and its whole bounding box therefore overlaps the ptap
-    devices = {}
-    for name, instance in primitives.items():
-        box = db.Box()
-        for layer_name in DEVICE_LAYERS:
-            index = _layer(layout, layer_name)
-            if index is not None:
-                box += instance.bbox(index)
-        devices[name] = box
-    ground = nets.shapes(named["VSS"], "Metal1") if "VSS" in named else None
-    findings += _enclosure_findings("rings", "ptap ring", devices, _holes(ptap), _flat(layout, top, "Cont"),
-                                    _flat(layout, top, "Metal1"), ground, "VSS", unit)
+    findings += ptap_ring_findings({p.name: p.devices for p in primitives if p.kind in PRIMITIVES}, nets, named, unit)
+    findings += ntap_ring_findings({p.name: p.block for p in primitives if p.kind == "pmos"}, nets, named, unit)
 
-    findings += ntap_ring_findings(record, layout, top, nets, named)
-
-    # matched pairs: exact mirror outside the exempt boxes
-    exempt = [(name, instance.bbox()) for name, instance in sorted(primitives.items())]
+    # matched pairs
+    exempt = [(p.name, p.box) for p in primitives if p.kind in PRIMITIVES]
     exempt += [(f"crossover {box}", db.DBox(*box).to_itype(unit)) for box in record["crossovers"]]
-    mirror = db.Trans(db.Trans.M90, int(round(2 * record["axis"] / unit)), 0)
-    # an exempt box also exempts its reflection, so that a box drawn on one side of the axis
-    # does not leave the other net's half of the same crossing to the mirror rule
-    outside = db.Region()
-    for _, box in exempt:
-        outside.insert(box)
-        outside.insert(box.transformed(mirror))
-    for first, second in record["matched"]:
-        if first not in named or second not in named:
-            findings.append(("match", f"{first}/{second} cannot be compared without both labels on Metal3"))
-            continue
-        shapes = {net: {name: nets.shapes(named[net], name) for name in WIRING} for net in (first, second)}
-        for name in WIRING:
-            difference = ((shapes[first][name].transformed(mirror) ^ shapes[second][name]) - outside).merged()
-            polygons = sorted((polygon.bbox() for polygon in difference.each()), key=lambda b: (b.bottom, b.left))
-            for box in polygons[:SHOWN]:
-                findings.append(("match", f"{first}/{second} are no mirror images on {name} at {_um(box, unit)}"))
-            if len(polygons) > SHOWN:
-                findings.append(("match", f"{first}/{second} differ in {len(polygons) - SHOWN} more places on {name}"))
+    findings += match_findings(record, nets, named, exempt, unit)
 
-        # inside each exempt box: capacitance and resistance within TOLERANCE
-        for box_name, box in exempt:
-            window = db.Region(box) + db.Region(box.transformed(mirror))
-            estimates = {net: wiring_estimate({name: shapes[net][name] & window for name in WIRING}, unit)
-                         for net in (first, second)}
-            for index, (quantity, scale) in enumerate((("capacitance", "aF"), ("resistance", "ohm"))):
-                a, b = estimates[first][index], estimates[second][index]
-                difference = relative_difference(a, b)
-                if difference > TOLERANCE:
-                    findings.append(("match", f"{first}/{second} inside {box_name} differ by {100 * difference:.1f} % "
-                                              f"in {quantity} ({a:.2f} against {b:.2f} {scale})"))
     # mirrors and load pairs: every group or load centred, and twins alike, measured on the
     # drawn gates and resistor segments
-    for name, instance in sorted(primitives.items()):
-        if kinds[name] not in MEASURED:
+    for primitive in primitives:
+        if primitive.kind not in MEASURED:
             continue
-        rule, trace, judge = MEASURED[kinds[name]]
+        rule, trace, judge = MEASURED[primitive.kind]
         try:
-            parts = trace(layout, top, instance)
+            parts = trace(layout, top, primitive.box, nets, names)
         except InputError as error:
-            findings.append((rule, f"{name}: {error}"))
+            findings.append((rule, f"{primitive.name}: {error}"))
             continue
-        findings += [(found, f"{name}: {message}")
-                     for found, message in judge(parts, record["matched"], record["axis"] / unit)]
+        findings += [(found_rule, f"{primitive.name}: {message}")
+                     for found_rule, message in judge(parts, record["matched"], record["axis"] / unit)]
     return findings
 
 
