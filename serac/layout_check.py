@@ -1,10 +1,11 @@
 """Checks every drawn cell against its record: instances, guard rings and matched nets.
 
 The cell is flattened once and its nets are extracted with klayout.db.LayoutToNetlist, named
-by the top cell's own Metal3.text labels.  Outside
+only by the top cell's own Metal3.text labels and by the probe points the record gives.  Outside
 the primitives and the crossover boxes a matched pair must be an exact mirror image about the
 axis, and inside each such box the two nets must agree within 5 % (TOLERANCE) on estimated
-wiring capacitance and resistance.
+wiring capacitance and resistance.  An assembled cell places whole cells (kind cell), each with
+its own record beside it, and every primitive of those records is judged at each placement.
 """
 
 import argparse
@@ -20,7 +21,8 @@ from serac.tech import DEVICE_LAYERS, LAYERS, METALS, PARASITICS, VIAS
 
 TOLERANCE = 0.05
 PRIMITIVES = ("pair", "array", "mirror", "resistors")
-KINDS = PRIMITIVES + ("ring", "pmos")
+BLOCKS = PRIMITIVES + ("pmos",)  # what a placed cell lends to the cell that places it
+KINDS = BLOCKS + ("ring", "cell")
 WIRING = METALS + VIAS
 SHOWN = 5  # difference polygons listed per layer before the rest are counted
 BLOCK_LAYERS = ("Activ", "GatPoly", "Cont", "pSD")  # what an ntap ring must enclose
@@ -35,7 +37,10 @@ def _number(value):
 
 
 def load_record(path):
-    """The record at PATH, with the keys the check needs; InputError when it cannot be used."""
+    """The record at PATH, with the keys the check needs; InputError when it cannot be used.
+
+    A matched pair may name one net twice, which asks that net to be its own mirror image.
+    """
     try:
         with open(path, encoding="utf-8") as handle:
             record = json.load(handle)
@@ -58,16 +63,24 @@ def load_record(path):
         need(isinstance(entry, dict) and isinstance(entry.get("name"), str) and entry["name"],
              f"instance entry {entry!r} has no name")
         need(entry.get("kind") in KINDS, f"instance {entry['name']} has kind {entry.get('kind')!r}")
+        count = entry.get("placements", 1)
+        need(isinstance(count, int) and not isinstance(count, bool) and count >= 1,
+             f"instance {entry['name']} has placements {count!r}, not a count of one or more")
     names = Counter(entry["name"] for entry in instances)
     need(all(count == 1 for count in names.values()), f"lists {sorted(n for n, c in names.items() if c > 1)} twice")
     need(isinstance(record["matched"], list) and all(
         isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
-        and pair[0] != pair[1] for pair in record["matched"]), "'matched' is not a list of net pairs")
+        for pair in record["matched"]), "'matched' is not a list of net pairs")
     need(isinstance(record["crossovers"], list) and all(
         isinstance(box, list) and len(box) == 4 and all(_number(v) for v in box) and box[0] < box[2] and box[1] < box[3]
         for box in record["crossovers"]), "'crossovers' is not a list of [x0, y0, x1, y1] boxes")
     need(isinstance(record["ports"], list) and all(isinstance(port, str) and port for port in record["ports"]),
          "'ports' is not a list of names")
+    probes = record.get("nets", {})
+    need(isinstance(probes, dict) and all(
+        isinstance(name, str) and name and isinstance(point, list) and len(point) == 2
+        and all(_number(v) for v in point) for name, point in probes.items()),
+        "'nets' is not a map of net names to [x, y] points")
     return record
 
 
@@ -184,39 +197,57 @@ def _labels(cell, layout):
 
 
 def name_nets(record, layout, top, nets):
-    """The net of every label, the label of every labelled net by cluster id, and the findings of naming.
+    """The net of every name, the name of every named net by cluster id, and the findings of naming.
 
-    A name comes from a label on Metal3.text in the top cell itself.
+    A name comes from a label on Metal3.text in the top cell itself or from a point of the
+    record's nets (in um, on the net's Metal3).  A label inside a placed cell never names a net,
+    because it would give one name to that net of every placement.  Ports need a label; any
+    other matched net needs a label or a point.
     """
     unit = layout.dbu
     findings = []
-    labels = _labels(top, layout)
-    needed = set(record["ports"]) | {net for pair in record["matched"] for net in pair}
-    if any(entry["kind"] in PRIMITIVES for entry in record["instances"]):
-        needed.add("VSS")
-    for text in sorted(needed - set(labels)):
-        findings.append(("labels", f"no label {text} on Metal3.text in the top cell"))
+    points = {text: [(point, "label") for point in spots] for text, spots in _labels(top, layout).items()}
+    probes = record.get("nets", {})
+    for text, (x, y) in probes.items():
+        points.setdefault(text, []).append(((int(round(x / unit)), int(round(y / unit))), "nets point"))
 
-    # one net a label, one label a net
+    # needed names
+    needed = set(record["ports"]) | {net for pair in record["matched"] for net in pair}
+    if any(entry["kind"] in PRIMITIVES + ("cell",) for entry in record["instances"]):
+        needed.add("VSS")
+    for text in sorted(needed):
+        sources = {source for _, source in points.get(text, [])}
+        if "label" in sources or (sources and text not in record["ports"]):
+            continue
+        if text in record["ports"] or "nets" not in record:
+            findings.append(("labels", f"no label {text} on Metal3.text in the top cell"))
+        else:
+            findings.append(("labels", f"no label on Metal3.text in the top cell and no nets point for {text}"))
+
+    # one net a name, one name a net
     named, names = {}, {}
-    for text, points in sorted(labels.items()):
-        probed = [(point, nets.at(*point)) for point in points]
-        for (x, y), net in probed:
+    for text, spots in sorted(points.items()):
+        probed = [(point, source, nets.at(*point)) for point, source in spots]
+        for (x, y), source, net in probed:
             if net is None:
-                findings.append(("labels", f"label {text} at ({x * unit:.3f}, {y * unit:.3f}) um is over no Metal3"))
+                findings.append(("labels", f"{source} {text} at ({x * unit:.3f}, {y * unit:.3f}) um is over no Metal3"))
             else:
                 names.setdefault(net.cluster_id, text)
-        ids = {net.cluster_id for _, net in probed if net is not None}
+        ids = {net.cluster_id for _, _, net in probed if net is not None}
         if len(ids) > 1:
-            findings.append(("labels", f"label {text} names {len(ids)} separate nets"))
+            if all(source == "label" for _, source in spots):
+                findings.append(("labels", f"label {text} names {len(ids)} separate nets"))
+            else:
+                findings.append(("labels", f"the label and the nets point of {text} are on {len(ids)} separate nets"))
         elif ids:
-            named[text] = next(net for _, net in probed if net is not None)
+            named[text] = next(net for _, _, net in probed if net is not None)
     by_net = {}
     for text, net in named.items():
         by_net.setdefault(net.cluster_id, []).append(text)
     for texts in by_net.values():
         if len(texts) > 1:
-            findings.append(("labels", f"labels {', '.join(sorted(texts))} are on one net"))
+            kind = "labels" if all(text not in probes for text in texts) else "names"
+            findings.append(("labels", f"{kind} {', '.join(sorted(texts))} are on one net"))
     return named, names, findings
 
 
@@ -272,7 +303,8 @@ def judge_placement(fingers, matched, axis):
 
     The centre is that of all fingers, dummies included.  A group's centroid may miss it by one
     database unit in x and in y; each finger of a matched pair's first net must have one of the
-    second within one unit of its reflection about AXIS (database units).
+    second within one unit of its reflection about AXIS (database units).  A net matched with
+    itself has no twin to compare here, and is left to the mirror rule.
     """
     findings = []
     if not fingers:
@@ -292,7 +324,7 @@ def judge_placement(fingers, matched, axis):
             findings.append(("centroid", f"group {group} of {len(members)} fingers is centred ({dx:+.1f}, {dy:+.1f}) "
                                          f"database units off the array centre"))
     for first, second in matched:
-        if first not in groups and second not in groups:
+        if first == second or (first not in groups and second not in groups):
             continue
         if first not in groups or second not in groups:
             absent, present = (first, second) if first not in groups else (second, first)
@@ -348,7 +380,8 @@ def judge_segments(segments, matched, axis):
     A segment with both heads on VSS is a dummy, and the segments with the same two nets form
     one load.  Each load's centroid may miss the row's centre (that of all segments) by one
     database unit; the loads of a matched pair must have as many segments of the same sizes,
-    and the row must be centred on AXIS (database units).
+    and the row must be centred on AXIS (database units).  A net matched with itself has no
+    twin to compare here, and is left to the mirror rule.
     """
     if not segments:
         return [("segments", "the load pair has no resistor segments")]
@@ -375,6 +408,8 @@ def judge_segments(segments, matched, axis):
             findings.append(("segments", f"load {'/'.join(sorted(nets))} of {len(members)} segments is centred "
                                          f"({dx:+.1f}, {dy:+.1f}) database units off the row centre"))
     for first, second in matched:
+        if first == second:
+            continue
         found = {net: [s for nets, members in loads.items() if net in nets for s in members] for net in (first, second)}
         if not found[first] and not found[second]:
             continue
@@ -469,21 +504,160 @@ def ntap_ring_findings(boxes, nets, named, unit):
 
 @dataclass
 class Placed:
-    """One placement of a primitive in the top cell."""
-    name: str
+    """One placement of a primitive in the top cell, with the record and the cell that list it."""
+    name: str              # as the findings give it
     kind: str
-    box: db.Box            # the whole primitive
+    box: db.Box            # the whole primitive, in the top cell
     devices: db.Box        # its DEVICE_LAYERS, which a ptap ring must enclose
     block: db.Box          # its BLOCK_LAYERS, which an ntap ring must enclose
+    record: dict
+    owner: db.Cell         # the cell that places it, whose own labels locate the nets of RECORD
+    trans: db.ICplxTrans   # from OWNER into the top cell
+    nested: bool           # inside a placed cell rather than in the top cell itself
 
 
-def _box(layout, instance, layer_names):
+def _members(cell):
+    """The transformation of every placement in CELL itself by cell name, one for each member of an array."""
+    found = {}
+    for instance in cell.each_inst():
+        found.setdefault(instance.cell.name, []).extend(instance.cell_inst.each_cplx_trans())
+    return found
+
+
+def _box(layout, cell, trans, layer_names):
     box = db.Box()
     for name in layer_names:
         index = _layer(layout, name)
         if index is not None:
-            box += instance.bbox(index)
+            box += cell.bbox(index).transformed(trans)
     return box
+
+
+def _corner(cell, trans):
+    """The lower left corner of CELL placed by TRANS, to number its placements from left to right."""
+    box = cell.bbox().transformed(trans)
+    return box.left, box.bottom
+
+
+def structure_findings(record, layout, cell, where=None):
+    """Findings of the instances in CELL against RECORD.
+
+    Each listed cell must be placed in CELL itself exactly as often as the record says (once
+    without a placements count), nothing else may be placed, and no device shapes may lie in
+    CELL itself.  WHERE names a placed cell in the messages; without it CELL is the top cell.
+    """
+    findings = []
+    unit = layout.dbu
+    prefix = "" if where is None else f"{where}: "
+    members = _members(cell)
+    listed = {entry["name"]: entry.get("placements", 1) for entry in record["instances"]}
+    for name, wanted in listed.items():
+        count = len(members.get(name, []))
+        if count == 0:
+            findings.append(("instances", f"{prefix}instance {name} is missing"))
+        elif count != wanted:
+            times = "once" if count == 1 else f"{count} times"
+            said = "" if wanted == 1 else f", the record says {wanted}"
+            findings.append(("instances", f"{prefix}instance {name} is placed {times}{said}"))
+    for name in sorted(set(members) - set(listed)):
+        findings.append(("instances", f"{prefix}extra instance {name}, not in the record"))
+    itself = "the top cell itself" if where is None else f"{where} itself"
+    for name in DEVICE_LAYERS:
+        index = _layer(layout, name)
+        if index is not None and not cell.shapes(index).is_empty():
+            shapes = cell.shapes(index)
+            findings.append(("instances", f"{shapes.size()} {name} shapes in {itself}, "
+                                          f"at {_um(db.Region(shapes).bbox(), unit)}"))
+    return findings
+
+
+def primitives_of(record, layout, top, folder):
+    """Every placement of a primitive in the top cell, and the findings of the placed cells' records.
+
+    A primitive of the top cell's own record counts where it is placed.  A placed cell (kind
+    cell) brings its own record, NAME.json in FOLDER, and every primitive and PMOS block of that
+    record counts once at each placement of the cell, its boxes carried into the top cell.
+    Anything placed other than as often as its record says is left to the instance rule.
+    """
+    findings = []
+    records = {}
+    found = []
+
+    def load(name):
+        if name not in records:
+            records[name] = None
+            try:
+                if folder is None:
+                    raise InputError(f"no folder to read the record of the placed cell {name} from")
+                path = os.path.join(folder, f"{name}.json")
+                sub_record = load_record(path)
+                if sub_record["cell"] != name:
+                    raise InputError(f"record {path} is for cell {sub_record['cell']!r}, not {name!r}")
+            except InputError as error:
+                findings.append(("inputs", str(error)))
+            else:
+                records[name] = sub_record
+                if layout.cell(name) is not None:
+                    findings.extend(structure_findings(sub_record, layout, layout.cell(name), name))
+        return records[name]
+
+    def visit(owner_record, owner, trans, path, nested):
+        members = _members(owner)
+        for entry in owner_record["instances"]:
+            name, kind, wanted = entry["name"], entry["kind"], entry.get("placements", 1)
+            sub_record = load(name) if kind == "cell" else None
+            if kind not in BLOCKS + ("cell",) or (kind == "cell" and sub_record is None):
+                continue
+            if len(members.get(name, [])) != wanted:
+                continue
+            cell = layout.cell(name)
+            placements = sorted((trans * member for member in members[name]), key=lambda t: _corner(cell, t))
+            for number, placement in enumerate(placements, 1):
+                label = path + name + ("" if wanted == 1 else f" #{number}")
+                if kind == "cell":
+                    visit(sub_record, cell, placement, label + "/", True)
+                else:
+                    found.append(Placed(label, kind, cell.bbox().transformed(placement),
+                                        _box(layout, cell, placement, DEVICE_LAYERS),
+                                        _box(layout, cell, placement, BLOCK_LAYERS),
+                                        owner_record, owner, trans, nested))
+
+    visit(record, top, db.ICplxTrans(), "", False)
+    return sorted(found, key=lambda placed: placed.name), findings
+
+
+def _terms(placed, record, layout, nets, names):
+    """The matched pairs and axis (database units) to measure PLACED by, in the names of the top cell.
+
+    A primitive of the top cell's own record takes its pairs and axis.  One inside a placed cell
+    takes those of the record that lists it: each net is found under that cell's own label,
+    carried into the top cell, and takes the name the top cell gives it there ('unlabelled N'
+    without one), so the label only locates the net and never names it.
+    """
+    unit = layout.dbu
+    if not placed.nested:
+        return record["matched"], record["axis"] / unit
+    cell = placed.owner.name
+    labels = _labels(placed.owner, layout)
+    located = {}
+    for pair in placed.record["matched"]:
+        for text in pair:
+            if text in located:
+                continue
+            if text not in labels:
+                raise InputError(f"{cell} has no label {text} to find its net by")
+            point = placed.trans * db.Point(*labels[text][0])
+            net = nets.at(point.x, point.y)
+            if net is None:
+                raise InputError(f"the label {text} of {cell} is over no Metal3 at "
+                                 f"({point.x * unit:.3f}, {point.y * unit:.3f}) um")
+            located[text] = names.get(net.cluster_id, f"unlabelled {net.cluster_id}")
+    matched = [[located[first], located[second]] for first, second in placed.record["matched"]]
+    axis = int(round(placed.record["axis"] / unit))
+    low, high = placed.trans * db.Point(axis, 0), placed.trans * db.Point(axis, 1000)
+    if low.x != high.x:
+        raise InputError(f"{cell} is placed turned, so its axis is no vertical line in the top cell")
+    return matched, low.x
 
 
 def match_findings(record, nets, named, exempt, unit):
@@ -492,7 +666,11 @@ def match_findings(record, nets, named, exempt, unit):
     Outside the exempt boxes (name, box) and their reflections, each net of a pair must be the
     other's exact mirror image about the axis.  Inside, for each box together with its
     reflection, the two nets must agree within TOLERANCE on estimated capacitance and
-    resistance.
+    resistance.  A pair that names one net twice asks that net to be its own mirror image:
+    outside the boxes by the same rule, and inside by comparing the net in each box with the
+    net in the box's reflection.  For a box that is its own reflection that comparison is
+    empty, and the record of the cell that the box belongs to judges it (the loads on the axis
+    match OUTP with OUTN in their own record).
     """
     findings = []
     shift = int(round(2 * record["axis"] / unit))
@@ -513,17 +691,30 @@ def match_findings(record, nets, named, exempt, unit):
     outside.merge()
 
     for first, second in record["matched"]:
+        alone = first == second
+        pair = first if alone else f"{first}/{second}"
         if first not in named or second not in named:
-            findings.append(("match", f"{first}/{second} cannot be compared without both labels on Metal3"))
+            if alone:
+                findings.append(("match", f"{first} cannot be compared with its mirror image without a name for it"))
+            elif "nets" in record:
+                findings.append(("match", f"{pair} cannot be compared without a name for both"))
+            else:
+                findings.append(("match", f"{pair} cannot be compared without both labels on Metal3"))
             continue
-        shapes = {net: {name: nets.shapes(named[net], name) for name in WIRING} for net in (first, second)}
+        shapes = {net: {name: nets.shapes(named[net], name) for name in WIRING} for net in {first, second}}
         for name in WIRING:
             difference = ((shapes[first][name].transformed(mirror) ^ shapes[second][name]) - outside).merged()
+            if alone and not difference.is_empty():
+                # the difference of a net and its image is its own image, so each place is listed once
+                span = difference.bbox()
+                difference &= db.Region(db.Box(span.left, span.bottom, max(shift // 2, span.left + 1), span.top))
             polygons = sorted((polygon.bbox() for polygon in difference.each()), key=lambda b: (b.bottom, b.left))
             for box in polygons[:SHOWN]:
-                findings.append(("match", f"{first}/{second} are no mirror images on {name} at {_um(box, unit)}"))
+                what = f"{pair} is not its own mirror image" if alone else f"{pair} are no mirror images"
+                findings.append(("match", f"{what} on {name} at {_um(box, unit)}"))
             if len(polygons) > SHOWN:
-                findings.append(("match", f"{first}/{second} differ in {len(polygons) - SHOWN} more places on {name}"))
+                what = f"{pair} differs from its mirror image" if alone else f"{pair} differ"
+                findings.append(("match", f"{what} in {len(polygons) - SHOWN} more places on {name}"))
 
         # inside each exempt box: capacitance and resistance within TOLERANCE
         extent = {net: db.Box() for net in shapes}
@@ -531,51 +722,43 @@ def match_findings(record, nets, named, exempt, unit):
             for region in layers.values():
                 extent[net] += region.bbox()
         for box_name, box, reflected in windows:
-            if not any(side.touches(extent[net]) for side in (box, reflected) for net in (first, second)):
+            if alone:
+                if box == reflected:
+                    continue
+                compared = [(first, db.Region(box)), (first, db.Region(reflected))]
+            else:
+                window = db.Region(box) + db.Region(reflected)
+                compared = [(first, window), (second, window)]
+            if not any(side.touches(extent[net]) for side in (box, reflected) for net in shapes):
                 continue
-            window = db.Region(box) + db.Region(reflected)
-            estimates = {net: wiring_estimate({name: shapes[net][name] & window for name in WIRING}, unit)
-                         for net in (first, second)}
+            estimates = [wiring_estimate({name: shapes[net][name] & region for name in WIRING}, unit)
+                         for net, region in compared]
             for index, (quantity, scale) in enumerate((("capacitance", "aF"), ("resistance", "ohm"))):
-                a, b = estimates[first][index], estimates[second][index]
+                a, b = estimates[0][index], estimates[1][index]
                 difference = relative_difference(a, b)
-                if difference > TOLERANCE:
-                    findings.append(("match", f"{first}/{second} inside {box_name} differ by {100 * difference:.1f} % "
-                                              f"in {quantity} ({a:.2f} against {b:.2f} {scale})"))
+                if difference <= TOLERANCE:
+                    continue
+                what = f"{pair} inside {box_name} and in its reflection differs" if alone else \
+                    f"{pair} inside {box_name} differ"
+                findings.append(("match", f"{what} by {100 * difference:.1f} % in {quantity} "
+                                          f"({a:.2f} against {b:.2f} {scale})"))
     return findings
 
 
-def check_cell(record, layout, top):
-    """Findings (rule, message) of one cell; an empty list is a pass."""
+def check_cell(record, layout, top, folder=None):
+    """Findings (rule, message) of one cell; an empty list is a pass.
+
+    FOLDER holds the records of the cells that an assembled cell places (kind cell).
+    """
     findings = []
     unit = layout.dbu
-    kinds = {entry["name"]: entry["kind"] for entry in record["instances"]}
 
-    # instances
-    placed = Counter()
-    placements = {}
-    for instance in top.each_inst():
-        placed[instance.cell.name] += instance.size()
-        placements[instance.cell.name] = instance
-    for name in kinds:
-        if placed[name] == 0:
-            findings.append(("instances", f"instance {name} is missing"))
-        elif placed[name] > 1:
-            findings.append(("instances", f"instance {name} is placed {placed[name]} times"))
-    for name in sorted(set(placed) - set(kinds)):
-        findings.append(("instances", f"extra instance {name}, not in the record"))
-    for name in DEVICE_LAYERS:
-        index = _layer(layout, name)
-        if index is not None and not top.shapes(index).is_empty():
-            shapes = top.shapes(index)
-            findings.append(("instances", f"{shapes.size()} {name} shapes in the top cell itself, "
-                                          f"at {_um(db.Region(shapes).bbox(), unit)}"))
-    # a primitive placed more than once is left to the instance rule
-    primitives = [Placed(name, kind, placements[name].bbox(), _box(layout, placements[name], DEVICE_LAYERS),
-                         _box(layout, placements[name], BLOCK_LAYERS))
-                  for name, kind in sorted(kinds.items()) if kind in PRIMITIVES + ("pmos",) and placed[name] == 1]
+    # instances, here and in every placed cell
+    findings += structure_findings(record, layout, top)
+    primitives, found = primitives_of(record, layout, top, folder)
+    findings += found
 
-    # labels
+    # names
     nets = Nets(layout, top)
     named, names, found = name_nets(record, layout, top, nets)
     findings += found
@@ -584,24 +767,24 @@ def check_cell(record, layout, top):
     findings += ptap_ring_findings({p.name: p.devices for p in primitives if p.kind in PRIMITIVES}, nets, named, unit)
     findings += ntap_ring_findings({p.name: p.block for p in primitives if p.kind == "pmos"}, nets, named, unit)
 
-    # matched pairs
-    exempt = [(p.name, p.box) for p in primitives if p.kind in PRIMITIVES]
+    # matched pairs; a placed cell's PMOS blocks are exempt too, since its own record judged them
+    exempt = [(p.name, p.box) for p in primitives if p.kind in PRIMITIVES or p.nested]
     exempt += [(f"crossover {box}", db.DBox(*box).to_itype(unit)) for box in record["crossovers"]]
     findings += match_findings(record, nets, named, exempt, unit)
 
     # mirrors and load pairs: every group or load centred, and twins alike, measured on the
     # drawn gates and resistor segments
-    for primitive in primitives:
-        if primitive.kind not in MEASURED:
+    for placed in primitives:
+        if placed.kind not in MEASURED:
             continue
-        rule, trace, judge = MEASURED[primitive.kind]
+        rule, trace, judge = MEASURED[placed.kind]
         try:
-            parts = trace(layout, top, primitive.box, nets, names)
+            matched, axis = _terms(placed, record, layout, nets, names)
+            parts = trace(layout, top, placed.box, nets, names)
         except InputError as error:
-            findings.append((rule, f"{primitive.name}: {error}"))
+            findings.append((rule, f"{placed.name}: {error}"))
             continue
-        findings += [(found_rule, f"{primitive.name}: {message}")
-                     for found_rule, message in judge(parts, record["matched"], record["axis"] / unit)]
+        findings += [(found_rule, f"{placed.name}: {message}") for found_rule, message in judge(parts, matched, axis)]
     return findings
 
 
@@ -616,7 +799,7 @@ def check_record(path):
         return name, [("inputs", str(error))]
     # a crash in one cell is reported as its failure, and the other cells are still checked
     try:
-        return name, check_cell(record, layout, top)
+        return name, check_cell(record, layout, top, os.path.dirname(path) or ".")
     except Exception as error:  # noqa: BLE001
         return name, [("inputs", f"check stopped by {type(error).__name__}: {error}")]
 
