@@ -222,6 +222,31 @@ def test_second_placement_fails(generated, tmp_path):
     assert "instance selector_w1__pair_a is placed 2 times" in messages(record, "instances")
 
 
+def test_placements_count_of_one_judges_as_without(generated, tmp_path):
+    record = copy_cell(generated, "selector_w1", tmp_path)
+    edit_record(record, lambda data: [entry.update(placements=1) for entry in data["instances"]])
+    assert findings(record) == []
+
+
+def test_primitive_placed_as_often_as_recorded_is_judged_at_each_placement(generated, tmp_path):
+    # a second copy of pair A and its ring far to the right: the count agrees, and the copy's
+    # ring is judged on its own, where nothing ties it to ground
+    record = copy_cell(generated, "selector_w1", tmp_path)
+
+    def add(layout, top):
+        for name in ("selector_w1__pair_a", "selector_w1__pair_a_ring"):
+            top.insert(db.DCellInstArray(layout.cell(name).cell_index(), db.DTrans(40.0, 0.0)))
+
+    def count(record_data):
+        for entry in record_data["instances"]:
+            if entry["name"] in ("selector_w1__pair_a", "selector_w1__pair_a_ring"):
+                entry["placements"] = 2
+
+    edit_gds(record, add)
+    edit_record(record, count)
+    assert findings(record) == [("rings", "the ring Metal1 around selector_w1__pair_a #2 is not on VSS")]
+
+
 def test_ring_around_two_pairs_fails(generated, tmp_path):
     record = copy_cell(generated, "selector_w1", tmp_path)
 
