@@ -16,6 +16,7 @@ SPACE = {"Metal1": RULES["M1.b"], "Metal2": RULES["Mn.b"], "Metal3": RULES["Mn.b
          "Metal4": RULES["Mn.b"], "Via1": RULES["V1.b"], "Via2": RULES["Vn.b"], "Via3": RULES["Vn.b"]}
 MIN_AREA = {"Metal1": RULES["M1.d"], "Metal2": RULES["Mn.d"], "Metal3": RULES["Mn.d"], "Metal4": RULES["Mn.d"]}
 EPSILON = 1e-6
+ARRAY_SPACE = 0.29  # V2.b1 and V3.b1, cuts in an array of more than 3 rows and 3 columns
 STRAP_END = RULES["Vn.a"] / 2 + RULES["Mn.c1"]  # a strap runs this far past the via at its end
 
 
@@ -116,6 +117,35 @@ class Router:
             else:
                 self.add(metal, net, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
 
+    def via_array(self, net, name, x, y, width, height):
+        """As many cuts of NAME as fit in WIDTH by HEIGHT around (x, y), under one pad on each metal.
+
+        The pads are the array's box with the end enclosure on every side, so that no notch is
+        left between the pads of neighbouring cuts.
+        """
+        index = VIAS.index(name)
+        size = VIA_SIZE[name]
+        space = RULES["V1.b"] if name == "Via1" else RULES["Vn.b"]
+        end = RULES["V1.c1"] if name == "Via1" else RULES["Vn.c1"]
+
+        def centres(span, centre):
+            count = max(1, int((span - 2 * end + space) // (size + space)))
+            used = count * size + (count - 1) * space
+            return [centre - used / 2 + size / 2 + step * (size + space) for step in range(count)]
+
+        xs, ys = centres(width, x), centres(height, y)
+        # an array of more than 3 by 3 cuts needs the wider array space in one direction
+        if len(xs) > 3 and len(ys) > 3:
+            space = ARRAY_SPACE
+            ys = centres(height, y)
+        for cut_y in ys:
+            for cut_x in xs:
+                self.add(name, net, cut_x - size / 2, cut_y - size / 2, cut_x + size / 2, cut_y + size / 2)
+        box = (xs[0] - size / 2 - end, ys[0] - size / 2 - end, xs[-1] + size / 2 + end, ys[-1] + size / 2 + end)
+        for metal in (METALS[index], METALS[index + 1]):
+            self.add(metal, net, *box)
+        return len(xs) * len(ys)
+
     def via_stack(self, net, x, y, low="Metal1", high="Metal3"):
         """Cuts from LOW up to HIGH at one point; Metal2 pads run horizontal, Metal1 and Metal3 vertical."""
         first, last = METALS.index(low), METALS.index(high)
@@ -130,18 +160,19 @@ class Router:
     def pair(self, nets, wires):
         """Route NETS[0] along WIRES and NETS[1] along their reflection about the axis.
 
-        Each wire is ('m2', y, x0, x1), ('m3', x, y0, y1) or ('stack', x, y, low, high).
+        Each wire is ('m2', y, x0, x1), ('m3', x, y0, y1) or ('stack', x, y, low, high); a strap
+        may take its width as a last value.
         """
         first, second = nets
         for kind, *values in wires:
             if kind == "m2":
-                y, x0, x1 = values
-                self.strap_m2(first, y, x0, x1)
-                self.strap_m2(second, y, self.mirror_x(x0), self.mirror_x(x1))
+                y, x0, x1, *width = values
+                self.strap_m2(first, y, x0, x1, *width)
+                self.strap_m2(second, y, self.mirror_x(x0), self.mirror_x(x1), *width)
             elif kind == "m3":
-                x, y0, y1 = values
-                self.strap_m3(first, x, y0, y1)
-                self.strap_m3(second, self.mirror_x(x), y0, y1)
+                x, y0, y1, *width = values
+                self.strap_m3(first, x, y0, y1, *width)
+                self.strap_m3(second, self.mirror_x(x), y0, y1, *width)
             elif kind == "stack":
                 x, y, low, high = values
                 self.via_stack(first, x, y, low, high)

@@ -161,4 +161,5 @@ def build(layout, name, root=params.ROOT, grid=None):
         draw.label(top, "Metal3", net, x, y)
     width = max(abs(x) for x in gate_columns) + EDGE
     record["boundary"] = [round(value, 3) for value in (-width, cell_bottom, width, cell_top)]
+    record["ground_columns"] = [round(x, 3) for x in ground]
     return top, record

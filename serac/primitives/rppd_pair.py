@@ -5,7 +5,7 @@ import klayout.db as db
 from serac import draw, pcells
 from serac.placement import PlacementError, common_centroid_row
 from serac.router import STRAP_END, Router
-from serac.tech import METALS, RULES, TRACK_PITCH, VIAS, dbu
+from serac.tech import RULES, TRACK_PITCH, dbu
 
 PITCH = 1.44  # between resistor centres
 SEGMENT_GAP = PITCH - 0.5  # between the bodies of neighbouring segments, as in the midpoint pair
@@ -92,31 +92,6 @@ def load_pattern(segments):
     return common_centroid_row({"A": segments, "B": segments})
 
 
-def _cut_array(router, net, name, x, y, width, height):
-    """As many cuts of NAME as fit in WIDTH by HEIGHT around (x, y), under one pad on each metal.
-
-    The pads are the array's box with the end enclosure on every side, so that no notch is
-    left between the pads of neighbouring cuts.
-    """
-    index = VIAS.index(name)
-    size = RULES["V1.a"] if name == "Via1" else RULES["Vn.a"]
-    space = RULES["V1.b"] if name == "Via1" else RULES["Vn.b"]
-    end = RULES["V1.c1"] if name == "Via1" else RULES["Vn.c1"]
-
-    def centres(span, centre):
-        count = max(1, int((span - 2 * end + space) // (size + space)))
-        used = count * size + (count - 1) * space
-        return [centre - used / 2 + size / 2 + step * (size + space) for step in range(count)]
-
-    xs, ys = centres(width, x), centres(height, y)
-    for cut_y in ys:
-        for cut_x in xs:
-            router.add(name, net, cut_x - size / 2, cut_y - size / 2, cut_x + size / 2, cut_y + size / 2)
-    box = (xs[0] - size / 2 - end, ys[0] - size / 2 - end, xs[-1] + size / 2 + end, ys[-1] + size / 2 + end)
-    for metal in (METALS[index], METALS[index + 1]):
-        router.add(metal, net, *box)
-
-
 def draw_load_pair(layout, name, w, l, pattern, first, second, common, column):
     """Two loads of rppd segments in parallel, from COMMON to FIRST (A) and to SECOND (B).
 
@@ -156,7 +131,7 @@ def draw_load_pair(layout, name, w, l, pattern, first, second, common, column):
     for centre, _ in active:
         router.claim("Metal1", common, centre - w / 2, top_head - HEAD_HEIGHT / 2, centre + w / 2,
                      top_head + HEAD_HEIGHT / 2)
-        _cut_array(router, common, "Via1", centre, top_head, w, HEAD_HEIGHT)
+        router.via_array(common, "Via1", centre, top_head, w, HEAD_HEIGHT)
     router.strap_m2(common, top_head, -outer + STRAP_END, outer - STRAP_END)
 
     # bottom heads down past both output straps
@@ -169,7 +144,7 @@ def draw_load_pair(layout, name, w, l, pattern, first, second, common, column):
         router.claim("Metal1", net, centre - w / 2, bottom_head - HEAD_HEIGHT / 2, centre + w / 2,
                      bottom_head + HEAD_HEIGHT / 2)
         router.add("Metal1", net, centre - POWER_WIDTH / 2, stub_bottom, centre + POWER_WIDTH / 2, bottom_head)
-        _cut_array(router, net, "Via1", centre, strap_y, POWER_WIDTH, POWER_WIDTH)
+        router.via_array(net, "Via1", centre, strap_y, POWER_WIDTH, POWER_WIDTH)
     for net, strap_y in ((first, first_y), (second, second_y)):
         router.strap_m2(net, strap_y, -outer + STRAP_END, outer - STRAP_END)
 
@@ -188,11 +163,11 @@ def draw_load_pair(layout, name, w, l, pattern, first, second, common, column):
 
     # exits: the common net up on the axis, the outputs down on mirrored columns; each output
     # column also reaches up over the other's strap, so that both cross one strap of the other
-    _cut_array(router, common, "Via2", 0.0, top_head, 2 * POWER_WIDTH, POWER_WIDTH)
+    router.via_array(common, "Via2", 0.0, top_head, 2 * POWER_WIDTH, POWER_WIDTH)
     router.strap_m3(common, 0.0, top_head, top - STRAP_END, width=2 * POWER_WIDTH)
     record.exits.append({"net": common, "x": 0.0, "start": top_head, "end": top})
     for net, x, strap_y in ((first, -column, first_y), (second, column, second_y)):
-        _cut_array(router, net, "Via2", x, strap_y, POWER_WIDTH, POWER_WIDTH)
+        router.via_array(net, "Via2", x, strap_y, POWER_WIDTH, POWER_WIDTH)
         router.strap_m3(net, x, bottom + STRAP_END, first_y + POWER_WIDTH / 2 - STRAP_END)
         record.exits.append({"net": net, "x": x, "start": strap_y, "end": bottom})
     record.nets = sorted({first, second, common})
