@@ -1,9 +1,10 @@
-"""Differential input-to-output coupling of the selector cells, read from their extracted netlists.
+"""Differential input-to-output coupling of the selector cells and the core, read from their extracted netlists.
 
 read_netlist parses the flat subcircuit that Magic extraction writes and sums the capacitors
-between every pair of nets, refusing any line it cannot read. differential_coupling forms
+between every pair of nets, refusing any line it cannot read; joined merges the nodes that the
+wiring resistance of an "rc" extraction splits a net into. differential_coupling forms
 C_diff = [C(INP,OUTP) + C(INN,OUTN) - C(INP,OUTN) - C(INN,OUTP)] / 2, and judge_coupling holds
-its magnitude against the budget of 0.2 fF a selector cell.
+its magnitude against the budget of 0.2 fF a selector cell, or 1.5 fF an axis of the core.
 """
 
 import argparse
@@ -17,6 +18,9 @@ from decimal import Decimal, DecimalException
 from serac import build, measure
 
 BUDGET = 0.2e-15  # F, abs(C_diff) of one selector cell
+CORE = "rotator_core"
+CORE_BUDGET = 1.5e-15  # F, abs(C_diff) of one axis of the core, bus included
+AXES = (("I", "IP", "IN"), ("Q", "QP", "QN"))
 TWIN_TOLERANCE = 0.01  # relative, between the wiring capacitances of two twin nets
 MISS_KEY = "serac:miss:coupling_"
 PAIRS = (("INP", "OUTP"), ("INN", "OUTN"), ("INP", "OUTN"), ("INN", "OUTP"))
@@ -39,6 +43,7 @@ class Netlist:
     ports: tuple
     spellings: dict = field(default_factory=dict)      # lower case -> net as written
     capacitances: dict = field(default_factory=dict)   # sorted pair, lower case -> Decimal farad
+    resistors: list = field(default_factory=list)      # node pairs, as written
 
     @property
     def nets(self):
@@ -206,7 +211,10 @@ def read_netlist(text):
             first, second, value = _capacitor(tokens, where)
             pair = tuple(sorted((first.lower(), second.lower())))
             netlist.capacitances[pair] = netlist.capacitances.get(pair, Decimal(0)) + value
-        for net in _element_nodes(tokens, where):
+        nodes = _element_nodes(tokens, where)
+        if keyword.startswith("r"):
+            netlist.resistors.append(tuple(nodes))
+        for net in nodes:
             _add_net(netlist, net, where)
 
     if netlist is None:
@@ -240,15 +248,59 @@ def read_netlist_file(path):
         raise CouplingError(f"{path}: {error}") from None
 
 
-def differential_coupling(netlist):
-    """C_diff in farad and the four capacitances it is made of, keyed by net pair."""
-    for net in ("INP", "INN", "OUTP", "OUTN"):
+def joined(netlist):
+    """NETLIST with every set of nodes tied by resistors merged into one net.
+
+    An "rc" extraction splits a net into nodes joined by its wiring resistance, and couples
+    capacitance to those nodes.  A merged net takes the name of the port among its nodes, or of
+    its first node as written; two ports in one merged net are refused, because the coupling
+    between them could no longer be told apart.
+    """
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in netlist.resistors:
+        a, b = root(first.lower()), root(second.lower())
+        if a != b:
+            parent[a] = b
+    groups = {}
+    for key in netlist.spellings:
+        groups.setdefault(root(key), []).append(key)
+    names = {}
+    ports = {port.lower() for port in netlist.ports}
+    for members in groups.values():
+        inside = sorted(netlist.spellings[key] for key in members if key in ports)
+        if len(inside) > 1:
+            raise CouplingError(f"{netlist.name}: ports {' and '.join(inside)} are one net through wiring resistance")
+        name = inside[0] if inside else netlist.spellings[members[0]]
+        for key in members:
+            names[key] = name
+    merged = Netlist(netlist.name, netlist.ports)
+    for name in sorted(set(names.values())):
+        merged.spellings[name.lower()] = name
+    for (first, second), value in netlist.capacitances.items():
+        pair = tuple(sorted((names[first].lower(), names[second].lower())))
+        merged.capacitances[pair] = merged.capacitances.get(pair, Decimal(0)) + value
+    return merged
+
+
+def differential_coupling(netlist, inputs=("INP", "INN")):
+    """C_diff in farad for the input pair INPUTS, and the four capacitances it is made of, by net pair."""
+    positive, negative = inputs
+    pairs = ((positive, "OUTP"), (negative, "OUTN"), (positive, "OUTN"), (negative, "OUTP"))
+    for net in (positive, negative, "OUTP", "OUTN"):
         if not netlist.has_net(net):
             raise CouplingError(f"{netlist.name} has no net {net}")
     # The sums stay exact decimals up to here, so that binary rounding never pushes a figure
     # that is exactly at the budget over it.
-    sums = {pair: netlist._sum(*pair) for pair in PAIRS}
-    difference = (sums[PAIRS[0]] + sums[PAIRS[1]] - sums[PAIRS[2]] - sums[PAIRS[3]]) / 2
+    sums = {pair: netlist._sum(*pair) for pair in pairs}
+    difference = (sums[pairs[0]] + sums[pairs[1]] - sums[pairs[2]] - sums[pairs[3]]) / 2
     return float(difference), {pair: float(value) for pair, value in sums.items()}
 
 
@@ -344,15 +396,34 @@ def read_pending(path):
     return rows
 
 
+def _verdict(row, judgement, pending, pending_path):
+    """The printed verdict of one figure, and whether it fails the command."""
+    key = f"{MISS_KEY}{row}"
+    listed = key in pending
+    if judgement.passed and listed:
+        print(f"coupling: {row} is within budget, so its row in {pending_path} is stale", file=sys.stderr)
+        return f"pass, but {key} is still listed (stale row, remove it)", True
+    if judgement.passed:
+        return "pass", False
+    if listed:
+        return "over budget, listed miss", False
+    print(f"coupling: {row}: {judgement.failures[0]}, and {pending_path} has no row {key}", file=sys.stderr)
+    return "over budget", True
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Differential input-to-output coupling of the selector cells.")
+    parser = argparse.ArgumentParser(description="Differential input-to-output coupling of the selector cells "
+                                                 "and of each axis of the core.")
     parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--budget", type=float, default=BUDGET, help="F, limit on abs(C_diff)")
+    parser.add_argument("--budget", type=float, default=BUDGET, help="F, limit on abs(C_diff) of a selector cell")
+    parser.add_argument("--core-budget", type=float, default=CORE_BUDGET,
+                        help="F, limit on abs(C_diff) of one axis of the core")
     args = parser.parse_args(argv)
 
     try:
         measure._positive("budget", args.budget)
+        measure._positive("core budget", args.core_budget)
         cells = build.cells_of("selector")
         if not cells:
             raise CouplingError("cells/selector.toml lists no cell")
@@ -360,18 +431,20 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
+    rows = cells + [f"{CORE}_{axis}" for axis, _, _ in AXES]
 
     # rows of cells outside the family
     failed = False
     for key in pending:
-        if key.startswith(MISS_KEY) and key[len(MISS_KEY):] not in cells:
-            print(f"coupling: {args.pending} lists {key}, which is no selector cell", file=sys.stderr)
+        if key.startswith(MISS_KEY) and key[len(MISS_KEY):] not in rows:
+            print(f"coupling: {args.pending} lists {key}, which is no selector cell or core axis", file=sys.stderr)
             failed = True
 
-    print(f"{'cell':<14}{'INP-OUTP':>10}{'INN-OUTN':>10}{'INP-OUTN':>10}{'INN-OUTP':>10}{'C_diff':>10}   (fF)")
+    # selector cells
+    print(f"{'cell':<16}{'INP-OUTP':>10}{'INN-OUTN':>10}{'INP-OUTN':>10}{'INN-OUTP':>10}{'C_diff':>10}   (fF)")
     for name in cells:
         try:
-            netlist = read_netlist_file(os.path.join(args.netlists, f"{name}.spice"))
+            netlist = joined(read_netlist_file(os.path.join(args.netlists, f"{name}.spice")))
             if netlist.name.lower() != name.lower():
                 raise CouplingError(f"{name}.spice holds .subckt {netlist.name}")
             c_diff, sums = differential_coupling(netlist)
@@ -379,24 +452,27 @@ def main(argv=None):
             print(f"coupling: {error}", file=sys.stderr)
             failed = True
             continue
+        verdict, fails = _verdict(name, judge_coupling(c_diff, args.budget), pending, args.pending)
+        failed |= fails
+        figures = "".join(f"{value * 1e15:10.4f}" for value in sums.values())
+        print(f"{name:<16}{figures}{c_diff * 1e15:10.4f}   {verdict}")
 
-        judgement = judge_coupling(c_diff, args.budget)
-        listed = f"{MISS_KEY}{name}" in pending
-        if judgement.passed and listed:
-            verdict = f"pass, but {MISS_KEY}{name} is still listed (stale row, remove it)"
-            print(f"coupling: {name} is within budget, so its row in {args.pending} is stale", file=sys.stderr)
-            failed = True
-        elif judgement.passed:
-            verdict = "pass"
-        elif listed:
-            verdict = "over budget, listed miss"
-        else:
-            verdict = "over budget"
-            print(f"coupling: {name}: {judgement.failures[0]}, and {args.pending} has no row "
-                  f"{MISS_KEY}{name}", file=sys.stderr)
-            failed = True
-        figures = "".join(f"{sums[pair] * 1e15:10.4f}" for pair in PAIRS)
-        print(f"{name:<14}{figures}{c_diff * 1e15:10.4f}   {verdict}")
+    # the core, one figure an axis with the bus and every cell on it
+    print(f"{'core axis':<16}{'P-OUTP':>10}{'N-OUTN':>10}{'P-OUTN':>10}{'N-OUTP':>10}{'C_diff':>10}   (fF)")
+    try:
+        netlist = joined(read_netlist_file(os.path.join(args.netlists, f"{CORE}.spice")))
+        if netlist.name.lower() != CORE:
+            raise CouplingError(f"{CORE}.spice holds .subckt {netlist.name}")
+        figures = [(axis, *differential_coupling(netlist, (positive, negative))) for axis, positive, negative in AXES]
+    except measure.MeasureError as error:
+        print(f"coupling: {error}", file=sys.stderr)
+        return 1
+    for axis, c_diff, sums in figures:
+        row = f"{CORE}_{axis}"
+        verdict, fails = _verdict(row, judge_coupling(c_diff, args.core_budget), pending, args.pending)
+        failed |= fails
+        values = "".join(f"{value * 1e15:10.4f}" for value in sums.values())
+        print(f"{row:<16}{values}{c_diff * 1e15:10.4f}   {verdict}")
 
     return 1 if failed else 0
 

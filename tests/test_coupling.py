@@ -30,6 +30,25 @@ def figure(*capacitors):
     return coupling.differential_coupling(coupling.read_netlist(cell(capacitors=capacitors)))[0]
 
 
+CORE_PORTS = "IP IN QP QN IBIAS OUTP OUTN VDD VSS"
+
+
+def core(capacitors=(), resistors=(), ports=CORE_PORTS):
+    """A core netlist in the form of an "rc" extraction: nets split into nodes by Rw resistors."""
+    lines = [f"* {coupling.CORE}, extracted by Magic", f".subckt {coupling.CORE} {ports}"]
+    lines += [f"Rw{index} {line}" for index, line in enumerate(resistors)]
+    lines += [f"Cw{index} {line}" for index, line in enumerate(capacitors)]
+    return "\n".join(lines + [f".ends {coupling.CORE}", ""])
+
+
+# each net split as Magic splits it, so that every capacitor lands on an inner node
+SPLIT = ("IP IP_n0 0.2", "IP_n0 IP_n1 1.5", "IN IN_n0 0.2", "OUTP OUTP_n0 0.3", "OUTP_n0 OUTP_n1 2.0",
+         "OUTN OUTN_n0 0.3", "QP QP_n0 0.2", "QN QN_n0 0.2")
+# axis I: (1.0 + 0.4 + 0.2 - 0.3 - 0.1) / 2 = 0.6 fF; axis Q: (0.5 - 0.7) / 2 = -0.1 fF
+CORE_WITHIN = ("IP_n1 OUTP_n1 1.0f", "IP OUTP_n0 0.4f", "IN_n0 OUTN_n0 0.2f", "IP_n0 OUTN 0.3f", "IN OUTP_n1 0.1f",
+               "QP_n0 OUTP 0.5f", "QP OUTN_n0 0.7f")
+
+
 # reading
 
 def test_hand_case():
@@ -157,13 +176,62 @@ def test_unreadable_netlist_fails(text, reason):
         coupling.read_netlist(text)
 
 
+# nets split by wiring resistance
+
+def test_split_nets_joined():
+    netlist = coupling.joined(coupling.read_netlist(core(CORE_WITHIN, SPLIT)))
+    assert netlist.nets == {"IP", "IN", "QP", "QN", "IBIAS", "OUTP", "OUTN", "VDD", "VSS"}
+    c_i, sums = coupling.differential_coupling(netlist, ("IP", "IN"))
+    assert sums == pytest.approx({("IP", "OUTP"): 1.4e-15, ("IN", "OUTN"): 0.2e-15, ("IP", "OUTN"): 0.3e-15,
+                                  ("IN", "OUTP"): 0.1e-15}, rel=1e-12, abs=0)
+    assert c_i == pytest.approx(0.6e-15, rel=1e-12, abs=0)
+    assert coupling.differential_coupling(netlist, ("QP", "QN"))[0] == pytest.approx(-0.1e-15, rel=1e-12, abs=0)
+
+
+def test_split_nets_unjoined_miss_their_nodes():
+    netlist = coupling.read_netlist(core(CORE_WITHIN, SPLIT))
+    assert coupling.differential_coupling(netlist, ("IP", "IN"))[0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_inner_net_keeps_its_first_node():
+    netlist = coupling.joined(coupling.read_netlist(core(("x_a OUTP 1f",), ("x_a x_b 1",))))
+    assert "x_a" in netlist.nets and "x_b" not in netlist.nets
+    assert netlist.capacitance("x_a", "OUTP") == pytest.approx(1e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("resistors", [("OUTP OUTN 0.5",), ("OUTP n1 0.5", "n1 OUTN 0.5"), ("n1 OUTN 1", "OUTP n1 1")])
+def test_ports_joined_by_resistance_fail(resistors):
+    with pytest.raises(coupling.CouplingError, match="OUTN and OUTP are one net"):
+        coupling.joined(coupling.read_netlist(core(CORE_WITHIN, SPLIT + resistors)))
+
+
+@pytest.mark.parametrize("line, reason", [("Rw9 OUTP", "too few nodes"), ("Rw9", "too few nodes")])
+def test_unreadable_resistor_fails(line, reason):
+    with pytest.raises(coupling.CouplingError, match=reason):
+        coupling.read_netlist(core(CORE_WITHIN, SPLIT + (line[4:],)).replace("Rw8 " + line[4:], line))
+
+
+@pytest.mark.parametrize("capacitors, passed", [
+    (("IP OUTP 3.0f",), True),
+    (("IP OUTP 3.0002f",), False),
+    (("IP OUTN 3.0f",), True),
+    (("IP OUTN 3.0002f",), False),
+])
+def test_core_budget_edge(capacitors, passed):
+    netlist = coupling.joined(coupling.read_netlist(core(capacitors)))
+    c_diff = coupling.differential_coupling(netlist, ("IP", "IN"))[0]
+    assert coupling.judge_coupling(c_diff, coupling.CORE_BUDGET).passed is passed
+
+
 # command line
 
-def write_cells(folder, over=(), leave_out=()):
+def write_cells(folder, over=(), leave_out=(), core_capacitors=CORE_WITHIN):
     folder.mkdir()
     for name in CELLS:
         if name not in leave_out:
             (folder / f"{name}.spice").write_text(cell(name, OVER if name in over else WITHIN))
+    if coupling.CORE not in leave_out:
+        (folder / f"{coupling.CORE}.spice").write_text(core(core_capacitors, SPLIT))
     return folder
 
 
@@ -176,8 +244,29 @@ def run(tmp_path, folder, *rows):
 def test_cli_good_cells_pass(tmp_path, capsys):
     assert run(tmp_path, write_cells(tmp_path / "extracted")) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in lines[1:]] == CELLS
-    assert all(line.endswith("pass") for line in lines[1:])
+    rows = [line for line in lines if line.endswith("pass")]
+    assert [line.split()[0] for line in rows] == CELLS + ["rotator_core_I", "rotator_core_Q"]
+    assert len(lines) == len(rows) + 2
+    assert "0.6000   pass" in rows[-2] and "-0.1000   pass" in rows[-1]
+
+
+def test_cli_missing_core_fails(tmp_path, capsys):
+    assert run(tmp_path, write_cells(tmp_path / "extracted", leave_out=[coupling.CORE])) == 1
+    assert f"{coupling.CORE}.spice" in capsys.readouterr().err
+
+
+def test_cli_core_over_budget_fails(tmp_path, capsys):
+    # axis Q: (0.5 + 3.5 - 0.7) / 2 = 1.65 fF, over 1.5 fF; axis I stays within
+    folder = write_cells(tmp_path / "extracted", core_capacitors=CORE_WITHIN + ("QP_n0 OUTP 3.5f",))
+    assert run(tmp_path, folder) == 1
+    out = capsys.readouterr().out
+    assert "rotator_core_Q" in out and "1.6500   over budget" in out
+
+
+def test_cli_core_listed_miss_passes(tmp_path, capsys):
+    folder = write_cells(tmp_path / "extracted", core_capacitors=CORE_WITHIN + ("QP_n0 OUTP 3.5f",))
+    assert run(tmp_path, folder, "serac:miss:coupling_rotator_core_Q  a shield left out") == 0
+    assert "over budget, listed miss" in capsys.readouterr().out
 
 
 def test_cli_missing_netlist_fails(tmp_path, capsys):

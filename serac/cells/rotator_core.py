@@ -191,6 +191,9 @@ def build(layout, name, root=params.ROOT):
         draw.label(top, "Metal3", net, *labels[net])
     record["boundary"] = [round(value, 3) for value in (core_left, core_bottom, core_right, core_top)]
     record["floorplan"] = {suffix: round(pair[0].x, 3) for suffix, pair in selectors.items()}
+    record["supply"] = {"VDD": {"frame": round(frame_vdd, 3), "straps": [round(vdd_low_y, 3), round(vdd_high_y, 3)]},
+                        "VSS": {"frame": round(frame_vss, 3),
+                                "straps": [round(y, 3) for y in (vss_low_y, tail.y, _cells_strap(selectors, supply))]}}
     return top, record
 
 
@@ -363,13 +366,18 @@ def _cuts(router, net, name, x, y, count):
         router.via(net, name, x, y + (k - (count - 1) / 2) * 0.41, horizontal_below=False, horizontal_above=True)
 
 
+def _cells_strap(selectors, supply):
+    """Height of the VSS strap over the lower ends of the selector cells' ring columns."""
+    cell_bottom = max(pair[0].box[1] for pair in selectors.values())
+    return cell_bottom + 0.30 + supply["strap_width"] / 2
+
+
 def _route_supplies(router, supply, bus, selectors, order, tail, drivers, load, frame_vss, frame_vdd, vdd_low_y,
                     vss_low_y, vdd_high_y, labels):
     """The Metal3 frame, the Metal4 straps across the core, and every cell's supply columns on them."""
     strap, frame = supply["strap_width"], supply["frame_width"]
     vss_reach, vdd_reach = frame_vss + frame / 2, frame_vdd + frame / 2
-    cell_bottom = max(pair[0].box[1] for pair in selectors.values())
-    vss_cells_y = cell_bottom + 0.30 + strap / 2
+    vss_cells_y = _cells_strap(selectors, supply)
     vss_tail_y = tail.y
 
     # straps
