@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables pictures signoff clean
 
 all: layouts
 
@@ -45,6 +45,10 @@ sign-test: build/.python-deps
 tables: build/.python-deps build/.plot-deps
 	$(PYTHON) -m serac.rotator.table
 	$(PYTHON) -m serac.rotator.study
+
+# the layout pictures of the design notes, committed and drawn again by this target
+pictures: layouts
+	$(PYTHON) -m serac.picture build/gds/rotator_core.gds doc/rotator_core.png
 
 test: extracted
 	$(PYTHON) -m pytest -q

@@ -155,12 +155,15 @@ Findings
        face those of pair A, because the outer gate strap of pair A (INN) had faced the outer
        drain strap of pair B (OUTP). The midpoint resistors of ``selector_x`` moved below the
        dump pair, where no output passes them. Every cell now gives -0.005 fF (budget
-       0.2 fF), as listed in the selector cells' notes.
-     - ``make coupling`` in ``make check`` on every cell after extraction
-       (``serac/coupling.py``, ``tests/test_coupling.py``), the .ac comparison at 2 GHz in
-       ``tests/test_coupling_ac.py``, and the fault ``input_shield_removed`` in
-       ``signoff run``. The budget of 1.5 fF an axis, bus included, comes with the assembled
-       core (step 3).
+       0.2 fF), as listed in the selector cells' notes. In the core a grounded Metal2 line
+       runs between the cells' top edge and the input lines, because without it the lower
+       input line coupled to the cells' own output straps (0.77 fF an axis). Each axis of
+       the core now gives -0.030 fF against its budget of 1.5 fF, bus included.
+     - ``make coupling`` in ``make check`` on every cell and on each axis of the core after
+       extraction (``serac/coupling.py``, ``tests/test_coupling.py``), the core's figure
+       held to the sum of its cells' own in ``tests/test_rotator_core.py``, the .ac
+       comparison at 2 GHz in ``tests/test_coupling_ac.py``, and the fault
+       ``input_shield_removed`` in ``signoff run``.
    * - C4
      - The plan budgets the output at the smallest table code from the gain of one unit
        (0.105 at tt on ideal 400 Ohm loads) and an output pole of about 120 fF. In the
