@@ -37,7 +37,7 @@ extracted: layouts
 coupling: extracted
 	$(PYTHON) -m serac.coupling --netlists build/extracted --pending signoff/pending
 
-# the sign of the first table step on the schematic core, alone, for the faults that swap its axes
+# the sign of the first table step on the summing core, alone, for the faults that swap its axes
 sign-test: build/.python-deps
 	$(PYTHON) -m pytest -q tests/test_rotator_schematic.py -k first_step
 

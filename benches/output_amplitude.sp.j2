@@ -1,4 +1,4 @@
-rotator_core output amplitude bench, {{ corner.name }} ({{ corner.mos }}, {{ corner.res }}) at {{ corner.temperature }} C and {{ corner.supply }} V, {{ "cells as extracted" if extracted else "schematic cells" }}
+rotator_sum output amplitude bench, {{ corner.name }} ({{ corner.mos }}, {{ corner.res }}) at {{ corner.temperature }} C and {{ corner.supply }} V, {{ "cells as extracted" if extracted else "schematic cells" }}
 * the core on the schematic tail array, with ideal bias and select levels and lumped output wiring
 
 .lib {{ models }}/cornerMOSlv.lib {{ corner.mos }}
@@ -9,7 +9,7 @@ rotator_core output amplitude bench, {{ corner.name }} ({{ corner.mos }}, {{ cor
 .temp {{ corner.temperature }}
 .options itl1=200 itl2=100
 
-XDUT {{ core_ports | join(" ") }} rotator_core
+XDUT {{ core_ports | join(" ") }} rotator_sum
 XTA {{ array_ports | join(" ") }} tail_array
 
 * bias, replica gate and supply

@@ -1,4 +1,4 @@
-rotator_core schematic phase bench, {{ entries | length }} table codes at {{ frequency }} Hz
+rotator_sum schematic phase bench, {{ entries | length }} table codes at {{ frequency }} Hz
 * ideal tail sinks and select levels, I at 0 deg and Q at -90 deg, tt corner at 27 C
 
 .lib {{ models }}/cornerMOSlv.lib mos_tt
@@ -9,7 +9,7 @@ rotator_core schematic phase bench, {{ entries | length }} table codes at {{ fre
 .temp 27
 .options itl1=200 itl2=100
 
-XDUT {{ ports | join(" ") }} rotator_core
+XDUT {{ ports | join(" ") }} rotator_sum
 
 * tail sinks, the cell's weight in unit currents each
 {%- for port, current in tails %}

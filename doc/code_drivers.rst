@@ -55,7 +55,7 @@ VDD, VSS                        supply     1.2 V and ground, also the wells and 
 ==============================  =========  ====================================================
 
 The subcircuit ``code_drivers`` lists the ports in this order: the ten bits (I then Q), the
-twenty selects in the order of the rotator core's template (S then SB for each bit, I then Q),
+twenty selects in the order of the summing core's ports (S then SB for each bit, I then Q),
 then VDD and VSS.
 
 Sizes

@@ -30,7 +30,7 @@ Findings
        (``serac/rotator/``, see the code table notes). The selector cells follow it: S high
        must give a negative v(OUTP, OUTN) / v(INP, INN).
      - The sign test, ``test_first_step_sign`` in ``tests/test_rotator_schematic.py``: the
-       schematic core with ideal tails in ngspice .ac at 2 GHz must give P(2) - P(1) = +11.25
+       summing core ``rotator_sum`` with ideal tails in ngspice .ac at 2 GHz must give P(2) - P(1) = +11.25
        degrees within 0.5 degrees (+11.31 on this commit). ``make sign-test`` runs it alone,
        and the faults ``iq_swapped`` and ``axis_inverted`` in ``signoff run`` must make it
        fail. On the extracted core it comes with the phase bench (step 3). The cell-level
@@ -68,7 +68,7 @@ Findings
      - The budget is taken at the smallest table code, at 2 GHz, at res_low and ss, from
        simulated gm.
      - The output amplitude bench (``serac/amplitude.py``, ``doc/output_amplitude.rst``) runs
-       the schematic core with the tail array, the loads and a stated wiring estimate at the
+       the summing core with the tail array, the loads and a stated wiring estimate at the
        five corners and holds the smallest table code to 250 mVpp at 2 GHz and the pair drains
        to 0.1 V of headroom at the largest code, the headroom also at the plan's crossings. The
        amplitude misses at every corner (106.8 to 112.8 mVpp) and is listed as

@@ -7,7 +7,8 @@ A B B A (A to OUTP, B to OUTN), with a dummy segment at each end, in a closed pt
 their own. Both loads then share one centroid, so a gradient of sheet resistance across the
 cell moves them together, and each segment has a neighbour on both sides. The sizes are in
 ``cells/loads.toml``, which the layout generator (``serac/cells/loads.py``) and the schematic
-template (``templates/loads.spice.j2``) both read. The core's template instantiates the cell.
+template (``templates/loads.spice.j2``) both read. The templates of the summing core and of the
+assembled core (``rotator_sum`` and ``rotator_core``) instantiate the cell.
 
 Ports
 -----

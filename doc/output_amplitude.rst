@@ -22,8 +22,8 @@ Bench
 -----
 
 ``benches/output_amplitude.sp.j2`` is rendered by ``serac/amplitude.py``. It holds the
-schematic core (``templates/rotator.spice.j2`` with the selector cells and the loads from their
-own templates) with the schematic tail array on its tail ports, and these ideal parts:
+summing core ``rotator_sum`` (``templates/rotator.spice.j2`` with the selector cells and the
+loads from their own templates) with the schematic tail array on its tail ports, and these ideal parts:
 
 =================  ==============================================================================
 Part               Setting

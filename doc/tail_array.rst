@@ -15,7 +15,7 @@ the diode connection closes around the replica. The reference's drain (REFD) the
 the tails' drains sit, one switch and one pair source below the input common mode, instead of
 at a diode's VGS. This is the answer to finding R7 of the design review, which found that a
 plain diode reference left the tails 12 % to 16 % short. The replica pair takes its gate from
-VCM, which the rotator core ties to the input common mode, and the replica switch takes its
+VCM, which the rotator core ties to the input common mode (``doc/rotator_core.rst``), and the replica switch takes its
 gate from VDD, the level of an asserted select line.
 
 Ports
@@ -163,4 +163,5 @@ Not built yet
 
 The fault ``weight4_tail_halved`` (finding R8) halves one weight-4 group in the generator and
 the template together and must fail the IPE row, so it comes with the phase bench. The
-schematic rotator core still takes ideal tails until the core is assembled.
+summing core ``rotator_sum`` takes ideal tails in the sign test, and the assembled core
+``rotator_core`` puts the tail array on them.

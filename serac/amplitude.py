@@ -1,10 +1,10 @@
-"""Output amplitude of the rotator core at 2 GHz: its bench, the wiring estimate and the check.
+"""Output amplitude of the summing core at 2 GHz: its bench, the wiring estimate and the check.
 
-The bench runs the schematic core on the schematic tail array with ideal bias and select levels,
-and lumps the output wiring into capacitors: the cells' own wiring, read from their extracted
-netlists, the output bus that the assembled core will need, and the comparator's input. The
-check wants every corner of the specification, the smallest table code at 250 mVpp or more, and
-every conducting pair device at the largest code 0.1 V or more clear of saturation.
+The bench runs the schematic summing core rotator_sum on the schematic tail array with ideal bias
+and select levels, and lumps the output wiring into capacitors: the cells' own wiring, read from
+their extracted netlists, the output bus that the assembled core will need, and the comparator's
+input. The check wants every corner of the specification, the smallest table code at 250 mVpp
+or more, and every conducting pair device at the largest code 0.1 V or more clear of saturation.
 """
 
 import argparse
@@ -168,7 +168,7 @@ def extracted_cells(core, schematics, folder):
         if cell in found:
             continue
         if cell not in schematics:
-            raise measure.MeasureError(f"rotator_core instantiates {cell}, which has no schematic here")
+            raise measure.MeasureError(f"rotator_sum instantiates {cell}, which has no schematic here")
         path = os.path.join(folder, f"{cell}.spice")
         if not os.path.isfile(path):
             raise measure.MeasureError(f"{cell} has no extracted netlist {path}; `make extracted` writes it once "
@@ -197,7 +197,7 @@ def instance_wiring(netlist, nodes):
 
 
 def bus_estimate(root=params.ROOT):
-    values = params.cell_params("rotator", "rotator_core", root)["bus"]
+    values = params.cell_params("rotator", "rotator_sum", root)["bus"]
     metal = tech.PARASITICS["Metal3"]
     space = values["shield_space"]
     return Bus(values["length"], values["width"], space, metal["area_af"] * values["width"], 2 * metal["fringe_af"],
@@ -209,7 +209,7 @@ def estimate(core, schematics, folder, root=params.ROOT):
     netlists = extracted_cells(core, schematics, folder)
     _, _, instances = bench.read_subcircuit(core)
     cells = [(name, cell, instance_wiring(netlists[cell][1], nodes)) for name, nodes, cell in instances]
-    comparator = params.cell_params("rotator", "rotator_core", root)["comparator"]["input_capacitance"]
+    comparator = params.cell_params("rotator", "rotator_sum", root)["comparator"]["input_capacitance"]
     return Estimate(cells, bus_estimate(root), comparator, folder)
 
 
@@ -219,7 +219,7 @@ def schematic_netlists(folder, root=params.ROOT):
     """Render the schematics into FOLDER: the core's cells by name, the core and the tail array."""
     cells = {name: build.render_netlist("selector", name, folder, root) for name in build.cells_of("selector", root)}
     cells["loads"] = build.render_netlist("loads", "loads", folder, root)
-    return (cells, build.render_netlist("rotator", "rotator_core", folder, root),
+    return (cells, build.render_netlist("rotator", "rotator_sum", folder, root),
             build.render_netlist("tail_array", "tail_array", folder, root))
 
 
@@ -284,7 +284,7 @@ def render(folder, corner, extracted=False, root=params.ROOT, source=EXTRACTED):
     tails = [port for port in array_ports if port.startswith("T")]
     wired = {*INPUTS, *OUTPUTS, "VDD", "VSS", *selects, *tails}
     if set(core_ports) != wired or array_ports != [*tails, "IBIAS", "VCM", "VDD", "VSS"]:
-        raise measure.MeasureError(f"rotator_core ports {' '.join(core_ports)} and tail_array ports "
+        raise measure.MeasureError(f"rotator_sum ports {' '.join(core_ports)} and tail_array ports "
                                    f"{' '.join(array_ports)} do not fit the bench")
 
     devices = []

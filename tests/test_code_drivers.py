@@ -26,8 +26,8 @@ def test_units_follow_the_selector_loads():
     assert {bit["index"]: bit["units"] for bit in p["bit"]} == expected
 
 
-def test_ports_are_the_selects_of_the_rotator_core(tmp_path):
-    core = build.render_netlist("rotator", "rotator_core", str(tmp_path))
+def test_ports_are_the_selects_of_the_rotator_sum(tmp_path):
+    core = build.render_netlist("rotator", "rotator_sum", str(tmp_path))
     _, core_ports, _ = bench.read_subcircuit(core)
     selects = [port for port in core_ports if re.fullmatch(r"(S|SB)[IQ][0-3]|DXB?[IQ]", port)]
     assert len(selects) == 20

@@ -1,4 +1,4 @@
-"""Output amplitude and pair headroom of the rotator core at the corners, and the check that judges them."""
+"""Output amplitude and pair headroom of the summing core at the corners, and the check that judges them."""
 
 import math
 import os
@@ -247,7 +247,7 @@ def test_missing_value_fails():
 
 DEVICES = [("headroom_xi0_xpa1", "@n.xdut.xi0.xpa1.nsg13_lv_nmos"),
            ("headroom_xq0_xpb2", "@n.xdut.xq0.xpb2.nsg13_lv_nmos")]
-OUTPUT = """Circuit: rotator_core output amplitude bench
+OUTPUT = """Circuit: rotator_sum output amplitude bench
 ac_magnitude = 6.50000000e-01
 amplitude_small = 1.26000000e-01
 amplitude_large = 1.49000000e-01

@@ -1,4 +1,4 @@
-"""The schematic rotator core in ngspice .ac at 2 GHz on the 32 table codes.
+"""The schematic summing core rotator_sum in ngspice .ac at 2 GHz on the 32 table codes.
 
 Ideal tail sinks and select levels stand in for the tail array and the code drivers. The
 phases are held against the weighted-sum model, the sign of the first step is checked, and the
@@ -19,7 +19,7 @@ COMMON_MODE = 1.0
 def render_bench(entries, folder):
     netlists = [build.render_netlist("selector", name, folder) for name in build.cells_of("selector")]
     loads = build.render_netlist("loads", "loads", folder)
-    core = build.render_netlist("rotator", "rotator_core", folder)
+    core = build.render_netlist("rotator", "rotator_sum", folder)
     _, ports, instances = bench.read_subcircuit(core)
 
     unit = params.load("selector")["unit"]["tail_current"]
@@ -30,7 +30,7 @@ def render_bench(entries, folder):
     selects = [port for port, _ in rows[0]["levels"]]
 
     wired = {"IP", "IN", "QP", "QN", "OUTP", "OUTN", "VDD", "VSS", *selects, *(port for port, _ in tails)}
-    assert set(ports) == wired, f"rotator_core ports {sorted(set(ports) ^ wired)} are not wired by the bench"
+    assert set(ports) == wired, f"rotator_sum ports {sorted(set(ports) ^ wired)} are not wired by the bench"
     # a pair device of the weight-1 I cell that conducts at entry 1: pair A with D[0] high
     probe = "xi0.xpa1" if codes.bits(entries[0].code_i)[0] else "xi0.xpb2"
     units = round(sum(current for _, current in tails) / unit)

@@ -35,7 +35,7 @@ def render_bench(folder, corner, temperature, supply, seeds=()):
     selector_cells = build.cells_of("selector")
     netlists = [build.render_netlist("selector", name, folder) for name in selector_cells]
     array = build.render_netlist("tail_array", "tail_array", folder)
-    core = build.render_netlist("rotator", "rotator_core", folder)
+    core = build.render_netlist("rotator", "rotator_sum", folder)
     _, array_ports, _ = bench.read_subcircuit(array)
     _, _, instances = bench.read_subcircuit(core)
 
@@ -45,7 +45,7 @@ def render_bench(folder, corner, temperature, supply, seeds=()):
     selectors = [(name, [f"{nodes[0]}_CELL", *nodes[1:]], cell) for name, nodes, cell in instances
                  if cell in selector_cells]
     others = sorted((nodes[0], nodes[1], cell) for _, nodes, cell in instances if cell not in selector_cells)
-    assert others == [("OUTP", "OUTN", "loads")], f"rotator_core also holds {others}"
+    assert others == [("OUTP", "OUTN", "loads")], f"rotator_sum also holds {others}"
     assert sorted(nodes[0] for _, nodes, _ in instances if nodes[0].startswith("T")) == sorted(group_ports)
 
     entry = table.read()[0]
