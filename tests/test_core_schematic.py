@@ -1,12 +1,26 @@
-"""The schematic rotator core, whole: every instance of rotator_core against the tail groups, the
-code drivers' bits and the selector weights.
+"""The schematic rotator core, whole: its netlist, and its first run at tt on the 32 table codes.
+
+The netlist test checks every instance of rotator_core against the tail groups, the code drivers'
+bits and the selector weights. The run drives the core with ideal bias, code bits and inputs,
+simulates every table code in one ngspice session (.ac at 2 GHz) and holds the phases to the
+specification's IPE and DPE rows, the sign of the first step and the weighted-sum model.
 """
 
+import os
+import tomllib
+
+import numpy
 import pytest
 
 from serac import bench, build, measure, params, tails
-from serac.rotator import codes
+from serac.rotator import codes, model, phase, table
 
+FREQUENCY = 2e9
+SUPPLY = 1.2
+COMMON_MODE = 1.0
+INPUT = 0.2  # V, differential peak to peak on each axis
+HAND_LIMIT = 0.01
+LIMITS = os.path.join(params.ROOT, "signoff", "rotator.limits.toml")
 PORTS = ["IP", "IN", "QP", "QN", "DI0", "DI1", "DI2", "DI3", "DI4", "DQ0", "DQ1", "DQ2", "DQ3", "DQ4",
          "IBIAS", "OUTP", "OUTN", "VDD", "VSS"]
 AXES = (("I", "IP", "IN"), ("Q", "QP", "QN"))
@@ -207,3 +221,234 @@ def test_missing_netlist_is_refused(rendered, tmp_path):
     cells, _ = rendered
     with pytest.raises(measure.MeasureError, match="cannot read"):
         wiring_problems(str(tmp_path / "rotator_core.spice"), cells)
+
+
+# the first run
+
+def spec_limits(path=LIMITS, names=("ipe_max", "dpe_max")):
+    """The max of each named row of the specification."""
+    try:
+        with open(path, "rb") as handle:
+            rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+        return {name: measure._number(name, rows[name]["max"]) for name in names}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"cannot read the rows {', '.join(names)} of {path}: {error!r}") from None
+
+
+def outputs_of(results, entries):
+    """The output phasor of every entry, refusing a missing or non-numeric part."""
+    outputs = []
+    for item in entries:
+        parts = []
+        for part in ("real", "imag"):
+            name = f"{part}_{item.entry}"
+            if name not in results:
+                raise measure.MeasureError(f"{name} is missing from the results")
+            parts.append(measure._number(name, results[name]))
+        outputs.append(complex(*parts))
+    return numpy.array(outputs)
+
+
+def judge_table(phases, limits):
+    """The largest IPE and DPE of the table, each against its own row, with the entry that gave it."""
+    ipe, dpe = phase.errors(phases)
+    judgement = measure.Judgement({})
+    for row, figure, label, errors in (("ipe_max", "ipe_max_deg", "IPE", ipe), ("dpe_max", "dpe_max_deg", "DPE", dpe)):
+        at = int(numpy.argmax(numpy.abs(errors)))
+        judgement.figures[figure] = float(abs(errors[at]))
+        judgement.worst[figure] = f"entry {at + 1}"
+        if abs(errors[at]) > limits[row]:
+            judgement.failures.append(f"{label}({at + 1}) is {errors[at]:+.4f} deg, beyond {limits[row]} deg")
+    return judgement
+
+
+def amplitudes(outputs, entries, swing=INPUT):
+    """The smallest and the largest output over the table, in V peak to peak, with their entries."""
+    values = numpy.abs(outputs) * swing
+    if values.size != len(entries) or values.size == 0:
+        raise measure.MeasureError(f"{values.size} outputs for {len(entries)} entries")
+    small, large = int(numpy.argmin(values)), int(numpy.argmax(values))
+    return (float(values[small]), entries[small].entry), (float(values[large]), entries[large].entry)
+
+
+def code_levels(item):
+    return [(f"D{axis}{index}", SUPPLY * bit) for axis, code in (("I", item.code_i), ("Q", item.code_q))
+            for index, bit in enumerate(codes.bits(code))]
+
+
+def render_bench(entries, folder):
+    cells, core = render_cells(folder)
+    _, ports, _ = bench.read_subcircuit(core)
+    rows = [{"number": item.entry, "gain_i": item.gain_i, "gain_q": item.gain_q, "levels": code_levels(item)}
+            for item in entries]
+    bits = [port for port, _ in rows[0]["levels"]]
+    wired = {"IP", "IN", "QP", "QN", "IBIAS", "OUTP", "OUTN", "VDD", "VSS", *bits}
+    assert set(ports) == wired, f"rotator_core ports {sorted(set(ports) ^ wired)} are not wired by the bench"
+    # a pair device of the weight-1 I cell that conducts at entry 1: pair A with D[0] high
+    probe = "xi0.xpa1" if codes.bits(entries[0].code_i)[0] else "xi0.xpb2"
+    bias = params.load("tail_array")["reference"]["current"]
+    deck = bench.render("core_schematic.sp.j2", folder, entries=rows, netlists=[*cells.values(), core], ports=ports,
+                        bits=bits, bias=f"{bias:g}", supply=SUPPLY, common_mode=COMMON_MODE,
+                        frequency=f"{FREQUENCY:g}", probe=probe)
+    return deck, bias
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    entries = table.read()
+    deck, bias = render_bench(entries, str(tmp_path_factory.mktemp("core_schematic")))
+    names = [f"{part}_{item.entry}" for item in entries for part in ("real", "imag")]
+    names += ["common_mode", "supply_current", "sense", "gm_probe", "gds_probe", "low_magnitude"]
+    try:
+        results = bench.run(deck, names)
+        outputs = outputs_of(results, entries)
+    except measure.MeasureError as error:
+        pytest.fail(str(error))
+    results["bias"] = bias
+    return entries, outputs, results
+
+
+def test_first_step_sign(simulated):
+    _, outputs, _ = simulated
+    phases = numpy.degrees(numpy.angle(outputs))
+    judgement = phase.judge_first_step(phases[0], phases[1])
+    print(judgement)
+    assert judgement.passed, str(judgement)
+
+
+def test_model_agrees(simulated):
+    entries, outputs, _ = simulated
+    modelled = [model.output(item.code_i, item.code_q) for item in entries]
+    judgement = model.compare_phases(numpy.degrees(numpy.angle(outputs)), numpy.degrees(numpy.angle(modelled)))
+    print(judgement)
+    assert judgement.passed, str(judgement)
+
+
+def test_table_errors(simulated):
+    entries, outputs, results = simulated
+    judgement = judge_table(numpy.degrees(numpy.angle(outputs)), spec_limits())
+    (small, small_at), (large, large_at) = amplitudes(outputs, entries)
+    block = results["supply_current"] - results["bias"]
+    per_unit = abs(outputs[0]) / entries[0].amplitude
+    print(f"{judgement}\noutput at {FREQUENCY / 1e9:g} GHz for {INPUT * 1e3:g} mVpp in: {small * 1e3:.1f} mVpp "
+          f"(entry {small_at}) to {large * 1e3:.1f} mVpp (entry {large_at}), {abs(outputs[0]) * INPUT * 1e3:.1f} mVpp "
+          f"at entry 1, {per_unit:.5f} per unit weight; output common mode "
+          f"{results['common_mode']:.4f} V, VCM {results['sense']:.4f} V; supply current {block * 1e3:.4f} mA "
+          f"into VDD, {results['supply_current'] * 1e3:.4f} mA from the source with IBIAS")
+    assert judgement.passed, str(judgement)
+
+
+def test_gain_by_hand(simulated):
+    # At entry 1 every unit has one pair device conducting on each output, 32 a side, so the gain
+    # per unit weight at 1 kHz is gm / (1/R_L + 32 gds), with R_L from the loads' DC drop. The
+    # loads carry all that the block draws from VDD at DC, because the code drivers are static.
+    entries, _, results = simulated
+    devices = sum(units for _, units in tails.groups())
+    load = (SUPPLY - results["common_mode"]) / ((results["supply_current"] - results["bias"]) / 2)
+    simulated_gain = results["low_magnitude"] / entries[0].amplitude
+    judgement = measure.judge_hand_gain(simulated_gain, results["gm_probe"], load, devices * results["gds_probe"],
+                                        limit=HAND_LIMIT)
+    print(f"R_L {load:.1f} Ohm, gm {results['gm_probe'] * 1e3:.4f} mS, gds {results['gds_probe'] * 1e6:.3f} uS, "
+          f"{devices} devices a side: {judgement}")
+    assert devices == 32
+    assert judgement.passed, str(judgement)
+
+
+def test_supply_current_by_hand(simulated):
+    # Every unit tail mirrors IBIAS by its width over the reference's, both at the same length
+    # and finger width, so the block draws the units of both axes times that from VDD.
+    _, _, results = simulated
+    array = params.load("tail_array")
+    units = sum(units for _, units in tails.groups())
+    hand = units * array["reference"]["current"] * array["tail"]["half_w"] / array["reference"]["half_w"]
+    block = results["supply_current"] - results["bias"]
+    print(f"supply current {block * 1e3:.4f} mA into VDD, hand {hand * 1e3:.4f} mA for {units} units, "
+          f"{block / hand - 1:+.3%}")
+    assert abs(block / hand - 1) < tails.NOMINAL_LIMIT
+
+
+def test_sense_sits_at_the_input_common_mode(simulated):
+    _, _, results = simulated
+    assert abs(results["sense"] - COMMON_MODE) < 1e-3, f"VCM at {results['sense']:.4f} V"
+
+
+# the run's own figures on made-up inputs
+
+ENTRIES = table.read()
+IDEAL = [11.25 * index for index in range(32)]
+
+
+def test_limits_are_the_specification_rows():
+    assert spec_limits() == {"ipe_max": 3.0, "dpe_max": 3.0}
+
+
+def test_missing_or_garbled_limits_are_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        spec_limits(str(tmp_path / "none.toml"))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[spec]]\nname = "ipe_max"\nmax = 3.0\n')
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        spec_limits(str(garbled))
+    garbled.write_text('[[spec]]\nname = "ipe_max"\nmax = "3"\n[[spec]]\nname = "dpe_max"\nmax = 3.0\n')
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        spec_limits(str(garbled))
+
+
+@pytest.mark.parametrize("row, entry, shift", [("ipe_max", 9, 1), ("dpe_max", 9, 2)])
+def test_table_just_past_each_limit(row, entry, shift):
+    # One entry late by D: IPE there is D, DPE is +D into it and -D out of it. A row's limit
+    # just under and just over the figure, with the other row left wide.
+    phases = list(IDEAL)
+    phases[entry - 1] += 1.5 * shift
+    figure = 1.5 * shift
+    for limit, passed in ((figure + 1e-4, True), (figure - 1e-4, False)):
+        limits = {"ipe_max": 90.0, "dpe_max": 90.0, row: limit}
+        judgement = judge_table(phases, limits)
+        assert judgement.passed is passed, str(judgement)
+        assert judgement.worst[f"{row}_deg"] in (f"entry {entry}", f"entry {entry + 1}")
+
+
+def test_table_worst_in_both_orders():
+    for first, second in ((1.0, -2.0), (-2.0, 1.0)):
+        phases = list(IDEAL)
+        phases[4] += first
+        phases[20] += second
+        judgement = judge_table(phases, {"ipe_max": 3.0, "dpe_max": 3.0})
+        assert judgement.figures["ipe_max_deg"] == pytest.approx(2.0)
+        assert judgement.figures["dpe_max_deg"] == pytest.approx(2.0)
+        assert judgement.worst["ipe_max_deg"] == ("entry 21" if abs(second) > abs(first) else "entry 5")
+        assert judgement.worst["dpe_max_deg"] == ("entry 21" if abs(second) > abs(first) else "entry 5")
+
+
+def test_table_with_a_missing_phase_is_refused():
+    with pytest.raises(measure.MeasureError, match="31 phases"):
+        judge_table(IDEAL[:-1], {"ipe_max": 3.0, "dpe_max": 3.0})
+
+
+def test_amplitudes_in_both_orders():
+    for values in ((1.0, 2.0, 3.0), (3.0, 2.0, 1.0)):
+        outputs = numpy.array(values + (2.5,) * 29, dtype=complex) * 1j
+        (small, small_at), (large, large_at) = amplitudes(outputs, ENTRIES)
+        assert (small, large) == pytest.approx((INPUT * 1.0, INPUT * 3.0))
+        assert (small_at, large_at) == ((1, 3) if values[0] == 1.0 else (3, 1))
+
+
+def test_amplitudes_refuse_a_short_list():
+    with pytest.raises(measure.MeasureError, match="31 outputs for 32 entries"):
+        amplitudes(numpy.ones(31, dtype=complex), ENTRIES)
+
+
+def test_outputs_refuse_a_missing_or_garbled_part():
+    results = {f"{part}_{item.entry}": 1.0 for item in ENTRIES for part in ("real", "imag")}
+    assert outputs_of(results, ENTRIES).shape == (32,)
+    del results["imag_17"]
+    with pytest.raises(measure.MeasureError, match="imag_17 is missing"):
+        outputs_of(results, ENTRIES)
+    results["imag_17"] = "1.0"
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        outputs_of(results, ENTRIES)
+
+
+def test_garbled_output_fails_to_parse():
+    with pytest.raises(measure.MeasureError, match="no numeric value"):
+        measure.parse_results("real_1 = 1.0\nimag_1 = nonsense\n", ["real_1", "imag_1"])
