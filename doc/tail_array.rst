@@ -15,8 +15,8 @@ the diode connection closes around the replica. The reference's drain (REFD) the
 the tails' drains sit, one switch and one pair source below the input common mode, instead of
 at a diode's VGS. This is the answer to finding R7 of the design review, which found that a
 plain diode reference left the tails 12 % to 16 % short. The replica pair takes its gate from
-VCM, which the rotator core ties to the input common mode (``doc/rotator_core.rst``), and the replica switch takes its
-gate from VDD, the level of an asserted select line.
+VCM, which the rotator core ties to the input common mode (``doc/rotator_core.rst``), and the
+replica switch takes its gate from VDD, the level of an asserted select line.
 
 Ports
 -----

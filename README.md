@@ -2,7 +2,7 @@
 
 serac-cells is a Python library that draws analog layout on IHP SG13G2 with klayout.db, and the blocks built with it. The primitives are an A B B A differential pair with a dummy at each end, a binary unit array placed common-centroid, a side-by-side rppd pair, an interdigitated rppd load pair with a dummy segment at each end, a tail mirror that places its unit halves and reference halves in a 2D common-centroid grid, a row of multi-finger inverter halves, and closed guard rings (ptap, and ntap in NWell for PMOS). A small router joins them with Metal2 straps and Metal3 columns on a track grid and routes the two nets of a matched pair as mirror images. Devices are the kit's own SG13_dev PCells, loaded from `$PDK_ROOT`.
 
-The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), its tail array (`tail_array`, the unit tails of both axes with their replica reference, `doc/tail_array.rst`), its output loads (`loads`, `doc/loads.rst`) and its code drivers (`code_drivers`, the skewed inverters that make S and SB of every code bit cross above mid-rail, `doc/code_drivers.rst`), drawn and signed off in DRC, LVS and extraction, and the rotator's code table with the quantisation study and the weighted-sum model (`doc/code_table.rst`, `doc/quantisation.rst`), checked in ngspice on the schematic summing core `rotator_sum` (the selector cells of both axes on the loads) with ideal tails. The output amplitude of that core with the tail array, the loads and a stated wiring estimate is in `doc/output_amplitude.rst`. What is not built yet is listed in `signoff/pending`.
+The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), its tail array (`tail_array`, the unit tails of both axes with their replica reference, `doc/tail_array.rst`), its output loads (`loads`, `doc/loads.rst`) and its code drivers (`code_drivers`, the skewed inverters that make S and SB of every code bit cross above mid-rail, `doc/code_drivers.rst`), drawn and signed off in DRC, LVS and extraction, and the rotator's code table with the quantisation study and the weighted-sum model (`doc/code_table.rst`, `doc/quantisation.rst`), checked in ngspice on the schematic summing core `rotator_sum` (the selector cells of both axes on the loads) with ideal tails. The schematic of the assembled core `rotator_core` (the selector cells, the tail array, the loads, the code drivers and a common-mode sense for the tail array's replica) and its first run at tt are in `doc/rotator_core.rst`. The output amplitude of the summing core with the tail array, the loads and a stated wiring estimate is in `doc/output_amplitude.rst`. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -31,4 +31,4 @@ The Python packages are numpy, scipy, jinja2, pytest and klayout 0.30, all serve
 | `benches/` | ngspice decks |
 | `signoff/` | `rotator.toml`, the locked specification `rotator.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/cases/` for our own inputs, `tests/fixtures/` for outside files and `tests/faults/` for the planted faults |
-| `doc/` | design notes (the selector cells, the code table, the quantisation study, the tail currents, the code drivers) and `design_review.rst` |
+| `doc/` | design notes (the selector cells, the code table, the quantisation study, the tail currents, the code drivers, the rotator core) and `design_review.rst` |
