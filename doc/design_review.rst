@@ -4,7 +4,7 @@ Design review findings
 The plan of the phase rotator has two sets of review findings. The first set, R1 to R10, is
 answered in the plan itself. The second set adds C1 and C2, found by reading the plan, C3,
 found by reading the extracted netlists of the selector cells, and C4, found by running the
-schematic rotator core. We checked each with the
+schematic summing core. We checked each with the
 shortest run that shows it. The table gives, for
 every finding, what goes wrong, how we answer it and the test or run that covers it. A
 finding whose part is not built yet names the step of the plan's order of work that will

@@ -75,9 +75,9 @@ First schematic run
 
 ``benches/core_schematic.sp.j2`` runs the rendered core with every cell's schematic netlist in
 ngspice 45, at tt (mos_tt, res_typ) and 27 C. The bench has ideal sources only: VDD at 1.2 V,
-IBIAS sinking the 25 uA of ``cells/tail_array.toml`` from VDD, the inputs at 1.0 V with a unit
-differential .ac signal on each axis (I at 0 degrees, Q at -90 degrees), and the code bits as
-DC sources at 0 or VDD. One ngspice session sets the bits of each of the 32 table entries with
+25 uA from VDD into IBIAS (the reference current of ``cells/tail_array.toml``), the inputs at
+1.0 V with a unit differential .ac signal on each axis (I at 0 degrees, Q at -90 degrees), and
+the code bits as DC sources at 0 or VDD. One ngspice session sets the bits of each of the 32 table entries with
 ``alter`` and runs .ac at 2 GHz, and at entry 1 also an operating point and .ac at 1 kHz. The
 output has no wiring capacitance beyond the devices' own.
 
