@@ -104,8 +104,8 @@ The IPE and DPE limits are the rows ``ipe_max`` and ``dpe_max`` of
 -12.63 degrees, as for the summing core. Both phase errors equal those of the ideal table
 (``doc/code_table.rst``). The schematic has no mismatch, every tail is an exact multiple of the
 unit, and every selector cell is a scaled copy of the unit at the same current density, so the
-tails see one drain voltage and the weights stay binary. Weight errors come with
-mismatch and extraction, which this run does not include. Nor does it include the corners.
+tails see one drain voltage and the weights stay binary. Weight errors come with mismatch and
+extraction, which this run does not include. Nor does it include the corners.
 
 Two figures are held against a second calculation. At entry 1 each output has 32 conducting
 pair devices, and the test computes gm / (1/R_L + 32 gds) from the operating point of one of
