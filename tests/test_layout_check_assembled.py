@@ -6,7 +6,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from serac import layout_check, params
+from serac import build, layout_check, params
 from serac.build import draw_layout
 from serac.cells import tail_array
 from serac.layout_check import Finger, Segment, judge_placement, judge_segments
@@ -487,3 +487,68 @@ def test_garbled_assembled_record_fails(parts, tmp_path, garble):
     garble(record)
     path.write_text(json.dumps(record))
     assert rules(path) == ["inputs"]
+
+
+# the rotator core as its generator draws it, edited in memory
+@pytest.fixture(scope="session")
+def core_drawn(tmp_path_factory):
+    """Every cell of the build drawn into one folder, so that each placed cell's record is beside the core's."""
+    folder = tmp_path_factory.mktemp("rotator_core")
+    for family in build.LAYOUTS:
+        for name in build.cells_of(family):
+            build.draw_layout(family, name, str(folder))
+    return folder
+
+
+def core_copy(folder):
+    record = layout_check.load_record(str(folder / "rotator_core.json"))
+    layout, top = layout_check.read_gds(str(folder / "rotator_core.gds"), "rotator_core")
+    return record, layout, top
+
+
+def test_drawn_core_passes(core_drawn):
+    assert findings(core_drawn / "rotator_core.json") == []
+
+
+def test_drawn_core_measures_its_tail_mirror_by_its_own_names(core_drawn):
+    record, layout, top = core_copy(core_drawn)
+    primitives, found = layout_check.primitives_of(record, layout, top, str(core_drawn))
+    assert found == []
+    mirror = next(placed for placed in primitives if placed.kind == "mirror")
+    nets = layout_check.Nets(layout, top)
+    _, names, _ = layout_check.name_nets(record, layout, top, nets)
+    groups = {finger.group for finger in layout_check.mirror_fingers(layout, top, mirror.box, nets, names)}
+    tails = {net for pair in record["matched"] for net in pair if net.startswith("T")}
+    assert len(tails) == 12 and tails | {"VSS"} < groups
+
+
+@pytest.mark.parametrize("step", [STEP, -STEP], ids=["outwards", "inwards"])
+def test_core_with_a_q_selector_one_grid_step_off_fails(core_drawn, step):
+    record, layout, top = core_copy(core_drawn)
+    # the Q copy of the weight-2 selector (selector_w2), the only one of its kind on that side
+    instance = next(instance for instance in top.each_inst()
+                    if instance.cell.name == "selector_w2" and instance.trans.is_mirror() and instance.trans.disp.x > 0)
+    instance.transform(db.Trans(round(step / UNIT), 0))
+    found = layout_check.check_cell(record, layout, top, str(core_drawn))
+    assert found and {rule for rule, _ in found} == {"match"}
+    assert any(message.startswith("TI1/TQ1 are no mirror images") for _, message in found)
+    assert any(message.startswith("IP/QP are no mirror images") for _, message in found)
+
+
+def test_core_with_the_outp_bus_on_one_side_fails(core_drawn):
+    record, layout, top = core_copy(core_drawn)
+    nets = layout_check.Nets(layout, top)
+    named, _, _ = layout_check.name_nets(record, layout, top, nets)
+    outp = nets.shapes(named["OUTP"], "Metal2")
+    index = layout.layer(*LAYERS["Metal2"])
+    shapes = top.shapes(index)
+    lines = [shape for shape in shapes.each() if shape.is_box() and shape.box.left < 0 < shape.box.right
+             and not (db.Region(shape.box) & outp).is_empty()]
+    assert lines
+    for shape in lines:
+        box = shape.box
+        shapes.erase(shape)
+        shapes.insert(db.Box(box.left, box.bottom, 0, box.top))
+    found = layout_check.check_cell(record, layout, top, str(core_drawn))
+    assert any(rule == "match" and message.startswith("OUTP is not its own mirror image on Metal2")
+               for rule, message in found)
