@@ -124,3 +124,149 @@ Every operating point of this bench, like those of the summing core's bench, con
 gmin stepping. During the plain Newton attempt before it, the kit's r3_cmc model prints "voltage
 is greater than specified by vmax" for the VCM end of each sense resistor, twice an operating
 point. The solution itself has VCM at 1.000 V.
+
+Layout
+------
+
+.. image:: rotator_core.png
+   :width: 100%
+
+``serac/cells/rotator_core.py`` draws the core from ``cells/rotator_core.toml`` and from the
+generators of the cells it places, which it runs again into the same layout. The picture is
+drawn from the GDS by ``make pictures``. The core is 288.1 um by 156.9 um, and the sign-off
+gives its area as 44,959 um2.
+
+Floorplan
+~~~~~~~~~
+
+The tail array sits on the vertical axis of the core. The I selector cells sit on its left
+and the Q cells on its right, where each is the same cell placed as its mirror image, so the
+two axes see the same wiring. The top edges of all twelve selector cells are in line, which
+keeps every output column short. The loads sit on the axis above the output lines, and the
+code drivers on the bottom edge, where the clocked logic will abut. The common-mode sense is
+drawn as two rppd pairs in rings of their own, the I pair above the left half of the tail
+array and the Q pair, its mirror image, above the right half.
+
+The selector cells of one axis are placed from the tail array outwards in the order of
+``[floorplan] order``. The weight-4 cell sits between the two weight-4 cells of weight 8, so
+that weight 8 and weight 4 share one centroid, and the small weights sit furthest from the
+loads, where the output lines add the most resistance in series.
+
+========  ===========  =======================
+Tail      Cell         Centre of the I cell
+========  ===========  =======================
+TI3A      selector_w4  -46.08 um
+TI2       selector_w4  -68.64 um
+TI3B      selector_w4  -91.20 um
+TI1       selector_w2  -109.44 um
+TI0       selector_w1  -120.96 um
+TIX       selector_x   -131.04 um
+========  ===========  =======================
+
+Every cell centre is a whole number of track pitches (0.48 um) from the axis, so every
+column of every cell lies on one grid and the router's spacing check covers them all.
+
+Lines over the selector cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inputs and the outputs run as Metal2 lines across the top edges of the selector cells,
+with grounded Metal2 shields between them, so no input runs beside an output. Each cell's
+Metal3 columns go up to their line with one Via2 cut (two for the outputs). Both input columns
+of a cell reach the upper input line and both output columns reach the upper output line, so
+the two nets of each pair cross the same lines. The I input lines run from the I ports on the
+left edge to the I sense pair, and the Q lines are their mirror image.
+
+==================  ==========  =========  =================================
+Line                Lower edge  Width      Nets
+==================  ==========  =========  =================================
+first shield        0.3 um      0.5 um     VSS
+lower input         1.3 um      1.0 um     IP on the left, QP on the right
+upper input         2.8 um      1.0 um     IN on the left, QN on the right
+second shield       4.8 um      0.5 um     VSS
+lower output        6.3 um      1.0 um     OUTP, across the core
+upper output        9.3 um      1.0 um     OUTN, across the core
+third shield        11.3 um     0.5 um     VSS, under the loads
+==================  ==========  =========  =================================
+
+The heights are above the cells' top edge. The first shield is there because the drain and
+source straps of each cell's upper pair run 1.3 um to 2.5 um under that edge. Without it the
+lower input line coupled to them, and each axis showed 0.77 fF of differential coupling,
+nearly all of it from IP to OUTP. The two output lines are 2 um apart, so their mutual capacitance, which the
+differential signal sees twice, stays small. The loads' output columns come down through the
+third shield to the output lines, OUTP on the left of the axis and OUTN on the right, each
+crossing the other's line. That junction is the core's one crossover box.
+
+Tails, selects and bias
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The twelve tails leave the tail array at its bottom edge and the twenty selects leave the
+code drivers at their top edge. Between the two runs a channel of Metal2 rows at the track
+pitch, one row a net, the I nets on the left of the axis and the Q nets on the same rows on
+the right. A Metal3 column rises from each row to the cell that takes the net. S and SB of
+weight 8 each reach both weight-4 cells of their bit from one row. The lowest row takes IBIAS
+from the tail array's top edge, down a free column between the tail array and the first I
+cell, out to the bottom edge left of the drivers. The replica's VDD takes the mirrored column
+on the right to the lower VDD strap. VCM runs on one Metal2 row above the tail array, from
+both sense pairs to the replica's gate.
+
+Supplies
+~~~~~~~~
+
+VDD and VSS come in on a Metal3 frame, 2 um wide, down both sides of the core, VSS inside
+VDD. Metal4 straps, 3 um wide, join the frame across the core: VDD above the loads and above
+the drivers, VSS under the drivers, across the tail array and across the lower ends of the
+selector cells' ring columns. The three shields join the VSS frame through Via2 arrays.
+
+The 2 mA of the loads flows from the VDD frame through the upper strap into the loads, and
+back from the tail array through its strap to the VSS frame. The kit's technology LEF allows
+2 mA/um of average DC current in Metal2 to Metal4 and 0.4 mA a cut in Via1 to Via3. A 3 um
+strap carries 6 mA and a 2 um frame column 4 mA. Every junction on that path has at least 10
+Via3 cuts (4 mA), which ``tests/test_rotator_core.py`` counts in the drawn GDS. The output
+lines carry at most 0.5 mA each side of the axis at 1 um (2 mA). The tail and select columns
+carry at most 250 uA at 0.2 um (0.4 mA), with one Via2 cut (0.4 mA).
+
+Layout check
+~~~~~~~~~~~~
+
+The record of the core lists the cells it places by name and count (kind ``cell``), and the
+check reads each cell's own record beside it. Every pair, array, mirror, load pair and PMOS
+block inside those cells, at every placement, must sit in its own closed ring. Net names come
+only from the core's own labels (its ports) and from points the record gives on the Metal3 of
+the inner nets (the tails and the selects), never from the labels inside the placed cells.
+The matched pairs are IP with QP, IN with QN, each DI with its DQ, each tail with its twin and
+each select with its twin, all mirror images about the core's axis outside the primitives
+and the crossover box. OUTP and OUTN are each matched with themselves, so each must be its own
+mirror image. ``tests/test_layout_check_assembled.py`` draws the core and checks that it passes,
+that its tail mirror is measured under the core's names, and that it fails with the Q
+``selector_w2`` moved by one grid step (5 nm) either way and with the OUTP line cut at the
+axis. The check does not compare a placed cell with the separately drawn GDS of that cell.
+Both come from the same generator and parameter set, and LVS of the core holds the devices.
+
+Extraction and coupling
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The core is extracted with ``parasitics = "rc"``. Magic's resistance extraction gives 14,763
+wiring resistors on 92 of its 114 nets, and LVS of that netlist matches. The figures below
+come from ``make coupling`` and from ``build/extracted/rotator_core.spice`` of this commit.
+
+==========================================  ===================  ===========
+Figure                                      Value                Limit
+==========================================  ===================  ===========
+C_diff, I axis (IP, IN to OUTP, OUTN)       -0.030 fF            1.5 fF
+C_diff, Q axis                              -0.030 fF            1.5 fF
+wiring on OUTP, all of it                   226.4 fF
+wiring on OUTN, all of it                   235.2 fF
+of which the core adds to the cells'        48.3 fF, 47.8 fF
+OUTP to OUTN                                72.1 fF
+==========================================  ===================  ===========
+
+``make coupling`` merges the nodes that the wiring resistance splits each net into, then forms
+the figure of the selector cells for each axis. Each axis shows the sum of its six cells' own
+figures (-0.0296 fF), which ``tests/test_rotator_core.py`` holds within half of it. The core
+adds 48 fF to each output beyond the cells' own wiring, against the 41 fF that the output
+amplitude study assumed for the bus. OUTN carries 8.8 fF more than OUTP, which comes from the
+selector cells themselves.
+
+The fault ``weight8_select_swapped_layout`` joins S and SB of weight 8 to the second weight-4
+cell of each axis the wrong way round in the generator alone, and ``signoff run`` checks that
+LVS fails on it.

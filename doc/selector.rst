@@ -111,7 +111,14 @@ outer halves and its reflection lands on itself. The mirror rule is therefore ex
 the pair and array instances and outside any crossover box the record names. Inside them, the
 two nets must agree within 5 % in a geometric estimate of wiring capacitance to substrate and
 of wiring resistance, from the kit's per-layer coefficients. Our pairs leave every net at
-mirrored columns, so no crossover box is needed yet.
+mirrored columns, so the selector cells need no crossover box.
+
+A cell that places whole cells, such as the rotator core, is judged the same way. Its record
+lists each placed cell by name with its count, and the check takes the primitives of every
+placement from that cell's own record. A net may be matched with itself, and must then be its
+own mirror image. The inner nets of such a cell are named by points on their Metal3 in the
+record, never by the labels inside the placed cells. ``doc/rotator_core.rst`` describes the
+core's record.
 
 Input-to-output coupling
 ------------------------
