@@ -8,6 +8,8 @@ where the code drivers sit on the bottom edge.  VDD and VSS come in on a Metal3 
 sides and reach the cells on Metal4 straps.
 """
 
+import math
+
 import klayout.db as db
 
 from serac import draw, params
@@ -34,15 +36,14 @@ GAP = 2.40          # between the tail array and the first selector cell, for on
 FRAME_GAP = 1.00    # between the frame's columns, and between the frame and the cells
 EDGE = 0.60
 OUTPUT_CUTS = 2     # Via2 cuts where a selector's output column meets its line
+SENSE_X = 15.0      # centre of the I sense pair, left of the axis
+SENSE_HALF = 3.6    # half width of a sense pair, so that its ring's columns clear its Metal2
 
 
 def _grid(value):
-    """VALUE rounded away from zero to the track pitch."""
-    steps = abs(value) / TRACK_PITCH
-    whole = int(steps) if abs(steps - round(steps)) > 1e-9 else int(round(steps))
-    if whole < steps - 1e-9:
-        whole += 1
-    return whole * TRACK_PITCH * (1 if value >= 0 else -1)
+    """VALUE rounded away from zero onto the track grid."""
+    steps = math.ceil(abs(value) / TRACK_PITCH - 1e-9)
+    return math.copysign(steps * TRACK_PITCH, value)
 
 
 def pins(cell):
@@ -124,9 +125,9 @@ def build(layout, name, root=params.ROOT):
     # common-mode sense: a resistor pair across each axis input, in its own ring, over the tail array
     vcm = p["vcm"]
     sense, sense_row = draw_rppd_pair(layout, f"{name}__vcm", vcm["w"], vcm["l"], "IP", "IN", VCM,
-                                      -selector.COLUMN["INN"], selector.COLUMN["INN"], half_width=3.6)
+                                      -selector.COLUMN["INN"], selector.COLUMN["INN"], half_width=SENSE_HALF)
     ring, ring_box = draw_ring(layout, f"{name}__vcm_ring", sense_row.boundary)
-    sense_x = _grid(15.0)
+    sense_x = _grid(SENSE_X)
     sense_y = -1.0 - ring_box[3]
     for x, mirrored in ((-sense_x, False), (sense_x, True)):
         for placed in (sense, ring):
@@ -168,8 +169,7 @@ def build(layout, name, root=params.ROOT):
                                 "ring": ring.name})
     record["instances"].append({"name": ring.name, "kind": "ring", "placements": 2, "role": "vcm_ring"})
 
-    _route_bus(router, record, bus, selectors, order, outer, frame_vss, port_x, sense_x, sense, sense_row,
-               sense_y, ring_box, labels)
+    _route_bus(router, bus, selectors, order, frame_vss, port_x, sense_x, sense_row, sense_y, labels)
     _route_loads(router, record, bus, load, labels)
     _route_top_channel(router, tail, sense_x, sense_row, sense_y, vcm_y, gate_y, gap_x)
     _route_channel(router, record, selectors, order, tail, drivers, row_y, gap_x, gate_y, vdd_low_y, core_bottom,
@@ -197,8 +197,7 @@ def build(layout, name, root=params.ROOT):
     return top, record
 
 
-def _route_bus(router, record, bus, selectors, order, outer, frame_vss, port_x, sense_x, sense, sense_row, sense_y,
-               ring_box, labels):
+def _route_bus(router, bus, selectors, order, frame_vss, port_x, sense_x, sense_row, sense_y, labels):
     """Input, shield and output lines over the selector cells, and every cell's columns up to them."""
     half_in, half_out, half_shield = bus["input_width"] / 2, bus["output_width"] / 2, bus["shield_width"] / 2
     ip_y, in_y = bus["ip"] + half_in, bus["in"] + half_in
