@@ -48,9 +48,12 @@ op
 let common_mode = (v(outp) + v(outn)) / 2
 let supply_current = -i(vdd)
 let sense = v(xdut.vcm)
+print common_mode supply_current sense
+{%- if probe %}
 let gm_probe = @n.xdut.{{ probe }}.nsg13_lv_nmos[gm]
 let gds_probe = @n.xdut.{{ probe }}.nsg13_lv_nmos[gds]
-print common_mode supply_current sense gm_probe gds_probe
+print gm_probe gds_probe
+{%- endif %}
 ac lin 1 1k 1k
 let low = v(outp) - v(outn)
 let low_magnitude = mag(low)
