@@ -267,6 +267,15 @@ adds 48 fF to each output beyond the cells' own wiring, against the 41 fF that t
 amplitude study assumed for the bus. OUTN carries 8.8 fF more than OUTP, which comes from the
 selector cells themselves.
 
+The extracted netlist is heavy to simulate. ``benches/probes/extracted_core.py`` runs table
+entry 1 of the core's bench on it at tt, and took 214 s and 350 s of ngspice in two runs on this
+machine, against about 12 s for all 32 entries on the schematic. Most of it is the operating
+point, which took 148 s alone in a third run of the same deck cut down to it. The
+same probe gives 121.9 mVpp at 2 GHz for 200 mVpp in (190.8 mVpp on the schematic), an output
+common mode of 0.876 V and 2.005 mA from VDD, so the wiring costs a third of the amplitude, as
+the output amplitude study expected. The phase bench on the extracted core must budget for
+this time.
+
 The fault ``weight8_select_swapped_layout`` joins S and SB of weight 8 to the second weight-4
 cell of each axis the wrong way round in the generator alone, and ``signoff run`` checks that
 LVS fails on it.
