@@ -318,8 +318,7 @@ def test_first_step_sign(simulated):
 
 def test_model_agrees(simulated):
     entries, outputs, _ = simulated
-    modelled = [model.output(item.code_i, item.code_q) for item in entries]
-    judgement = model.compare_phases(numpy.degrees(numpy.angle(outputs)), numpy.degrees(numpy.angle(modelled)))
+    judgement = model.compare_entries(entries, outputs)
     print(judgement)
     assert judgement.passed, str(judgement)
 

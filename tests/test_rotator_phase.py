@@ -1,10 +1,13 @@
 """IPE and DPE of a table, the sign of its first step, and the model comparison."""
 
+import cmath
+import math
+
 import numpy
 import pytest
 
 from serac.measure import MeasureError
-from serac.rotator import model, phase
+from serac.rotator import model, phase, table
 
 IDEAL = [11.25 * index for index in range(32)]
 
@@ -152,3 +155,26 @@ def test_model_worst_residual_in_both_orders(order):
 def test_model_comparison_refuses_bad_lists(simulated, modelled):
     with pytest.raises(MeasureError):
         model.compare_phases(simulated, modelled)
+
+
+# the model against simulated phasors of the table entries
+def test_entries_of_the_model_agree():
+    entries = table.read()
+    outputs = [model.output(item.code_i, item.code_q) * cmath.exp(-0.3j) for item in entries]
+    assert model.compare_entries(entries, outputs).passed
+
+
+@pytest.mark.parametrize("error, passes", [(0.49, True), (0.51, False), (-0.51, False)])
+def test_entries_limit(error, passes):
+    entries = table.read()
+    outputs = [model.output(item.code_i, item.code_q) for item in entries]
+    # one entry turned, and the common offset it brings shared out over all 32
+    outputs[5] *= cmath.exp(1j * math.radians(error * 32 / 31))
+    assert model.compare_entries(entries, outputs).passed is passes
+
+
+def test_entries_missing_output_fails():
+    entries = table.read()
+    outputs = [model.output(item.code_i, item.code_q) for item in entries[:-1]]
+    with pytest.raises(MeasureError, match="31 simulated outputs for 32 table entries"):
+        model.compare_entries(entries, outputs)

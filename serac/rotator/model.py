@@ -12,7 +12,7 @@ import math
 
 import numpy
 
-from serac.measure import Judgement
+from serac.measure import Judgement, MeasureError
 from serac.rotator import codes, phase
 
 IDEAL_WEIGHTS = (1.0, 2.0, 4.0, 8.0, 1.0)  # cells of bits 0 to 3, then the -1 cell
@@ -63,3 +63,12 @@ def compare_phases(simulated, modelled, limit=AGREEMENT_LIMIT):
         judgement.failures.append(f"entry {worst + 1} is {residuals[worst]:+.4f} deg off the model after the "
                                   f"common offset, more than {limit} deg")
     return judgement
+
+
+def compare_entries(entries, outputs, limit=AGREEMENT_LIMIT):
+    """Simulated output phasors of table ENTRIES against the model's phases, as compare_phases."""
+    if len(outputs) != len(entries):
+        raise MeasureError(f"{len(outputs)} simulated outputs for {len(entries)} table entries")
+    modelled = [output(item.code_i, item.code_q) for item in entries]
+    simulated = numpy.degrees(numpy.angle(numpy.asarray(outputs, dtype=complex)))
+    return compare_phases(simulated, numpy.degrees(numpy.angle(modelled)), limit)
