@@ -189,10 +189,10 @@ third shield        11.3 um     0.5 um     VSS, under the loads
 ==================  ==========  =========  =================================
 
 The heights are above the cells' top edge. The first shield is there because the drain and
-source straps of each cell's upper pair run 1.3 um to 2.5 um under that edge. Without it the
-lower input line coupled to them, and each axis showed 0.77 fF of differential coupling,
-nearly all of it from IP to OUTP. The two output lines are 2 um apart, so their mutual capacitance, which the
-differential signal sees twice, stays small. The loads' output columns come down through the
+source straps of each cell's upper pair run 1.3 um to 2.5 um under that edge. In a first draw
+without it the lower input line coupled to them, and ``make coupling`` gave 0.77 fF an axis,
+nearly all of it from IP to OUTP. The two output lines are 2 um apart, so their mutual
+capacitance, which the differential signal sees twice, stays small. The loads' output columns come down through the
 third shield to the output lines, OUTP on the left of the axis and OUTN on the right, each
 crossing the other's line. That junction is the core's one crossover box.
 
@@ -245,9 +245,12 @@ Both come from the same generator and parameter set, and LVS of the core holds t
 Extraction and coupling
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The core is extracted with ``parasitics = "rc"``. Magic's resistance extraction gives 14,763
-wiring resistors on 92 of its 114 nets, and LVS of that netlist matches. The figures below
-come from ``make coupling`` and from ``build/extracted/rotator_core.spice`` of this commit.
+The core is extracted with ``parasitics = "rc"``. Magic's resistance extraction gives 15,246
+wiring resistors (the R lines of ``build/extracted/rotator_core.spice``) on 92 of its 114 nets
+(Magic's extraction log in ``build/signoff/rotator/cells/rotator_core/rc``), and LVS of that
+netlist matches. The coupling figures below come from ``make coupling`` and the
+wiring figures from ``pytest -s tests/test_rotator_core.py``, both on the extraction of this
+commit.
 
 ==========================================  ===================  ===========
 Figure                                      Value                Limit
@@ -265,13 +268,14 @@ the figure of the selector cells for each axis. Each axis shows the sum of its s
 figures (-0.0296 fF), which ``tests/test_rotator_core.py`` holds within half of it. The core
 adds 48 fF to each output beyond the cells' own wiring, against the 41 fF that the output
 amplitude study assumed for the bus. OUTN carries 8.8 fF more than OUTP, which comes from the
-selector cells themselves.
+selector cells themselves: the test holds what the core adds to be the same on both outputs
+within 1 fF.
 
 The extracted netlist is heavy to simulate. ``benches/probes/extracted_core.py`` runs table
-entry 1 of the core's bench on it at tt, and took 214 s and 350 s of ngspice in two runs on this
-machine, against about 12 s for all 32 entries on the schematic. Most of it is the operating
-point, which took 148 s alone in a third run of the same deck cut down to it. The
-same probe gives 121.9 mVpp at 2 GHz for 200 mVpp in (190.8 mVpp on the schematic), an output
+entry 1 of the core's bench on it at tt, and took 350 s of ngspice on this machine, against
+about 12 s for all 32 entries on the schematic. An earlier run of the same deck, written by a
+script outside the repository, took 214 s, and that deck cut down to the operating point alone
+took 148 s, so most of the time goes into the operating point. The probe gives 121.9 mVpp at 2 GHz for 200 mVpp in (190.8 mVpp on the schematic), an output
 common mode of 0.876 V and 2.005 mA from VDD, so the wiring costs a third of the amplitude, as
 the output amplitude study expected. The phase bench on the extracted core must budget for
 this time.

@@ -133,3 +133,21 @@ def test_core_coupling_is_that_of_its_cells():
         print(f"{positive}/{negative}: core {figure * 1e15:.4f} fF, its cells {cells * 1e15:.4f} fF")
         assert abs(figure - cells) <= 0.5 * abs(cells)
         assert abs(figure) <= coupling.CORE_BUDGET
+
+
+def test_output_wiring_balance_comes_from_the_cells():
+    # The lines and the loads' junction are symmetric between OUTP and OUTN, so whatever
+    # the core adds to its cells' own output wiring must be the same on both, within 1 fF.
+    order = params.cell_params("rotator_core", "rotator_core")["floorplan"]["order"]
+    placed = [rotator_core.SELECTORS[suffix][0] for suffix in order] * 2 + ["loads"]
+    core = _netlist("rotator_core")
+    added = {}
+    for net in ("OUTP", "OUTN"):
+        own = coupling.net_capacitance(core, net)
+        cells = sum(coupling.net_capacitance(_netlist(name), net) for name in placed)
+        added[net] = own - cells
+        print(f"{net}: {own * 1e15:.1f} fF in the core, {cells * 1e15:.1f} fF in its cells, "
+              f"{added[net] * 1e15:.1f} fF added")
+    print(f"OUTP to OUTN: {core.capacitance('OUTP', 'OUTN') * 1e15:.1f} fF")
+    assert min(added.values()) > 0
+    assert abs(added["OUTP"] - added["OUTN"]) <= 1e-15
