@@ -1,0 +1,96 @@
+"""Figures of the dc bench, read from the file that benches/dc.sp writes into its run folder.
+
+signoff runs `python3 -m serac.rotator.dc_bench` after every run of the deck, with the run
+folder in SIGNOFF_DIR. Each of the 961 valid (I, Q) code pairs must appear exactly once, and
+the spread of their output common mode is printed, or nothing and a non-zero exit when the file
+cannot be read.
+"""
+
+import math
+import os
+import sys
+
+from serac.measure import MeasureError
+from serac.rotator import codes, decks
+
+NAMES = ("common_mode", "code")
+VALID = frozenset(codes.PAIRS)
+CODE_TOLERANCE = 1e-6
+
+
+def read_codes(path):
+    """{(I code, Q code): output common mode in V} for every valid pair, each written once."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split()
+    if tuple(header[1:]) != NAMES:
+        raise MeasureError(f"{path}: the columns are {header}, expected a scale, then {', '.join(NAMES)}")
+
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, expected {len(header)}")
+        try:
+            _, common_mode, code = (float(word) for word in words)
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number: {line.strip()!r}") from None
+        if not (math.isfinite(common_mode) and math.isfinite(code)):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        index = round(code)
+        if abs(code - index) > CODE_TOLERANCE or not 0 <= index < codes.CODES ** 2:
+            raise MeasureError(f"{path} line {number}: {code!r} is not a code")
+        pair = (index % codes.CODES, index // codes.CODES)
+        if pair not in VALID:
+            raise MeasureError(f"{path} line {number}: code {index} holds the refused code {codes.REFUSED_CODE}")
+        if pair in found:
+            raise MeasureError(f"{path} line {number}: code {index} appears twice")
+        found[pair] = common_mode
+
+    if len(found) != len(VALID):
+        raise MeasureError(f"{path}: {len(found)} code pairs, expected {len(VALID)}")
+    return found
+
+
+def spread(common_modes):
+    """Spread of the output common mode over the valid pairs, with the pairs at its ends."""
+    valid = {pair: value for pair, value in common_modes.items() if pair in VALID}
+    if len(valid) != len(VALID):
+        raise MeasureError(f"{len(valid)} valid pairs, expected {len(VALID)}")
+    low = min(valid, key=valid.get)
+    high = max(valid, key=valid.get)
+    return {
+        "cm_spread_mv": 1e3 * (valid[high] - valid[low]),
+        "cm_min_v": valid[low],
+        "cm_max_v": valid[high],
+        "cm_low_pair": low,
+        "cm_high_pair": high,
+    }
+
+
+def main(folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("dc bench: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = spread(read_codes(os.path.join(folder, decks.DC_FILE)))
+    except MeasureError as error:
+        print(f"dc bench: {error}", file=sys.stderr)
+        return 1
+    for name in ("cm_spread_mv", "cm_min_v", "cm_max_v"):
+        print(f"{name} = {figures[name]:.6g}")
+    for end in ("low", "high"):
+        code_i, code_q = figures[f"cm_{end}_pair"]
+        print(f"cm_{end}_code_i = {code_i}")
+        print(f"cm_{end}_code_q = {code_q}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
