@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables pictures signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc phase-rc signoff clean
 
 all: layouts
 
@@ -45,6 +45,20 @@ sign-test: build/.python-deps
 tables: build/.python-deps build/.plot-deps
 	$(PYTHON) -m serac.rotator.table
 	$(PYTHON) -m serac.rotator.study
+
+# the core's sign-off decks, written again from the code table and committed with their generator
+decks: build/.python-deps
+	$(PYTHON) -m serac.rotator.decks
+
+# the 500-sample form of the mismatch rows ipe_max_mismatch and dpe_max_mismatch, outside CI;
+# the worst sample of each figure is in build/mc/spec/table.md
+MC_SAMPLES ?= 500
+mc: layouts
+	$(SIGNOFF) sim signoff/rotator.toml phase --corner tt --samples $(MC_SAMPLES) --out build/mc
+
+# the phase bench at tt on the rc extraction of the core, whose figures stand beside the sign-off's
+phase-rc: layouts
+	$(SIGNOFF) sim signoff/rotator.toml phase --corner tt --samples 0 -D core_parasitics=rc --out build/phase_rc
 
 # the layout pictures of the design notes, committed and drawn again by this target
 pictures: layouts
