@@ -60,6 +60,38 @@ def parse_results(text, required=()):
     return results
 
 
+def read_columns(path, columns, names=None):
+    """The rows of numbers in a file that ngspice's wrdata wrote, each with COLUMNS of them.
+
+    With NAMES, the first line must be the header that wr_vecnames writes: the scale's name,
+    then NAMES. Every other line must hold COLUMNS finite numbers.
+    """
+    try:
+        with open(path) as handle:
+            lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if names is not None:
+        if not lines:
+            raise MeasureError(f"{path} is empty")
+        header = lines.pop(0)[1].split()
+        if tuple(header[1:]) != tuple(names):
+            raise MeasureError(f"{path}: the columns are {header}, expected a scale, then {', '.join(names)}")
+    rows = []
+    for number, line in lines:
+        words = line.split()
+        if len(words) != columns:
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, expected {columns}: {line.strip()!r}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        rows.append(values)
+    return rows
+
+
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise MeasureError(f"{name} is not a number: {value!r}")

@@ -206,3 +206,25 @@ def test_hand_gain_counts_output_conductance():
 def test_hand_gain_garbled_input_raises(gain, gm, load, gds):
     with pytest.raises(measure.MeasureError):
         measure.judge_hand_gain(gain, gm, load, gds=gds)
+
+
+# the files that ngspice's wrdata writes
+
+def test_read_columns_with_and_without_header(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" v-sweep  common_mode  code \n 0.0 8.8e-01 1.0 \n\n 1.0 8.9e-01 2.0 \n")
+    assert measure.read_columns(path, 3, ("common_mode", "code")) == [[0.0, 0.88, 1.0], [1.0, 0.89, 2.0]]
+    with pytest.raises(measure.MeasureError, match="line 1: 3 fields|line 1: not a number"):
+        measure.read_columns(path, 3)
+    with pytest.raises(measure.MeasureError, match="expected a scale, then code, common_mode"):
+        measure.read_columns(path, 3, ("code", "common_mode"))
+
+
+def test_read_columns_refuses_an_empty_or_absent_file(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text("\n\n")
+    with pytest.raises(measure.MeasureError, match="is empty"):
+        measure.read_columns(path, 3, ("common_mode", "code"))
+    assert measure.read_columns(path, 3) == []
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_columns(tmp_path / "absent.txt", 3)

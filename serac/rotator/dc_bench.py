@@ -6,11 +6,10 @@ the spread of their output common mode is printed, or nothing and a non-zero exi
 cannot be read.
 """
 
-import math
 import os
 import sys
 
-from serac.measure import MeasureError
+from serac.measure import MeasureError, read_columns
 from serac.rotator import codes, decks
 
 NAMES = ("common_mode", "code")
@@ -20,36 +19,16 @@ CODE_TOLERANCE = 1e-6
 
 def read_codes(path):
     """{(I code, Q code): output common mode in V} for every valid pair, each written once."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = lines[0].split()
-    if tuple(header[1:]) != NAMES:
-        raise MeasureError(f"{path}: the columns are {header}, expected a scale, then {', '.join(NAMES)}")
-
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path} line {number}: {len(words)} fields, expected {len(header)}")
-        try:
-            _, common_mode, code = (float(word) for word in words)
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number: {line.strip()!r}") from None
-        if not (math.isfinite(common_mode) and math.isfinite(code)):
-            raise MeasureError(f"{path} line {number}: a value is not finite")
+    for number, (_, common_mode, code) in enumerate(read_columns(path, len(NAMES) + 1, NAMES), start=1):
         index = round(code)
         if abs(code - index) > CODE_TOLERANCE or not 0 <= index < codes.CODES ** 2:
-            raise MeasureError(f"{path} line {number}: {code!r} is not a code")
+            raise MeasureError(f"{path} row {number}: {code!r} is not a code")
         pair = (index % codes.CODES, index // codes.CODES)
         if pair not in VALID:
-            raise MeasureError(f"{path} line {number}: code {index} holds the refused code {codes.REFUSED_CODE}")
+            raise MeasureError(f"{path} row {number}: code {index} holds the refused code {codes.REFUSED_CODE}")
         if pair in found:
-            raise MeasureError(f"{path} line {number}: code {index} appears twice")
+            raise MeasureError(f"{path} row {number}: code {index} appears twice")
         found[pair] = common_mode
 
     if len(found) != len(VALID):

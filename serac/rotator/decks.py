@@ -111,11 +111,12 @@ def dc_deck():
     lines += [f"V{name} {name} 0 {COMMON_MODE:g}" for name in ("IP", "IN", "QP", "QN")]
     lines.append("* code bits, set for each code below")
     lines += [f"V{bit} {bit} 0 0" for bit in BITS]
-    lines += NODESETS + TAIL_NODESETS + [".options klu", "", ".control", "set num_threads=1", "set wr_singlescale",
-                                         "set wr_vecnames",
+    lines += NODESETS + TAIL_NODESETS
+    lines += [".options klu", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "let high = @vdd[dc]", "",
               f"* code index = D_I + {codes.CODES} D_Q; the code {codes.REFUSED_CODE} of either axis is never used",
-              "let index = 0", f"while index < {count}",
+              "let index = 0",
+              f"while index < {count}",
               f"  let code_i = index - {codes.CODES} * floor(index / {codes.CODES})",
               f"  let code_q = floor(index / {codes.CODES})",
               f"  if (code_i <> {codes.REFUSED_CODE}) & (code_q <> {codes.REFUSED_CODE})"]

@@ -11,40 +11,16 @@ import sys
 
 import numpy
 
-from serac.measure import MeasureError
+from serac.measure import MeasureError, read_columns
 from serac.rotator import decks, model, offset, phase, table
 
 FREQUENCY_TOLERANCE = 1e-6  # relative
 INPUT_VPP = 4 * decks.INPUT_PEAK  # differential, peak to peak, on each axis
 
 
-def _rows(path, columns):
-    """The numeric rows of a file that ngspice's wrdata wrote, each with COLUMNS numbers."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != columns:
-            raise MeasureError(f"{path} line {number}: {len(words)} fields, expected {columns}: {line.strip()!r}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: a value is not finite")
-        rows.append(values)
-    return rows
-
-
 def read_entries(path, count=phase.ENTRIES, frequency=decks.FREQUENCY):
     """The output phasors of the table entries, in entry order."""
-    rows = _rows(path, 3)
+    rows = read_columns(path, 3)
     if len(rows) != count:
         raise MeasureError(f"{path}: {len(rows)} entries, expected {count}")
     for number, (at, _, _) in enumerate(rows, start=1):
@@ -55,7 +31,7 @@ def read_entries(path, count=phase.ENTRIES, frequency=decks.FREQUENCY):
 
 def read_sweep(path):
     """Frequencies and output phasors of the sweep, which must rise through at least two points."""
-    rows = _rows(path, 3)
+    rows = read_columns(path, 3)
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} sweep points, expected at least 2")
     frequencies = numpy.array([row[0] for row in rows])
