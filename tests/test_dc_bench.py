@@ -1,6 +1,6 @@
 """The dc bench's post script, on a real run of the deck and on made-up files.
 
-tests/cases/dc_bench/dc_codes.txt is the file that benches/dc.sp wrote in one signoff run at tt
+tests/cases/dc_bench/dc_codes.txt is the file that the dc deck, written at a stride of 1 (all 961 pairs), wrote in one signoff sim at tt
 on the c-extracted core. The other cases are written here.
 """
 
@@ -10,7 +10,7 @@ import pytest
 
 from serac import params, resistance
 from serac.measure import MeasureError
-from serac.rotator import codes, dc_bench, decks
+from serac.rotator import codes, dc_bench, decks, table
 
 CASES = os.path.join(params.ROOT, "tests", "cases", "dc_bench")
 HEADER = " V(ibias)          common_mode       code             "
@@ -83,12 +83,36 @@ def test_the_refused_code_is_refused(tmp_path, pair):
         dc_bench.read_codes(write(tmp_path, flat(), order=VALID + [index_of(*pair)]))
 
 
-def test_one_code_missing(tmp_path, capsys):
-    path = write(tmp_path, flat(), order=VALID[:-1])
-    with pytest.raises(MeasureError, match="960 code pairs, expected 961"):
+BENCH = [index_of(code_i, code_q) for code_i, code_q in decks.dc_pairs()]
+
+
+def test_the_bench_pairs_or_all_of_them(tmp_path):
+    assert len(dc_bench.read_codes(write(tmp_path / "bench", flat(), order=BENCH))) == 343
+    assert len(dc_bench.read_codes(write(tmp_path / "all", flat(), order=VALID))) == 961
+
+
+@pytest.mark.parametrize("order", [VALID[:-1], BENCH[:-1], BENCH + [index_of(1, 1)]])
+def test_one_code_missing_or_extra(tmp_path, capsys, order):
+    assert index_of(1, 1) not in BENCH
+    path = write(tmp_path, flat(), order=order)
+    with pytest.raises(MeasureError, match="not the 343 of the dc bench"):
         dc_bench.read_codes(path)
     assert dc_bench.main(str(tmp_path)) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_the_bench_pairs():
+    # every I and Q code, every table entry, and every two select bits in all four states
+    pairs = decks.dc_pairs()
+    assert len(set(pairs)) == len(pairs) == 343
+    assert {code_i for code_i, _ in pairs} == {code_q for _, code_q in pairs} == set(codes.VALID_CODES)
+    assert {(item.code_i, item.code_q) for item in table.read()} <= set(pairs)
+    states = set()
+    for code_i, code_q in pairs:
+        digits = codes.bits(code_i) + codes.bits(code_q)
+        states |= {(first, second, digits[first], digits[second]) for first in range(10) for second in range(10)}
+    assert len(states) == 10 * 10 * 4 - 10 * 2
+    assert decks.dc_pairs(1) == list(codes.PAIRS)
 
 
 def test_one_code_twice(tmp_path):

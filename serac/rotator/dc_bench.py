@@ -1,9 +1,9 @@
 """Figures of the dc bench, read from the file that benches/dc.sp writes into its run folder.
 
 signoff runs `python3 -m serac.rotator.dc_bench` after every run of the deck, with the run
-folder in SIGNOFF_DIR. Each of the 961 valid (I, Q) code pairs must appear exactly once, and
-the spread of their output common mode is printed, or nothing and a non-zero exit when the file
-cannot be read.
+folder in SIGNOFF_DIR. The pairs must be exactly those of the dc bench (decks.dc_pairs) or all
+961 valid ones (`make dc-full`), each once, and the spread of their output common mode is
+printed, or nothing and a non-zero exit when the file cannot be read.
 """
 
 import os
@@ -14,11 +14,12 @@ from serac.rotator import codes, decks
 
 NAMES = ("common_mode", "code")
 VALID = frozenset(codes.PAIRS)
+BENCH = frozenset(decks.dc_pairs())
 CODE_TOLERANCE = 1e-6
 
 
 def read_codes(path):
-    """{(I code, Q code): output common mode in V} for every valid pair, each written once."""
+    """{(I code, Q code): output common mode in V} for the dc bench's pairs or all valid ones."""
     found = {}
     for number, (_, common_mode, code) in enumerate(read_columns(path, len(NAMES) + 1, NAMES), start=1):
         index = round(code)
@@ -31,16 +32,17 @@ def read_codes(path):
             raise MeasureError(f"{path} row {number}: code {index} appears twice")
         found[pair] = common_mode
 
-    if len(found) != len(VALID):
-        raise MeasureError(f"{path}: {len(found)} code pairs, expected {len(VALID)}")
+    if set(found) not in (BENCH, VALID):
+        raise MeasureError(f"{path}: {len(found)} code pairs, not the {len(BENCH)} of the dc bench "
+                           f"({len(BENCH - set(found))} of them missing) nor all {len(VALID)} valid ones")
     return found
 
 
 def spread(common_modes):
-    """Spread of the output common mode over the valid pairs, with the pairs at its ends."""
+    """Spread of the output common mode over the pairs, with the pairs at its ends."""
     valid = {pair: value for pair, value in common_modes.items() if pair in VALID}
-    if len(valid) != len(VALID):
-        raise MeasureError(f"{len(valid)} valid pairs, expected {len(VALID)}")
+    if set(valid) not in (BENCH, VALID) or len(valid) != len(common_modes):
+        raise MeasureError(f"{len(common_modes)} pairs, not the dc bench's nor all valid ones")
     low = min(valid, key=valid.get)
     high = max(valid, key=valid.get)
     return {

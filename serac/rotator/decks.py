@@ -29,6 +29,11 @@ ENTRIES_FILE = "phase_entries.txt"
 SWEEP_FILE = "phase_sweep.txt"
 DC_FILE = "dc_codes.txt"
 
+# The dc bench in CI runs one pair in three: the common mode of all 961 at five corners took
+# about an hour of CPU, over the CI budget. The pairs kept hold every I and every Q code, every
+# table entry, and every two select bits in all four states; `make dc-full` runs all 961.
+DC_STRIDE = 3
+
 NODESETS = [
     "* Every code draws the same bias, so the bias diode and the outputs start near their shared",
     "* operating point. Without this each operating point falls to gmin stepping, because IBIAS",
@@ -103,10 +108,29 @@ def _bit(name, index):
     return f"(floor({name} / {2 ** index}) - 2 * floor({name} / {2 ** (index + 1)}))"
 
 
-def dc_deck():
-    """The dc bench: the operating point of every valid (I, Q) code pair in one ngspice session."""
-    count = codes.CODES ** 2
-    lines = _header("rotator_core dc bench: the output common mode over the 961 valid code pairs",
+def dc_pairs(stride=DC_STRIDE, entries=None):
+    """The (I code, Q code) pairs that the dc bench runs: every valid pair whose codes add up to a
+    multiple of STRIDE, and every table entry."""
+    entries = entries if entries is not None else table.read()
+    chosen = [pair for pair in codes.PAIRS if sum(pair) % stride == 0]
+    return chosen + [pair for pair in ((item.code_i, item.code_q) for item in entries) if sum(pair) % stride]
+
+
+def _operating_point(indent):
+    weights = " + ".join(f"{2 ** index} * v({bit.lower()})" for index, bit in enumerate(BITS))
+    lines = [f"alter vd{axis.lower()}{index} dc = high * {_bit(f'code_{axis.lower()}', index)}"
+             for axis in "IQ" for index in range(codes.BITS)]
+    lines += ["op", "let common_mode = (v(outp) + v(outn)) / 2", f"let code = ({weights}) / high",
+              f"wrdata {DC_FILE} common_mode code", "set appendwrite", "unset wr_vecnames", *DESTROY]
+    return [indent + line for line in lines]
+
+
+def dc_deck(stride=DC_STRIDE, entries=None):
+    """The dc bench: the operating point of each code pair of dc_pairs in one ngspice session."""
+    entries = entries if entries is not None else table.read()
+    pairs = dc_pairs(stride, entries)
+    what = "all 961 valid code pairs" if stride == 1 else f"{len(pairs)} of the 961 valid code pairs"
+    lines = _header(f"rotator_core dc bench: the output common mode over {what}",
                     f"I and Q at {COMMON_MODE:g} V with no signal.")
     lines += [f"V{name} {name} 0 {COMMON_MODE:g}" for name in ("IP", "IN", "QP", "QN")]
     lines.append("* code bits, set for each code below")
@@ -114,31 +138,28 @@ def dc_deck():
     lines += NODESETS + TAIL_NODESETS
     lines += [".options klu", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "let high = @vdd[dc]", "",
-              f"* code index = D_I + {codes.CODES} D_Q; the code {codes.REFUSED_CODE} of either axis is never used",
+              f"* every valid pair whose I and Q codes add up to a multiple of {stride}; the code "
+              f"{codes.REFUSED_CODE} of either axis is never used",
               "let index = 0",
-              f"while index < {count}",
+              f"while index < {codes.CODES ** 2}",
               f"  let code_i = index - {codes.CODES} * floor(index / {codes.CODES})",
               f"  let code_q = floor(index / {codes.CODES})",
-              f"  if (code_i <> {codes.REFUSED_CODE}) & (code_q <> {codes.REFUSED_CODE})"]
-    for axis in "IQ":
-        lines += [f"    alter vd{axis.lower()}{index} dc = high * {_bit(f'code_{axis.lower()}', index)}"
-                  for index in range(codes.BITS)]
-    lines += [
-        "    op",
-        "    let common_mode = (v(outp) + v(outn)) / 2",
-        f"    let code = ({' + '.join(f'{2 ** index} * v({bit.lower()})' for index, bit in enumerate(BITS))}) / high",
-        f"    wrdata {DC_FILE} common_mode code",
-        "    set appendwrite",
-        "    unset wr_vecnames",
-        *("    " + line for line in DESTROY),
-        "  end",
-        "  let index = index + 1",
-        "end",
-        "rusage time",
-        ".endc",
-        "",
-        ".end",
-    ]
+              f"  let rest = code_i + code_q - {stride} * floor((code_i + code_q) / {stride})",
+              f"  if (code_i <> {codes.REFUSED_CODE}) & (code_q <> {codes.REFUSED_CODE}) & (rest = 0)"]
+    lines += _operating_point("    ")
+    lines += ["  end", "  let index = index + 1", "end"]
+    extra = pairs[len([pair for pair in codes.PAIRS if sum(pair) % stride == 0]):]
+    if extra:
+        lines += ["", "* the table entries that the rule above leaves out",
+                  f"compose extra_i values {' '.join(str(code_i) for code_i, _ in extra)}",
+                  f"compose extra_q values {' '.join(str(code_q) for _, code_q in extra)}",
+                  "let entry = 0",
+                  "while entry < length(extra_i)",
+                  "  let code_i = extra_i[entry]",
+                  "  let code_q = extra_q[entry]"]
+        lines += _operating_point("  ")
+        lines += ["  let entry = entry + 1", "end"]
+    lines += ["", "rusage time", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -149,7 +170,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes the rotator core's sign-off decks, or checks them.")
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--check", action="store_true", help="compare the committed decks with fresh ones")
+    parser.add_argument("--full-dc", metavar="PATH", help="write the dc deck over all 961 valid pairs to PATH only")
     args = parser.parse_args(argv)
+    if args.full_dc:
+        os.makedirs(os.path.dirname(os.path.abspath(args.full_dc)), exist_ok=True)
+        with open(args.full_dc, "w") as handle:
+            handle.write(dc_deck(stride=1))
+        print(args.full_dc)
+        return 0
     status = 0
     for name, make in DECKS.items():
         path = os.path.join(args.folder, name)
