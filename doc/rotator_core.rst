@@ -245,12 +245,13 @@ Both come from the same generator and parameter set, and LVS of the core holds t
 Extraction and coupling
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The core is extracted with ``parasitics = "rc"``. Magic's resistance extraction gives 15,246
-wiring resistors (the R lines of ``build/extracted/rotator_core.spice``) on 92 of its 114 nets
-(Magic's extraction log in ``build/signoff/rotator/cells/rotator_core/rc``), and LVS of that
-netlist matches. The coupling figures below come from ``make coupling`` and the
-wiring figures from ``pytest -s tests/test_rotator_core.py``, both on the extraction of this
-commit.
+The sign-off extracts the core with ``parasitics = "c"``, because its phase and dc benches run
+every code at every corner and sample, which the rc extraction cannot serve in CI time
+(``doc/core_benches.rst``). The rc extraction still serves: ``signoff extract
+signoff/rotator.toml rotator_core -D core_parasitics=rc`` gives 15,246 resistors, and
+LVS of that netlist matches. The coupling figures below come from ``make coupling`` and the
+wiring figures from ``pytest -s tests/test_rotator_core.py``, both on the c extraction, and the
+rc extraction of the core's landing commit gave the same to the last digit shown.
 
 ==========================================  ===================  ===========
 Figure                                      Value                Limit
@@ -271,14 +272,9 @@ amplitude study assumed for the bus. OUTN carries 8.8 fF more than OUTP, which c
 selector cells themselves: the test holds what the core adds to be the same on both outputs
 within 1 fF.
 
-The extracted netlist is heavy to simulate. ``benches/probes/extracted_core.py`` runs table
-entry 1 of the core's bench on it at tt, and took 350 s of ngspice on this machine, against
-about 12 s for all 32 entries on the schematic. An earlier run of the same deck, written by a
-script outside the repository, took 214 s, and that deck cut down to the operating point alone
-took 148 s, so most of the time goes into the operating point. The probe gives 121.9 mVpp at 2 GHz for 200 mVpp in (190.8 mVpp on the schematic), an output
-common mode of 0.876 V and 2.005 mA from VDD, so the wiring costs a third of the amplitude, as
-the output amplitude study expected. The phase bench on the extracted core must budget for
-this time.
+The extracted netlist is heavy to simulate, because every code needs its own operating point.
+The phase and dc benches that run it in the sign-off, with their costs and figures, are in
+``doc/core_benches.rst``.
 
 The fault ``weight8_select_swapped_layout`` joins S and SB of weight 8 to the second weight-4
 cell of each axis the wrong way round in the generator alone, and ``signoff run`` checks that
