@@ -1,7 +1,7 @@
 """The dc bench's post script, on a real run of the deck and on made-up files.
 
-tests/cases/dc_bench/dc_codes.txt is the file that the dc deck, written at a stride of 1 (all 961 pairs), wrote in one signoff sim at tt
-on the c-extracted core. The other cases are written here.
+tests/cases/dc_bench/dc_codes.txt is the file that the dc deck, written at a stride of 1 (all 961
+pairs), wrote in one signoff sim at tt on the c-extracted core. The other cases are written here.
 """
 
 import os
