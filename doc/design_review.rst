@@ -1,14 +1,15 @@
 Design review findings
 ======================
 
-The plan of the phase rotator has two sets of review findings. The first set, R1 to R10, is
-answered in the plan itself. The second set adds C1 and C2, found by reading the plan, C3,
+The plan of the phase rotator has several sets of review findings. The first set, R1 to R10,
+is answered in the plan itself. The second set adds C1 and C2, found by reading the plan, C3,
 found by reading the extracted netlists of the selector cells, and C4, found by running the
-schematic summing core. We checked each with the
-shortest run that shows it. The table gives, for
-every finding, what goes wrong, how we answer it and the test or run that covers it. A
-finding whose part is not built yet names the step of the plan's order of work that will
-cover it, and its rows stay in ``signoff/pending`` until then.
+schematic summing core. L1 and L2 were found at the review of the first landing, V4 at the
+review of the changed plan, and S1 at the fourth review, on the extracted core. We checked each
+with the shortest run that shows it. The table gives, for every finding, what goes wrong, how
+we answer it and the test or run that covers it. A finding whose part is not built yet names
+the step of the plan's order of work that will cover it, and its rows stay in
+``signoff/pending`` until then.
 
 Findings
 --------
@@ -33,8 +34,11 @@ Findings
        summing core ``rotator_sum`` with ideal tails in ngspice .ac at 2 GHz must give P(2) - P(1) = +11.25
        degrees within 0.5 degrees (+11.31 on this commit). ``make sign-test`` runs it alone,
        and the faults ``iq_swapped`` and ``axis_inverted`` in ``signoff run`` must make it
-       fail. On the extracted core it comes with the phase bench (step 3). The cell-level
-       sign is held by ``tests/test_selector_sim.py``.
+       fail. On the extracted core ``test_first_step_sign`` in
+       ``tests/test_phase_extracted.py`` gives +11.34 degrees at tt, and the phase bench
+       prints P(2) - P(1) at every corner and sample of ``signoff run`` (+11.338 to +11.339
+       degrees at the corners, ``doc/core_benches.rst``). The cell-level sign is held by
+       ``tests/test_selector_sim.py``.
    * - R2
      - The PSRR row read a figure no bench printed, and without mismatch the differential
        supply path is set by layout asymmetry alone, so the row could not fail.
@@ -48,7 +52,9 @@ Findings
      - iqcal at typical only, the 961-code constellation by superposition, one ngspice
        session for the phase codes, and ``.ci/run`` held to 45 minutes on two cores.
      - A timed run of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone at every landing
-       that adds a bench, recorded in that landing's closing note.
+       that adds a bench, recorded in that landing's closing note. With the phase and dc
+       benches of the extracted core it took 40 min 44 s (``doc/core_benches.rst``), after the
+       dc bench was cut to 343 of its 961 code pairs.
    * - R4
      - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
        LO never reaches mid-rail.
@@ -72,8 +78,11 @@ Findings
        five corners and holds the smallest table code to 250 mVpp at 2 GHz and the pair drains
        to 0.1 V of headroom at the largest code, the headroom also at the plan's crossings. The
        amplitude misses at every corner (106.8 to 112.8 mVpp) and is listed as
-       ``serac:miss:output_amplitude``. The chain bench prints the
-       comparator's input on the extracted block (step 4).
+       ``serac:miss:output_amplitude``. On the extracted core the phase bench gives 113.1 mVpp
+       (res_low) to 120.0 mVpp (res_high) at the smallest table code, against the goal
+       ``phase.amp_min_mvpp`` of 250 mVpp, which signoff's goals check cannot read (a 'tool:'
+       row in ``signoff/pending``). The chain bench prints the comparator's input on the
+       extracted block (step 4).
    * - R7
      - The pair sources sit lower than first estimated, so a plain diode reference leaves the
        tails 12 % to 16 % short, and at ss and 125 C the tail leaves saturation.
@@ -93,9 +102,11 @@ Findings
      - The fault patches the generator and the schematic template together. The selector
        cells already draw both from one parameter set (``cells/selector.toml``), which such a
        patch can change once.
-     - Not built yet. The tail array draws every group from ``cells/tail_array.toml``, like
-       the selector cells, but the fault ``weight4_tail_halved`` must fail the IPE row, so it
-       comes with the phase bench (step 3). It is named in the pending row of the whole block.
+     - The fault ``weight4_tail_halved`` draws both weight-4 tails at half width in the tail
+       mirror's generator and in the tail array's template. LVS matches, and the faults
+       check of ``signoff run`` finds ipe_max at 14.9 to 16.3 degrees over the five corners.
+       ``weight8_select_swapped`` does the same for the select lines of weight 8 (165.75
+       degrees). ``doc/core_benches.rst`` has both.
    * - R9
      - A layout check that found instances by cell name passed a flattened or renamed GDS,
        and equal lengths per layer passed an L-shaped route against its transpose.
@@ -180,3 +191,51 @@ Findings
        gain to gm / (1/R_L + 32 gds) within 1 %. ``tests/test_output_amplitude.py`` judges the
        amplitude and the headroom at the five corners, and the miss
        ``serac:miss:output_amplitude`` stays in ``signoff/pending`` while it fails.
+   * - L1
+     - Parallel builds collided in the kit's PCell loader, which writes and removes fixed file
+       names in the process's temp folder on import, so one of the fault copies that signoff
+       builds side by side crashed with FileNotFoundError.
+     - high
+     - Every load of the library gets a private temp folder (``serac/pcells.py``).
+     - ``tests/test_pcells_temp.py``: ``test_load_survives_a_blocked_shared_name`` fails on the
+       old code every time, and ``test_builds_at_once_all_succeed_with_identical_gds`` runs four
+       builds at once, twice. The faults check of ``signoff run`` builds the copies of its
+       eight faults side by side on every CI run.
+   * - L2
+     - The extracted selector cells held 1.0 fF to 3.3 fF of differential coupling from INP and
+       INN to OUTP and OUTN, a constant vector of about 0.58 unit weights over the block and
+       about 4 degrees of IPE on the ideal table.
+     - high
+     - Shields and a redraw, held to 0.2 fF a cell and 1.5 fF an axis of the core (C3 above).
+     - ``make coupling`` on every extracted cell and core axis, its 2 GHz .ac comparison in
+       ``tests/test_coupling_ac.py``, and the constant vector of the phase bench on the whole
+       extracted core: 0.0092 to 0.0095 unit weights at the five corners and at most 0.048
+       over the 40 samples, against the goal of 0.1. ``test_planted_coupling`` in
+       ``tests/test_phase_extracted.py`` holds its scale against a planted 1 fF an axis.
+   * - V4
+     - Half-sums of opposite table entries do not give the constant vector, because most
+       opposite pairs are not bit complements, so weight errors stay in them, and ties at 0,
+       90, 180 and 270 degrees can pair codes of different size.
+     - medium
+     - A least-squares fit of a g_I + b g_Q + c to the 32 entries (``serac/rotator/offset.py``),
+       printed by the phase bench as ``offset_units``, with the cost of 0.1 unit weights
+       corrected to about 0.9 degrees of IPE in the plan.
+     - ``tests/test_phase_bench.py``. The finding's own cover does not hold: with 1 % of random
+       error on every unit tail of the numpy model the fit reads 0.01 unit weights or more in
+       38 of 100 draws, and a planted 0.1 outside 5 % in 43 of 100, because weight errors are
+       not linear in the axis gain. That is the listed miss
+       ``serac:miss:offset_fit_weight_errors``. A second fit with one coefficient for each
+       select line (``offset_cells_units``) reads under 1e-9 and the planted vector within
+       1 %, and the phase bench prints both.
+   * - S1
+     - A phase sweep on the rc-extracted core does not fit in CI: every code needs its own
+       operating point, and the default solver took 17 minutes for one operating point and two
+       .ac runs.
+     - high
+     - KLU, compared once with the default solver, nodesets on the nodes that every code
+       shares, and the sign-off on the c extraction with the rc figures at tt beside it.
+     - ``doc/core_benches.rst``: 46 Newton iterations an entry at tt, KLU within 1e-5 of the
+       default solver (``test_klu_against_the_default_solver``), and the rc figures at tt held
+       within 0.25 degrees of IPE and DPE and 5 % of gain (``test_rc_extraction_beside``, 0.41
+       against 0.20 degrees of IPE). The timed ``.ci/run`` of this landing is in its closing
+       note.
