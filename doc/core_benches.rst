@@ -52,8 +52,9 @@ In CI the bench keeps one pair in three: every valid pair whose I and Q codes ad
 multiple of 3, and the table entries that this rule leaves out, 343 pairs in all
 (``decks.dc_pairs``). They hold every I code and every Q code, every table entry, and every two
 of the ten select bits in all four states (``test_the_bench_pairs``). With all 961 pairs, a timed
-``.ci/run`` on two cores spent 12 minutes of CPU on each of the first two corners before it was
-stopped, past 50 minutes in all. The plan holds ``.ci/run`` to 45 minutes on two cores and
+``.ci/run`` on two cores spent 12 minutes of CPU on each of the first two corners, and it was
+stopped at 38 minutes with three corners and the faults still to run, on course for more than
+50. The plan holds ``.ci/run`` to 45 minutes on two cores and
 shortens a bench that breaks it before the bench lands, so this one was shortened. ``make dc-full`` runs all 961 pairs outside CI with the same deck
 written at a stride of 1, and the common-mode figures below come from such runs.
 
