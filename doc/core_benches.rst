@@ -244,23 +244,24 @@ less. The weighted-sum model gives 22.0 degrees of IPE for a weight of exactly 2
 Run time
 --------
 
-``.ci/run`` ran twice on clean clones of this landing with an empty HOME, each under
-``taskset`` on two cores (0 and 1, and 2 and 3, side by side). Both ended with ``SIGNOFF OPEN``,
-in 40 min 44 s and 40 min 36 s, against the budget of 45 minutes. The figures of the first run:
+``.ci/run`` ran three times on clean clones of this landing beside the shared folder, each with
+an empty HOME and under ``taskset`` on two cores of its own, the three side by side. All three
+ended with ``SIGNOFF OPEN`` and every fault caught, in 38 min 5 s, 38 min 7 s and 38 min 20 s,
+against the budget of 45 minutes. The figures of the first run:
 
 =============================================  ======================================
 Part                                           Time
 =============================================  ======================================
-pytest (748 tests, the extracted tests among   7 min 27 s
+pytest (748 tests, the extracted tests among   6 min 13 s
 them)
-drc, lvs and pex of the eight cells            65 s, 11 s, 11 s
-spec (all runs of both benches)                1,687 s
-phase bench, 45 runs                           23 s to 41 s each, 1,401 s in all
-dc bench, 343 pairs, 5 runs                    242 s to 285 s each, 1,355 s in all
-faults (8 of 8 caught)                         284 s
+drc, lvs and pex of the eight cells            35 s, 15 s, 15 s
+spec (all runs of both benches)                1,628 s
+phase bench, 45 runs                           23 s to 39 s each, 1,422 s in all
+dc bench, 343 pairs, 5 runs                    216 s to 274 s each, 1,251 s in all
+faults (8 of 8 caught)                         260 s
 =============================================  ======================================
 
 The bench times are ngspice's own ``Total analysis time`` from each run's log, since
 ``report.json`` gives the time of each check and not of each bench. With two cores signoff ran
-two runs at a time, so the spec check's 1,687 s of wall time is well under the 2,756 s sum of
+two runs at a time, so the spec check's 1,628 s of wall time is well under the 2,673 s sum of
 its runs.

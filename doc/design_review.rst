@@ -53,8 +53,8 @@ Findings
        session for the phase codes, and ``.ci/run`` held to 45 minutes on two cores.
      - A timed run of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone at every landing
        that adds a bench, recorded in that landing's closing note. With the phase and dc
-       benches of the extracted core it took 40 min 44 s (``doc/core_benches.rst``), after the
-       dc bench was cut to 343 of its 961 code pairs.
+       benches of the extracted core it took 38 min 5 s to 38 min 20 s in three runs
+       (``doc/core_benches.rst``), after the dc bench was cut to 343 of its 961 code pairs.
    * - R4
      - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
        LO never reaches mid-rail.
