@@ -70,8 +70,10 @@ code from the first iteration, and converged at every corner.
 Operating points
 ~~~~~~~~~~~~~~~~
 
-Every code needs its own operating point, which ngspice always starts from zero volts. Without
-help, the ideal IBIAS first meets its diode at 0 V, direct Newton iteration fails, and each
+Every code needs its own operating point, which ngspice always starts from zero volts. The
+iteration counts in this section come from trial decks run outside the repository on the
+extracted core at tt, with the benches' options (ngspice's ``rusage totiter``). Without help,
+the ideal IBIAS first meets its diode at 0 V, direct Newton iteration fails, and each
 point falls to dynamic gmin stepping: 96 to 213 iterations in the first entries at tt. Both
 decks therefore set ``.nodeset`` on IBIAS and the outputs, which are the same at every code.
 The phase bench then converges in 46 Newton iterations at every entry at tt, and the dc bench,
