@@ -13,6 +13,8 @@ from serac.cells import code_drivers, loads, rotator_core, selector, tail_array
 
 LAYOUTS = {"selector": selector.build, "tail_array": tail_array.build, "loads": loads.build,
            "code_drivers": code_drivers.build, "rotator_core": rotator_core.build}
+# cells with a schematic and no layout yet
+SCHEMATICS = ("cml2cmos",)
 
 
 def cells_of(family, root=params.ROOT):
@@ -62,6 +64,10 @@ def main(argv=None):
                 continue
             print(draw_layout(family, name, args.gds))
             print(render_netlist(family, name, args.netlists))
+    for family in SCHEMATICS:
+        for name in cells_of(family):
+            if not args.only or name in args.only:
+                print(render_netlist(family, name, args.netlists))
     return 0
 
 

@@ -1,0 +1,1 @@
+"""The comparator cml2cmos: its duty figures and its loop."""

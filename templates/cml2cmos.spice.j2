@@ -1,0 +1,53 @@
+{%- macro mos(kind, w, l) -%}sg13_lv_{{ kind }} w={{ "%g" % w }}u l={{ "%g" % l }}u ng=1 m=1{%- endmacro -%}
+{%- macro mim(side) -%}cap_cmim w={{ "%g" % side }}u l={{ "%g" % side }}u{%- endmacro -%}
+{%- macro rhigh(w, l) -%}rhigh w={{ "%g" % w }}u l={{ "%g" % l }}u m=1 b=0{%- endmacro -%}
+{%- set s = p.stage -%}{%- set i = p.inverter -%}{%- set u = p.sense -%}{%- set a = p.amplifier -%}
+* {{ p.cell.name }}: CML to CMOS converter with a duty loop on each side, rendered from cells/cml2cmos.toml
+.subckt {{ p.cell.name }} INP INN LO LOB IREF VDD VSS
+* bias: IREF through the PMOS diode gives VBP; one leg feeds the NMOS diode VBN
+XBD IREF IREF VDD VDD {{ mos("pmos", p.bias.diode_w, p.bias.diode_l) }}
+XBL VBN IREF VDD VDD {{ mos("pmos", p.bias.leg_w, p.bias.diode_l) }}
+XBN VBN VBN VSS VSS {{ mos("nmos", p.bias.nmos_w, p.bias.nmos_l) }}
+{%- for side, pin, out in (("P", "INP", "LO"), ("N", "INN", "LOB")) %}
+
+* side {{ side }}: {{ pin }} to {{ out }}
+* first push-pull stage, NMOS gate biased from its own output
+XC1N{{ side }} {{ pin }} GN1{{ side }} {{ mim(s.coupling) }}
+XC1P{{ side }} {{ pin }} GP1{{ side }} {{ mim(s.coupling) }}
+XR1N{{ side }} O1{{ side }} GN1{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XR1P{{ side }} IREF GP1{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XM1N{{ side }} O1{{ side }} GN1{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
+XM1P{{ side }} O1{{ side }} GP1{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
+* second push-pull stage, NMOS gate biased from the loop
+XC2N{{ side }} O1{{ side }} GN2{{ side }} {{ mim(s.coupling) }}
+XC2P{{ side }} O1{{ side }} GP2{{ side }} {{ mim(s.coupling) }}
+XR2N{{ side }} CTL{{ side }} GN2{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XR2P{{ side }} IREF GP2{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XM2N{{ side }} O2{{ side }} GN2{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
+XM2P{{ side }} O2{{ side }} GP2{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
+* inverters
+XM3N{{ side }} O3{{ side }} O2{{ side }} VSS VSS {{ mos("nmos", i.first_n_w, i.l) }}
+XM3P{{ side }} O3{{ side }} O2{{ side }} VDD VDD {{ mos("pmos", i.first_p_w, i.l) }}
+XM4N{{ side }} {{ out }} O3{{ side }} VSS VSS {{ mos("nmos", i.second_n_w, i.l) }}
+XM4P{{ side }} {{ out }} O3{{ side }} VDD VDD {{ mos("pmos", i.second_p_w, i.l) }}
+* sensed node ({{ out }} + VDD)/2 and the 3:1 reference
+XRS1{{ side }} {{ out }} SEN{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XRS2{{ side }} VDD SEN{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XCS{{ side }} SEN{{ side }} VSS {{ mim(u.sensed_c) }}
+XRD1{{ side }} VDD REF{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XRD2{{ side }} REF{{ side }} DA{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XRD3{{ side }} DA{{ side }} DB{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XRD4{{ side }} DB{{ side }} VSS VSS {{ rhigh(u.unit_w, u.unit_l) }}
+XCR{{ side }} REF{{ side }} VSS {{ mim(u.reference_c) }}
+* error amplifier: the loop raises CTL when the sensed node is above the reference
+XA1{{ side }} AD{{ side }} REF{{ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
+XA2{{ side }} AE{{ side }} SEN{{ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
+XAT{{ side }} AT{{ side }} VBN VSS VSS {{ mos("nmos", a.tail_w, a.tail_l) }}
+XAL1{{ side }} AD{{ side }} AD{{ side }} VDD VDD {{ mos("pmos", a.load_w, a.load_l) }}
+XAL2{{ side }} AE{{ side }} AD{{ side }} VDD VDD {{ mos("pmos", a.load_w, a.load_l) }}
+XAO{{ side }} CTL{{ side }} AE{{ side }} VDD VDD {{ mos("pmos", a.output_w, a.output_l) }}
+XAS{{ side }} CTL{{ side }} VBN VSS VSS {{ mos("nmos", a.sink_w, a.sink_l) }}
+XCM{{ side }} CTL{{ side }} AZ{{ side }} {{ mim(a.miller_c) }}
+XRZ{{ side }} AZ{{ side }} AE{{ side }} VSS {{ rhigh(s.bias_w, a.zero_l) }}
+{%- endfor %}
+.ends

@@ -1,0 +1,100 @@
+"""The comparator cml2cmos in schematic: its duty at the plan's failing point, its loop and its inputs.
+
+The duty case runs `signoff sim` as the sign-off does. The others run the comparator's own decks
+(serac/comparator/benches.py) on the schematic netlist with the kit's models.
+"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from serac import params
+from serac.comparator import benches, duty
+
+CONFIG = "signoff/rotator.toml"
+TIME_LIMIT = 600        # s, one signoff sim
+SETTLE_LIMIT = 20.0     # ns from the operating point
+RATIO_OFFSET_LIMIT = 1.0  # mV, sensed node against reference at 50 %
+VOLTS_PER_DUTY = 0.6    # the sensed node moves by VDD/2 times the duty
+MARGIN_LIMIT = 45.0     # degrees
+EDGE_SHIFT_LIMIT = 2.0  # degrees of the LO edge for a 50 mV step, the stretch row phase_step
+INPUT_LIMIT = 30e-15    # F a side
+
+
+def figures_of(text):
+    """Every "name = value" line of a post script's output, values of one name in order."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found.setdefault(name.strip(), []).append(float(value))
+    return found
+
+
+def test_duty_where_the_plans_converter_stopped(tmp_path):
+    """mos_ss, -40 C and 1.14 V, the first case: both outputs within 45 % to 55 %, settled by 20 ns."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    command = ["signoff", "sim", CONFIG, "duty", "--corner", "mos_ss", "--samples", "0",
+               "--at", "temp=-40", "--at", "vdd=1.14", "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=params.ROOT, capture_output=True, text=True, timeout=TIME_LIMIT)
+    runs = [name for name in os.listdir(os.path.join(tmp_path, "spec", "duty"))]
+    assert result.returncode == 0 and len(runs) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    with open(os.path.join(tmp_path, "spec", "duty", runs[0], "post.log")) as handle:
+        found = figures_of(handle.read())
+    print(f"\n{runs[0]}: duty {found['duty_pct']} %, settled at {found['settle_ns']} ns, "
+          f"skew {found['skew_ps']} ps")
+    assert len(found["duty_pct"]) == 2
+    assert all(45 <= value <= 55 for value in found["duty_pct"])
+    assert found["settle_ns"][0] <= SETTLE_LIMIT
+
+
+@pytest.mark.parametrize("duty_pct", [50, 45, 55])
+def test_reference_ratio(tmp_path, duty_pct):
+    """An ideal square wave on LO: the sensed node minus the reference is 0.6 V a unit of duty."""
+    difference = benches.reference_ratio(str(tmp_path), duty_pct)
+    expected = 1000 * VOLTS_PER_DUTY * (duty_pct - 50) / 100
+    print(f"\n{duty_pct} %: sensed minus reference {difference:.3f} mV, {expected:.1f} mV by hand")
+    assert abs(difference - expected) < RATIO_OFFSET_LIMIT
+
+
+@pytest.mark.parametrize("point", [benches.TT, benches.SS_COLD_LOW, benches.FF_HOT_HIGH], ids=lambda point: point.name)
+def test_loop_stability(tmp_path, point):
+    """The reference step and the .ac estimate agree on the crossover, and the margin holds."""
+    found = benches.stability(str(tmp_path), point)
+    step = found["step"]
+    print(f"\n{point.name}: step {step.step:.3f} points, overshoot {step.overshoot:.1f} %, "
+          f"settled in {step.settling_time * 1e9:.1f} ns, crossover {step.crossover / 1e6:.1f} MHz from the step "
+          f"and {found['crossover'] / 1e6:.1f} MHz from .ac, plant {found['plant_slope']:.3f} V/V, "
+          f"phase margin {found['phase_margin']:.1f} degrees")
+    assert benches.loop.agree(step.crossover, found["crossover"])
+    assert found["phase_margin"] >= MARGIN_LIMIT
+
+
+@pytest.fixture(scope="module")
+def supply_step(tmp_path_factory):
+    found = benches.supply_step(str(tmp_path_factory.mktemp("supply_step")))
+    print(f"\n50 mV supply step at tt: duty off by {found['duty_deviation_pct']:+.2f} points at worst, "
+          f"LO rising edge moved by {found['edge_shift_deg']:+.2f} degrees")
+    return found
+
+
+def test_supply_step_is_measured(supply_step):
+    # the step must show, or the bench lost it; a real move is far above the ripple
+    assert abs(supply_step["duty_deviation_pct"]) > duty.SETTLE_BAND
+
+
+@pytest.mark.xfail(strict=True, reason="serac:miss:comparator_supply_step, the LO edge moves by about 20 degrees")
+def test_supply_step_edge_shift(supply_step):
+    assert abs(supply_step["edge_shift_deg"]) <= EDGE_SHIFT_LIMIT
+
+
+def test_input_capacitance(tmp_path):
+    """Each pin at 2 GHz under the 30 fF budget, and INP's .ac figure against a transient's."""
+    found = benches.input_capacitance(str(tmp_path))
+    print(f"\ninput at 2 GHz: INP {found['inp'] * 1e15:.2f} fF, INN {found['inn'] * 1e15:.2f} fF, "
+          f"INP from a transient {found['inp_transient'] * 1e15:.2f} fF")
+    assert max(found["inp"], found["inn"]) <= INPUT_LIMIT
+    assert abs(found["inp_transient"] / found["inp"] - 1) < 0.1
