@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc dc-full phase-rc signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc dc-full phase-rc startup signoff clean
 
 all: layouts
 
@@ -65,6 +65,11 @@ dc-full: layouts
 # the phase bench at tt on the rc extraction of the core, whose figures stand beside the sign-off's
 phase-rc: layouts
 	$(SIGNOFF) sim signoff/rotator.toml phase --corner tt --samples 0 -D core_parasitics=rc --out build/phase_rc
+
+# the comparator's start-up from a 1 us ramp of VDD and IREF and from either extreme state of its
+# duty loops, at tt, ss_cold_low and ff_hot_high, outside CI
+startup: build/.python-deps
+	$(PYTHON) -m serac.comparator.startup build/startup
 
 # the layout pictures of the design notes, committed and drawn again by this target
 pictures: layouts

@@ -35,7 +35,7 @@ tran 10p {{ stop }}
 wrdata loop_step.txt v(lo) v(ctlp) v(vdd)
 {%- else %}
 ac dec 20 100 2e9
-wrdata loop_ac.txt v(gn2p) v(los)
+wrdata loop_ac.txt v({{ gate }}) v(los)
 {%- endif %}
 .endc
 .end

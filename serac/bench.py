@@ -60,10 +60,11 @@ def read_subcircuit(netlist):
     return heads[0][1], heads[0][2:], instances
 
 
-def run(deck, required=()):
+def run(deck, required=(), time_limit=TIME_LIMIT):
     """Run DECK in batch mode in its own folder and return its printed results.
 
-    Raises MeasureError when ngspice is missing, fails, runs too long or leaves out a result.
+    Raises MeasureError when ngspice is missing, fails, runs past TIME_LIMIT (seconds) or leaves
+    out a result.
     """
     if shutil.which("ngspice") is None:
         raise measure.MeasureError("ngspice is not on PATH")
@@ -78,9 +79,9 @@ def run(deck, required=()):
     environment = dict(os.environ, PDK_ROOT=pdk_root(), PDK=KIT)
     try:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIME_LIMIT)
+                                capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=time_limit)
     except subprocess.TimeoutExpired:
-        raise measure.MeasureError(f"ngspice ran past {TIME_LIMIT} s on {deck}") from None
+        raise measure.MeasureError(f"ngspice ran past {time_limit} s on {deck}") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise measure.MeasureError(f"ngspice exited with {result.returncode} on {deck}\n{output[-3000:]}")

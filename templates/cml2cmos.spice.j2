@@ -11,25 +11,24 @@ XBN VBN VBN VSS VSS {{ mos("nmos", p.bias.nmos_w, p.bias.nmos_l) }}
 {%- for side, pin, out in (("P", "INP", "LO"), ("N", "INN", "LOB")) %}
 
 * side {{ side }}: {{ pin }} to {{ out }}
-* first push-pull stage, NMOS gate biased from its own output
-XC1N{{ side }} {{ pin }} GN1{{ side }} {{ mim(s.coupling) }}
-XC1P{{ side }} {{ pin }} GP1{{ side }} {{ mim(s.coupling) }}
-XR1N{{ side }} O1{{ side }} GN1{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
-XR1P{{ side }} IREF GP1{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
-XM1N{{ side }} O1{{ side }} GN1{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
-XM1P{{ side }} O1{{ side }} GP1{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
-* second push-pull stage, NMOS gate biased from the loop
-XC2N{{ side }} O1{{ side }} GN2{{ side }} {{ mim(s.coupling) }}
-XC2P{{ side }} O1{{ side }} GP2{{ side }} {{ mim(s.coupling) }}
-XR2N{{ side }} CTL{{ side }} GN2{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
-XR2P{{ side }} IREF GP2{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
-XM2N{{ side }} O2{{ side }} GN2{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
-XM2P{{ side }} O2{{ side }} GP2{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
+{%- set count = s.count %}{% set odd = (count - s.loop_stage + i.sizes | length) is odd %}
+{%- for k in range(1, count + 1) %}
+{%- set input = pin if k == 1 else "O%d%s" % (k - 1, side) %}
+* push-pull stage {{ k }}, NMOS gate biased {{ "from the loop" if k == s.loop_stage else "from its own output" }}
+XC{{ k }}N{{ side }} {{ input }} GN{{ k }}{{ side }} {{ mim(s.coupling) }}
+XC{{ k }}P{{ side }} {{ input }} GP{{ k }}{{ side }} {{ mim(s.coupling) }}
+XR{{ k }}N{{ side }} {{ ("CTL" if k == s.loop_stage else "O%d" % k) ~ side }} GN{{ k }}{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XR{{ k }}P{{ side }} IREF GP{{ k }}{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
+XM{{ k }}N{{ side }} O{{ k }}{{ side }} GN{{ k }}{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
+XM{{ k }}P{{ side }} O{{ k }}{{ side }} GP{{ k }}{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
+{%- endfor %}
 * inverters
-XM3N{{ side }} O3{{ side }} O2{{ side }} VSS VSS {{ mos("nmos", i.first_n_w, i.l) }}
-XM3P{{ side }} O3{{ side }} O2{{ side }} VDD VDD {{ mos("pmos", i.first_p_w, i.l) }}
-XM4N{{ side }} {{ out }} O3{{ side }} VSS VSS {{ mos("nmos", i.second_n_w, i.l) }}
-XM4P{{ side }} {{ out }} O3{{ side }} VDD VDD {{ mos("pmos", i.second_p_w, i.l) }}
+{%- for inverter in i.sizes %}
+{%- set input = "O%d%s" % (count + loop.index0, side) %}
+{%- set output = out if loop.last else "O%d%s" % (count + loop.index, side) %}
+XI{{ loop.index }}N{{ side }} {{ output }} {{ input }} VSS VSS {{ mos("nmos", inverter[0], i.l) }}
+XI{{ loop.index }}P{{ side }} {{ output }} {{ input }} VDD VDD {{ mos("pmos", inverter[1], i.l) }}
+{%- endfor %}
 * sensed node ({{ out }} + VDD)/2 and the 3:1 reference
 XRS1{{ side }} {{ out }} SEN{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
 XRS2{{ side }} VDD SEN{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
@@ -40,8 +39,8 @@ XRD3{{ side }} DA{{ side }} DB{{ side }} VSS {{ rhigh(u.unit_w, u.unit_l) }}
 XRD4{{ side }} DB{{ side }} VSS VSS {{ rhigh(u.unit_w, u.unit_l) }}
 XCR{{ side }} REF{{ side }} VSS {{ mim(u.reference_c) }}
 * error amplifier: the loop raises CTL when the sensed node is above the reference
-XA1{{ side }} AD{{ side }} REF{{ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
-XA2{{ side }} AE{{ side }} SEN{{ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
+XA1{{ side }} AD{{ side }} {{ ("SEN" if odd else "REF") ~ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
+XA2{{ side }} AE{{ side }} {{ ("REF" if odd else "SEN") ~ side }} AT{{ side }} VSS {{ mos("nmos", a.pair_w, a.pair_l) }}
 XAT{{ side }} AT{{ side }} VBN VSS VSS {{ mos("nmos", a.tail_w, a.tail_l) }}
 XAL1{{ side }} AD{{ side }} AD{{ side }} VDD VDD {{ mos("pmos", a.load_w, a.load_l) }}
 XAL2{{ side }} AE{{ side }} AD{{ side }} VDD VDD {{ mos("pmos", a.load_w, a.load_l) }}

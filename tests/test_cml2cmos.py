@@ -21,6 +21,7 @@ VOLTS_PER_DUTY = 0.6    # the sensed node moves by VDD/2 times the duty
 MARGIN_LIMIT = 45.0     # degrees
 EDGE_SHIFT_LIMIT = 2.0  # degrees of the LO edge for a 50 mV step, the stretch row phase_step
 INPUT_LIMIT = 30e-15    # F a side
+SMALL_PEAK = 0.025      # V on each pin, 100 mVpp differential
 
 
 def figures_of(text):
@@ -33,22 +34,50 @@ def figures_of(text):
     return found
 
 
-def test_duty_where_the_plans_converter_stopped(tmp_path):
-    """mos_ss, -40 C and 1.14 V, the first case: both outputs within 45 % to 55 %, settled by 20 ns."""
+def simulate(folder, temp):
+    """The duty bench at mos_ss, 1.14 V and TEMP, run by signoff as the sign-off does; its run folder."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, "duty", "--corner", "mos_ss", "--samples", "0",
-               "--at", "temp=-40", "--at", "vdd=1.14", "--out", str(tmp_path)]
+               "--at", f"temp={temp}", "--at", "vdd=1.14", "--out", str(folder)]
     result = subprocess.run(command, cwd=params.ROOT, capture_output=True, text=True, timeout=TIME_LIMIT)
-    runs = [name for name in os.listdir(os.path.join(tmp_path, "spec", "duty"))]
+    runs = os.listdir(os.path.join(folder, "spec", "duty"))
     assert result.returncode == 0 and len(runs) == 1, result.stdout[-2000:] + result.stderr[-2000:]
-    with open(os.path.join(tmp_path, "spec", "duty", runs[0], "post.log")) as handle:
+    return os.path.join(folder, "spec", "duty", runs[0])
+
+
+def test_duty_where_the_plans_converter_stopped(tmp_path):
+    """mos_ss, -40 C and 1.14 V, the first case: both outputs within 45 % to 55 %, settled by 20 ns."""
+    run = simulate(tmp_path, -40)
+    with open(os.path.join(run, "post.log")) as handle:
         found = figures_of(handle.read())
-    print(f"\n{runs[0]}: duty {found['duty_pct']} %, settled at {found['settle_ns']} ns, "
+    print(f"\n{os.path.basename(run)}: duty {found['duty_pct']} %, settled at {found['settle_ns']} ns, "
           f"skew {found['skew_ps']} ps")
     assert len(found["duty_pct"]) == 2
     assert all(45 <= value <= 55 for value in found["duty_pct"])
     assert found["settle_ns"][0] <= SETTLE_LIMIT
+
+
+def test_duty_at_the_rotators_amplitude(tmp_path):
+    """100 mVpp differential, about what the rotator's smallest table code gives with the
+    comparator on its outputs, at mos_ss, 125 C and 1.14 V, the point where the loop hunted first
+    as the input fell: the bench's deck rerun with the smaller sine."""
+    run = simulate(tmp_path / "signoff", 125)
+    folder = tmp_path / "small"
+    shutil.copytree(run, folder)
+    shutil.copy(os.path.join(tmp_path, "signoff", "spice", ".spiceinit"), folder)
+    os.remove(folder / duty.WAVE_FILE)
+    deck = (folder / "run.sp").read_text()
+    smaller = deck.replace("sin(0 0.05 2G)", f"sin(0 {SMALL_PEAK} 2G)").replace("sin(0 -0.05 2G)", f"sin(0 -{SMALL_PEAK} 2G)")
+    assert smaller.count(f"{SMALL_PEAK} 2G") == 2
+    (folder / "run.sp").write_text(smaller)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = duty.figures(str(folder / duty.WAVE_FILE))
+    print(f"\n{SMALL_PEAK * 4 * 1000:g} mVpp at mos_ss, 125 C, 1.14 V: LO {found['duty_lo_pct']:.3f} %, "
+          f"LOB {found['duty_lob_pct']:.3f} %, spread {found['duty_spread_pct']:.3f} points, "
+          f"settled at {found['settle_ns']:.1f} ns")
+    assert all(45 <= found[name] <= 55 for name in ("duty_lo_pct", "duty_lob_pct"))
 
 
 @pytest.mark.parametrize("duty_pct", [50, 45, 55])

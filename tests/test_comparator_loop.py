@@ -186,11 +186,21 @@ def test_return_ratio_turns_a_negative_plant_into_a_positive_ratio():
     numpy.testing.assert_allclose(ratio, 1.8 * two_poles(GRID))
 
 
+def test_return_ratio_takes_a_positive_plant_behind_an_inverting_amplifier():
+    ratio = loop.return_ratio(GRID, -two_poles(GRID), 1.8)
+    numpy.testing.assert_allclose(ratio, 1.8 * two_poles(GRID))
+
+
 @pytest.mark.parametrize("slope, words", [(0.0, "zero"), (1.8, "run away"), (float("nan"), "finite"),
                                           (float("inf"), "finite")])
 def test_return_ratio_refuses_a_bad_plant_slope(slope, words):
     with pytest.raises(MeasureError, match=words):
         loop.return_ratio(GRID, two_poles(GRID), slope)
+
+
+def test_return_ratio_refuses_a_negative_plant_behind_an_inverting_amplifier():
+    with pytest.raises(MeasureError, match="run away"):
+        loop.return_ratio(GRID, -two_poles(GRID), -1.8)
 
 
 def test_return_ratio_refuses_unequal_lengths():

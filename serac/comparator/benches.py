@@ -15,6 +15,8 @@ from serac.comparator import duty, loop
 from serac.measure import MeasureError, read_columns
 
 IREF = params.load("cml2cmos")["bias"]["iref"]
+# the NMOS gate of side P that the loop biases
+LOOP_GATE = "gn%dp" % params.load("cml2cmos")["stage"]["loop_stage"]
 # half the core's tail current, 16 units of 63.0 uA at tt (the tail array's notes)
 LOAD_CURRENT = 1.008e-3
 LOAD_RESISTANCE = 310.0      # Ohm, the loads at res_typ
@@ -122,11 +124,13 @@ def loop_step(folder, point=TT, step=0.1e-6, step_time=25e-9, stop=50e-9):
 
 
 def loop_ac(folder, point=TT):
-    """Frequencies and H = v(GN2P) / v(LOS) with side P's loop opened for AC at its sensing resistor."""
+    """Frequencies and H = v(gate) / v(LOS) with side P's loop opened for AC at its sensing
+    resistor, where the gate is the NMOS gate that the loop biases."""
     netlist, _ = netlists(folder)
-    deck = _render("cml2cmos_loop.sp.j2", folder, point, analysis="ac", body=body(netlist, open_sense=True))
+    deck = _render("cml2cmos_loop.sp.j2", folder, point, analysis="ac", body=body(netlist, open_sense=True),
+                   gate=LOOP_GATE)
     bench.run(deck)
-    frequencies, gate, drive = loop.read_ac(os.path.join(folder, "loop_ac.txt"), names=("v(gn2p)", "v(los)"))
+    frequencies, gate, drive = loop.read_ac(os.path.join(folder, "loop_ac.txt"), names=(f"v({LOOP_GATE})", "v(los)"))
     return frequencies, gate / drive
 
 

@@ -1,8 +1,9 @@
 """Figures of the duty-correction loop of cml2cmos and of its response to steps.
 
-The amplifier's H(f) = v(GN2)/v(x) comes from an .ac run with the loop opened for AC only, and
-the plant's slope K from two transients at different GN2 biases. The return ratio T = -K H is
-positive real at low frequency when the feedback is negative. The closed loop is checked apart
+The amplifier's H(f) = v(gate)/v(x), to the NMOS gate of the push-pull stage that the loop
+biases, comes from an .ac run with the loop opened for AC only, and the plant's slope K from two
+transients at different gate biases. The return ratio T = -K H is positive real at low frequency when the
+feedback is negative. The closed loop is checked apart
 from that, on per-cycle sequences after a small step on the loop's reference.
 """
 
@@ -148,16 +149,17 @@ def return_ratio(frequencies, amplifier, plant_slope):
     _same_size("frequencies", frequencies, "amplifier values", amplifier)
     plant_slope = _real("plant_slope", plant_slope)
     if plant_slope == 0:
-        raise MeasureError("plant_slope is zero, so GN2 does not move the duty")
-    if plant_slope > 0:
-        raise MeasureError(f"plant_slope is positive ({plant_slope:.4g}): the duty rises with GN2, "
-                           "so the loop would run away")
-    return -plant_slope * amplifier
+        raise MeasureError("plant_slope is zero, so the gate does not move the duty")
+    ratio = -plant_slope * amplifier
+    if ratio[0].real <= 0:
+        raise MeasureError(f"plant_slope {plant_slope:.4g} and the amplifier have the same sign at "
+                           f"{frequencies[0]:.4g} Hz, so the loop would run away")
+    return ratio
 
 
 def plant_slope(control_low, duty_low, control_high, duty_high, vdd):
-    """Slope K of average LO against V_GN2 in volts per volt, from the duties in percent at two
-    GN2 voltages."""
+    """Slope K of average LO against the gate voltage in volts per volt, from the duties in
+    percent at two gate voltages."""
     control_low = _real("control_low", control_low)
     duty_low = _real("duty_low", duty_low)
     control_high = _real("control_high", control_high)
