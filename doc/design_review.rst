@@ -4,8 +4,9 @@ Design review findings
 The plan of the phase rotator has several sets of review findings. The first set, R1 to R10,
 is answered in the plan itself. The second set adds C1 and C2, found by reading the plan, C3,
 found by reading the extracted netlists of the selector cells, and C4, found by running the
-schematic summing core. L1 and L2 were found at the review of the first landing, V4 at the
-review of the changed plan, and S1 at the fourth review, on the extracted core. We checked each
+schematic summing core. L1 and L2 were found at the review of the first landing, V1, V3 and V4
+at the review of the changed plan, W1 to W4 at the review of the comparator's plan and probe,
+and S1 at the fourth review, on the extracted core. We checked each
 with the shortest run that shows it. The table gives, for every finding, what goes wrong, how
 we answer it and the test or run that covers it. A finding whose part is not built yet names
 the step of the plan's order of work that will cover it, and its rows stay in
@@ -59,14 +60,23 @@ Findings
      - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
        LO never reaches mid-rail.
      - high
-     - A resistor-loaded CML gain stage with a mirrored tail before the inverters.
-     - Not built yet (step 4). Row ``duty_range`` is pending.
+     - The plan's fix (a CML stage before the inverters) did not rescue it in a probe, so
+       ``cml2cmos`` has three split-biased push-pull stages a side, whose NMOS and PMOS gates
+       are coupled and biased apart, so both devices stay saturated with VGS + VSG above VDD
+       (1.52 V at that point), and one inverter (``doc/cml2cmos.rst``).
+     - Row ``duty_range`` on the schematic, 49.49 % to 50.05 % at its 8 points, and
+       ``test_duty_where_the_plans_converter_stopped`` in ``tests/test_cml2cmos.py``, 49.89 %
+       and 49.91 % at ss, -40 C and 1.14 V. ``test_duty_at_the_rotators_amplitude`` holds the
+       chain at 100 mVpp at ss, 125 C and 1.14 V. The rows on the extracted cell wait for its
+       layout and stay pending.
    * - R5
      - Trip-point offsets after the self-biased stage set the duty cycle, and the duty row had
        no mismatch samples.
      - high
-     - Full swing at the first inverter, and a slow duty-correction loop if needed.
-     - Not built yet (step 4). Row ``duty_mismatch`` is pending.
+     - A duty-correction loop on each side, which removes every offset of the converter and
+       leaves only its own (0.6 V of sensed node a unit of duty, so 1 mV is 0.17 %).
+     - Row ``duty_mismatch`` on the schematic: 48.26 % to 51.59 % over 40 samples, standard
+       deviation 0.70 points on LO and 0.78 on LOB. The row on the extracted cell is pending.
    * - R6
      - The gain table assumed less gm than the stated overdrive gives, so the smallest table
        code reached the comparator with less than 200 mVpp.
@@ -138,7 +148,12 @@ Findings
        bench must therefore drive cml2cmos at the rotator's simulated output common mode for
        the same corner, temperature and supply, and the chain bench must hold LO duty at the
        duty_range points.
-     - Not built yet (step 4). The rule stands in the pending row of ``duty_range``.
+     - The duty bench (``benches/duty.sp``) takes its input common mode from the rotator's
+       ``loads`` cell carrying the core's tail current, at the run's corner, temperature and
+       supply: 0.889 V at tt against 0.888 V from the phase bench on the extracted core, and
+       0.825 V to 0.951 V over the operating range. ``cml2cmos`` couples its inputs through
+       capacitors besides, so the common mode reaches no gate. The chain bench is not built yet
+       (step 6).
    * - C2
      - The mirror rule of the layout check (reflect one net, XOR with the other) cannot pass
        an A B B A pair, because net A joins the two outer halves and its reflection lands on
@@ -212,6 +227,24 @@ Findings
        extracted core: 0.0092 to 0.0095 unit weights at the five corners and at most 0.048
        over the 40 samples, against the goal of 0.1. ``test_planted_coupling`` in
        ``tests/test_phase_extracted.py`` holds its scale against a planted 1 fF an axis.
+   * - V1
+     - The duty loop compared LO averaged by an R-C filter with 0.75 VDD, but the average of a
+       rail-to-rail LO is the duty times VDD, so the loop held the duty at 75 %.
+     - high
+     - The loop senses (LO + VDD)/2 through two equal unit resistors against a 3:1 divider of
+       the same units.
+     - ``test_reference_ratio`` in ``tests/test_cml2cmos.py``: an ideal square wave on LO gives
+       a sensed node 0.36 mV under the reference at 50 %, and -30.23 mV and +29.79 mV at 45 %
+       and 55 %, against 30 mV by hand (0.6 V a unit of duty). Then the duty rows.
+   * - V3
+     - A supply step moved the bare divider at once and the filtered sensed node only with its
+       time constant, a false duty error of about 6 % of duty.
+     - low
+     - The reference gets a capacitor of two thirds of the sensed node's, so both nodes have
+       the same 1.5 ns time constant (R/2 against 3R/4).
+     - The supply-step case of ``tests/test_cml2cmos.py`` (W3 below), which steps the reference
+       and the sensed node together. The step still moves the duty through the converter's
+       gate bias, not through the loop's reference.
    * - V4
      - Half-sums of opposite table entries do not give the constant vector, because most
        opposite pairs are not bit complements, so weight errors stay in them, and ties at 0,
@@ -227,6 +260,45 @@ Findings
        ``serac:miss:offset_fit_weight_errors``. A second fit with one coefficient for each
        select line (``offset_cells_units``) reads under 1e-9 and the planted vector within
        1 %, and the phase bench prints both.
+   * - W1
+     - The loop cannot settle within 10 ns from an arbitrary state, and the CI budget rested on
+       it.
+     - high
+     - Every transient starts from the DC operating point, where the loops already hold LO at
+       VDD/2, and the loop is designed to be within 0.2 points of its final duty after 20 ns.
+     - The duty bench prints ``settle_ns`` at every run: at most 17.4 ns over the 53 runs of the
+       duty rows (``doc/cml2cmos.rst``), and ``test_loop_stability`` at three points (phase
+       margin 73 to 78 degrees, the step's and the .ac crossover within a factor of 2). The CI
+       sum with the duty bench is in this landing's closing note.
+   * - W2
+     - The duty figure could pass on a loop still moving, a half-rate LO read 50 %, and LOB was
+       judged by nothing.
+     - high
+     - The post script prints ``duty_pct`` for LO and for LOB, each the worst of the 8 cycles
+       after 20 ns, and refuses the run when they spread by more than 0.4 points or a period is
+       more than 1 % off 500 ps.
+     - ``tests/test_duty_bench.py``: a record still moving, a half-rate one, a good LO with a
+       stuck or half-rate LOB, one cycle short, a glitch, the limits just inside and just past,
+       and missing or garbled files. The sign-off judges both printed values.
+   * - W3
+     - A supply step upsets the converter through its gate bias: 15 % to 21 % of duty and up to
+       48 degrees of LO edge in the probe.
+     - medium
+     - The step case runs with the input common mode following VDD through the rotator's loads,
+       and every gate of a stage is biased through the same 20 kOhm.
+     - ``test_supply_step_edge_shift``: -17.6 degrees at tt (-21.3 at ss, -40 C, 1.14 V and
+       -14.8 at ff, 125 C, 1.26 V) against the 2 degrees of the stretch row phase_step. That is
+       the listed miss ``serac:miss:comparator_supply_step``, with four attempts in
+       ``doc/cml2cmos.rst``.
+   * - W4
+     - The start-up cases never tried a real power-up, and a power-on pulse inside the cell would
+       never fire on a supply that ramps over microseconds.
+     - medium
+     - No power-on circuit. Start-up is run outside CI with VDD and IREF ramping together over
+       1 us and from either extreme state of the loop nodes.
+     - ``make startup`` at tt, at ss with -40 C and 1.14 V, and at ff with 125 C and 1.26 V,
+       recorded in ``doc/cml2cmos.rst``: all 18 outputs within 45 % to 55 % and within 0.2
+       points of their final duty by 24.4 ns after the supply is complete, and none stops.
    * - S1
      - A phase sweep on the rc-extracted core does not fit in CI: every code needs its own
        operating point, and the default solver took 17 minutes for one operating point and two
