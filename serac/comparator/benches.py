@@ -58,8 +58,11 @@ def body(netlist, open_sense=False):
     With OPEN_SENSE the resistor from LO to side P's sensed node starts at LOS instead, so that
     a bench can open the loop there.
     """
-    with open(netlist) as handle:
-        lines = handle.read().splitlines()
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from None
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
