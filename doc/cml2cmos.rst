@@ -77,7 +77,8 @@ from a 3:1 divider of four more unit resistors. A unit is a rhigh bar of 1 um by
 40 kOhm). The sensed node sees R/2 and the reference 3R/4, so the reference's capacitor is two
 thirds of the sensed one (50 fF against 75 fF) and both have the same 1.5 ns time constant. A
 supply step then moves both nodes together. At 50 % the sensed node carries a 2 GHz ripple of
-about 40 mVpp, which the same duty cycle gives every period.
+33.5 mVpp in the duty bench at tt (2.7 mVpp on the reference), the same in every period, so it
+moves no cycle against another.
 
 A duty change of one unit moves the sensed node by VDD/2, 0.6 V, so 1 mV of offset at the
 error amplifier is 0.17 % of duty. ``test_reference_ratio`` drives LO with an ideal square wave
@@ -177,9 +178,10 @@ averaged over the 8 cycles. Over the 40 mismatch samples at tt the duty runs fro
 (LOB, sample 33) to 51.59 % (LOB, sample 40), with a standard deviation of 0.70 points on LO
 and 0.78 on LOB, and every sample settles within 17.4 ns (sample 1).
 
-The transient runs with a 10 ps maximum step. At tt a 2 ps step moved the duty by less than
-0.03 points, and the run costs about 5.5 s of CPU (the ``Total analysis time`` of the 53 runs
-above), about 4.9 CPU minutes for the sign-off's duty rows.
+The transient runs with a 10 ps maximum step. At tt a 2 ps step moved the duty by 0.008 points
+and took 30.4 s against 6.8 s. A run costs 5.5 s of CPU on average (the ``Total analysis
+time`` of the 53 runs above, which ran beside other jobs), about 4.9 CPU minutes for the
+sign-off's duty rows.
 
 Supply step
 -----------

@@ -115,7 +115,7 @@ def test_supply_step_is_measured(supply_step):
     assert abs(supply_step["duty_deviation_pct"]) > duty.SETTLE_BAND
 
 
-@pytest.mark.xfail(strict=True, reason="serac:miss:comparator_supply_step, the LO edge moves by about 20 degrees")
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_supply_step, about 18 degrees at tt")
 def test_supply_step_edge_shift(supply_step):
     assert abs(supply_step["edge_shift_deg"]) <= EDGE_SHIFT_LIMIT
 
