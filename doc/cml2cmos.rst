@@ -59,8 +59,9 @@ Two stages were enough at the 200 mVpp of the duty rows, but the rotator gives a
 at its smallest table code once the comparator loads it (the plan, Output node), and there the
 two-stage chain slipped cycles at mos_ss, -40 C and 1.14 V. Wider stages did not help, because
 their own capacitance grows with their gm. With three stages the chain toggles at 100 mVpp at
-every point tried, and ``test_duty_at_the_rotators_amplitude`` in ``tests/test_cml2cmos.py``
-holds the worst of them, mos_ss at 125 C and 1.14 V, where this commit's run gives 49.55 % on LO
+the three points tried (mos_ss at -40 C and at 125 C with 1.14 V, mos_ff at 125 C with 1.26 V),
+and ``test_duty_at_the_rotators_amplitude`` in ``tests/test_cml2cmos.py`` holds the worst of
+them, mos_ss at 125 C and 1.14 V, where this commit's run gives 49.55 % on LO
 and LOB with a spread of 0.40 points over the 8 cycles, just inside the bench's 0.4.
 
 Keeping LO and LOB complementary needs nothing more than the complementary inputs and the
