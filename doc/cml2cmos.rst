@@ -175,7 +175,8 @@ mos_ff, 125 C, 1.26 V       49.80 %  49.82 %  13.9 ns   0.756 mA
 ==========================  =======  =======  ========  =========
 
 The current is the comparator's own, through its VDD pin and without the inv_4 loads,
-averaged over the 8 cycles. Over the 40 mismatch samples at tt the duty runs from 48.26 %
+averaged over the 8 cycles. It stays under the plan's budget of 0.8 mA at every point, with
+0.756 mA at mos_ff, 125 C and 1.26 V the highest. Over the 40 mismatch samples at tt the duty runs from 48.26 %
 (LOB, sample 33) to 51.59 % (LOB, sample 40), with a standard deviation of 0.70 points on LO
 and 0.78 on LOB, and every sample settles within 17.4 ns (sample 1).
 
