@@ -81,7 +81,10 @@ test: extracted
 signoff: layouts
 	$(SIGNOFF) run signoff/rotator.toml
 
-check: test coupling signoff
+# The tests run beside the sign-off, because pytest runs one simulation at a time and would
+# leave the second core of a two-core CI machine idle.
+check:
+	$(MAKE) --jobs=2 --output-sync=target test coupling signoff
 
 clean:
 	rm -rf build

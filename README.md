@@ -9,7 +9,7 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages the library imports, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
-| `make check` | builds as above, extracts the cells with `signoff extract`, runs the tests (pytest) and the coupling check, and then `signoff run signoff/rotator.toml` |
+| `make check` | builds as above, extracts the cells with `signoff extract`, runs the tests (pytest) and the coupling check beside `signoff run signoff/rotator.toml`, two jobs at a time |
 
 Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
 
