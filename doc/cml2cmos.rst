@@ -153,8 +153,9 @@ notes the unit current moves by -1.9 % to +3.4 %, about 10 mV of common mode, wh
 coupling capacitors do not pass. When the tail array changes, the current in the deck is set again from
 that table.
 
-The schematic figures of the sign-off (``signoff sim signoff/rotator.toml duty`` on this
-commit, the same deck and post script as ``signoff run``):
+The schematic figures of the sign-off (``signoff sim signoff/rotator.toml duty`` on the
+netlist of this commit, and the same figures again from ``signoff run`` in the timed
+``.ci/run`` of this landing):
 
 ==========================  =======  =======  ========  =========
 Point                       LO       LOB      Settled   Current
@@ -231,7 +232,8 @@ from 0 over 1 us (with ``uic``, the input currents ramping with them), and full 
 loop node of both sides (sensed node, reference, amplifier nodes, CTL and the loop's gate) held
 at VSS or at VDD for the operating point and released at t = 0. Each output must stay within
 45 % to 55 % and within 0.2 points of its final duty within 1 us of the supply being complete,
-and still toggle at the end. The table below is from ``make startup`` on this commit. Times
+and still toggle at the end. The table below is from the command that ``make startup`` runs
+(``python3 -m serac.comparator.startup build/startup``), on the netlist of this commit. Times
 count from the moment the supply is complete (1 us for the ramp), and the longest pause is the
 longest time without a crossing after that.
 
