@@ -6,7 +6,9 @@ compares them with its limits and returns a Judgement that lists every limit it 
 """
 
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass, field
 
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -58,6 +60,27 @@ def parse_results(text, required=()):
     if missing:
         raise MeasureError(f"missing from the output: {', '.join(missing)}")
     return results
+
+
+def post_script(label, lines, folder=None, errors=(MeasureError,)):
+    """Run a bench's post script on the run folder FOLDER (default: SIGNOFF_DIR).
+
+    LINES(folder) returns the "name = value" lines to print. They are printed only when all of
+    them could be made; otherwise the error goes to stderr under LABEL. Returns the exit code:
+    0, 1 for a refused run, 2 when no folder is given.
+    """
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        printed = list(lines(folder))
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for line in printed:
+        print(line)
+    return 0
 
 
 def read_columns(path, columns, names=None):

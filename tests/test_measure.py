@@ -228,3 +228,35 @@ def test_read_columns_refuses_an_empty_or_absent_file(tmp_path):
     assert measure.read_columns(path, 3) == []
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_columns(tmp_path / "absent.txt", 3)
+
+
+# the post scripts' runner
+
+def test_post_script_prints_every_line(tmp_path, capsys):
+    assert measure.post_script("bench", lambda folder: [f"folder = {len(folder)}", "b = 2"], str(tmp_path)) == 0
+    assert capsys.readouterr().out.splitlines() == [f"folder = {len(str(tmp_path))}", "b = 2"]
+
+
+def test_post_script_prints_nothing_when_a_later_line_fails(tmp_path, capsys):
+    def lines(folder):
+        yield "a = 1"
+        raise measure.MeasureError("garbled entry")
+
+    assert measure.post_script("bench", lines, str(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "bench: garbled entry" in captured.err
+
+
+def test_post_script_without_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.post_script("bench", lambda folder: ["a = 1"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_post_script_passes_other_errors_on(tmp_path):
+    def lines(folder):
+        raise KeyError("a bug, not a refused run")
+
+    with pytest.raises(KeyError):
+        measure.post_script("bench", lines, str(tmp_path))

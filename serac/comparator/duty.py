@@ -11,7 +11,7 @@ import sys
 
 import numpy
 
-from serac.measure import MeasureError, read_columns
+from serac.measure import MeasureError, post_script, read_columns
 
 WAVE_FILE = "duty_wave.txt"
 NAMES = ("v(lo)", "v(lob)", "v(vdd)")
@@ -141,26 +141,20 @@ def figures(path):
     }
 
 
-def main(folder=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("duty bench: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = figures(os.path.join(folder, WAVE_FILE))
-    except MeasureError as error:
-        print(f"duty bench: {error}", file=sys.stderr)
-        return 1
-
+def lines(folder):
+    found = figures(os.path.join(folder, WAVE_FILE))
     # signoff judges every value printed under a row's figure name, so duty_pct is printed
     # once for LO and once for LOB to hold both outputs to the duty rows.
-    print(f"duty_pct = {found['duty_lo_pct']:.4f}")
-    print(f"duty_pct = {found['duty_lob_pct']:.4f}")
+    yield f"duty_pct = {found['duty_lo_pct']:.4f}"
+    yield f"duty_pct = {found['duty_lob_pct']:.4f}"
     for name in ("duty_lo_pct", "duty_lob_pct"):
-        print(f"{name} = {found[name]:.4f}")
+        yield f"{name} = {found[name]:.4f}"
     for name in ("duty_spread_pct", "period_error_pct", "settle_ns", "settle_lo_ns", "settle_lob_ns", "skew_ps"):
-        print(f"{name} = {found[name]:.6g}")
-    return 0
+        yield f"{name} = {found[name]:.6g}"
+
+
+def main(folder=None):
+    return post_script("duty bench", lines, folder)
 
 
 if __name__ == "__main__":

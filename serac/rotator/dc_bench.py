@@ -9,7 +9,7 @@ printed, or nothing and a non-zero exit when the file cannot be read.
 import os
 import sys
 
-from serac.measure import MeasureError, read_columns
+from serac.measure import MeasureError, post_script, read_columns
 from serac.rotator import codes, decks
 
 NAMES = ("common_mode", "code")
@@ -54,23 +54,18 @@ def spread(common_modes):
     }
 
 
-def main(folder=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("dc bench: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = spread(read_codes(os.path.join(folder, decks.DC_FILE)))
-    except MeasureError as error:
-        print(f"dc bench: {error}", file=sys.stderr)
-        return 1
+def lines(folder):
+    figures = spread(read_codes(os.path.join(folder, decks.DC_FILE)))
     for name in ("cm_spread_mv", "cm_min_v", "cm_max_v"):
-        print(f"{name} = {figures[name]:.6g}")
+        yield f"{name} = {figures[name]:.6g}"
     for end in ("low", "high"):
         code_i, code_q = figures[f"cm_{end}_pair"]
-        print(f"cm_{end}_code_i = {code_i}")
-        print(f"cm_{end}_code_q = {code_q}")
-    return 0
+        yield f"cm_{end}_code_i = {code_i}"
+        yield f"cm_{end}_code_q = {code_q}"
+
+
+def main(folder=None):
+    return post_script("dc bench", lines, folder)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import sys
 
 import numpy
 
-from serac.measure import MeasureError, read_columns
+from serac.measure import MeasureError, post_script, read_columns
 from serac.rotator import decks, model, offset, phase, table
 
 FREQUENCY_TOLERANCE = 1e-6  # relative
@@ -83,21 +83,15 @@ def figures(outputs, sweep, entries):
     }
 
 
+def lines(folder):
+    outputs = read_entries(os.path.join(folder, decks.ENTRIES_FILE))
+    sweep = read_sweep(os.path.join(folder, decks.SWEEP_FILE))
+    for name, value in figures(outputs, sweep, table.read()).items():
+        yield f"{name} = {value:.6g}"
+
+
 def main(folder=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("phase bench: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        outputs = read_entries(os.path.join(folder, decks.ENTRIES_FILE))
-        sweep = read_sweep(os.path.join(folder, decks.SWEEP_FILE))
-        values = figures(outputs, sweep, table.read())
-    except (MeasureError, table.TableError) as error:
-        print(f"phase bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_script("phase bench", lines, folder, errors=(MeasureError, table.TableError))
 
 
 if __name__ == "__main__":
