@@ -42,8 +42,8 @@ its current needs, so VGS + VSG may exceed VDD and both devices stay saturated. 
   inverter (2 um and 4 um) without a coupling capacitor, so the loop sets where that inverter
   switches.
 
-Operating point of the first stage of side P (ngspice .op of the rendered schematic, the inputs
-at the common mode of the duty bench):
+Operating point of the first stage of side P, from ngspice .op of the rendered schematic with
+the inputs at the common mode of the duty bench (a trial deck outside the repository):
 
 =====================  ========  =====  ==========  =========  ===========  ==========
 Point                  Current   O1     NMOS vdss   VSD PMOS   PMOS vdss    VGS + VSG
@@ -55,7 +55,9 @@ mos_ff, 125 C, 1.26 V  77.2 uA   0.611  0.274       0.649      0.299        1.17
 
 (Voltages in V. The NMOS's VDS equals its VGS, and the PMOS's VSG is VDD less the diode node.)
 
-Two stages were enough at the 200 mVpp of the duty rows, but the rotator gives about 100 mVpp
+The sizing came from trial runs of copies of the duty deck outside the repository, with the
+cell's parameters and the input amplitude changed. Two stages were enough at the 200 mVpp of
+the duty rows, but the rotator gives about 100 mVpp
 at its smallest table code once the comparator loads it (the plan, Output node), and there the
 two-stage chain slipped cycles at mos_ss, -40 C and 1.14 V. Wider stages did not help, because
 their own capacitance grows with their gm. With three stages the chain toggles at 100 mVpp at
@@ -78,8 +80,8 @@ from a 3:1 divider of four more unit resistors. A unit is a rhigh bar of 1 um by
 40 kOhm). The sensed node sees R/2 and the reference 3R/4, so the reference's capacitor is two
 thirds of the sensed one (50 fF against 75 fF) and both have the same 1.5 ns time constant. A
 supply step then moves both nodes together. At 50 % the sensed node carries a 2 GHz ripple of
-33.5 mVpp in the duty bench at tt (2.7 mVpp on the reference), the same in every period, so it
-moves no cycle against another.
+33.5 mVpp at tt (2.7 mVpp on the reference), the same in every period, so it moves no cycle
+against another. That figure is from a copy of the duty deck that also wrote the two nodes.
 
 A duty change of one unit moves the sensed node by VDD/2, 0.6 V, so 1 mV of offset at the
 error amplifier is 0.17 % of duty. ``test_reference_ratio`` drives LO with an ideal square wave
@@ -127,7 +129,8 @@ mos_ss, -40 C, 1.14 V  0.63    1.1 %      14.0 ns    37.9 MHz  26.0 MHz  76.0 de
 mos_ff, 125 C, 1.26 V  0.44    0.9 %      14.8 ns    34.5 MHz  24.7 MHz  73.3 deg
 =====================  ======  =========  =========  ========  ========  =========
 
-(Step in points of duty. K is 0.61, 0.68 and 0.92 V/V.) A 0.25 pF Miller capacitor settled
+(Step in points of duty. K is 0.61, 0.68 and 0.92 V/V.) In trial runs of copies of the cell
+outside the repository, a 0.25 pF Miller capacitor settled
 faster (16.4 ns at worst) but hunted with 80 mVpp at its input at mos_ss, 125 C and 1.14 V,
 where the smaller signal makes the plant steeper, and with 0.5 pF the duty had not come within
 5 % of a reference step 19 ns after it.
@@ -181,10 +184,10 @@ averaged over the 8 cycles. It stays under the plan's budget of 0.8 mA at every 
 (LOB, sample 33) to 51.59 % (LOB, sample 40), with a standard deviation of 0.70 points on LO
 and 0.78 on LOB, and every sample settles within 17.4 ns (sample 1).
 
-The transient runs with a 10 ps maximum step. At tt a 2 ps step moved the duty by 0.008 points
-and took 30.4 s against 6.8 s. A run costs 5.5 s of CPU on average (the ``Total analysis
-time`` of the 53 runs above, which ran beside other jobs), about 4.9 CPU minutes for the
-sign-off's duty rows.
+The transient runs with a 10 ps maximum step. In a copy of the deck at tt a 2 ps step moved
+the duty by 0.008 points and took 30.4 s against 6.8 s, and 15 ps and 20 ps moved it by 0.11
+to 0.28 points. In the timed ``.ci/run`` of this landing a run took 6.5 s of ngspice analysis
+on average and 7.6 s at most, 346 s for the 53 runs of the duty rows.
 
 Supply step
 -----------
@@ -210,7 +213,8 @@ input pin, and the coupling capacitors pass it to the NMOS gates, whose sources 
 the PMOS gates follow VDD through their bias. The largest shift comes during the 1 ns edge. At
 tt the edge is still 6 degrees early 3 ns later and 3.1 degrees early 19 ns after the step,
 moving slowly as the bias networks and the loop settle at the new supply, and the chain's delay
-is shorter at 1.25 V besides, so part of the shift stays. The attempts, all at tt:
+is shorter at 1.25 V besides, so part of the shift stays. The attempts, all at tt, were runs
+of this bench on copies of the cell outside the repository:
 
 * Gate bias of 50 kOhm on every gate but the loop's 20 kOhm (two stages): -39 degrees.
 * 20 kOhm on every gate, so that both gates of a stage follow on one time constant (two
