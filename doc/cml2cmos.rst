@@ -186,8 +186,8 @@ and 0.78 on LOB, and every sample settles within 17.4 ns (sample 1).
 
 The transient runs with a 10 ps maximum step. In a copy of the deck at tt a 2 ps step moved
 the duty by 0.008 points and took 30.4 s against 6.8 s, and 15 ps and 20 ps moved it by 0.11
-to 0.28 points. In the timed ``.ci/run`` of this landing a run took 6.5 s of ngspice analysis
-on average and 7.6 s at most, 346 s for the 53 runs of the duty rows.
+to 0.28 points. In the timed ``.ci/run`` runs of this landing a run took 6.3 s to 6.5 s of
+ngspice analysis on average and 7.6 s at most, 332 s to 346 s for the 53 runs of the duty rows.
 
 Supply step
 -----------
