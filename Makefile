@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc dc-full phase-rc startup signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc dc-full phase-rc startup startup-extracted signoff clean
 
 all: layouts
 
@@ -67,13 +67,18 @@ phase-rc: layouts
 	$(SIGNOFF) sim signoff/rotator.toml phase --corner tt --samples 0 -D core_parasitics=rc --out build/phase_rc
 
 # the comparator's start-up from a 1 us ramp of VDD and IREF and from either extreme state of its
-# duty loops, at tt, ss_cold_low and ff_hot_high, outside CI
+# duty loops, at tt, ss_cold_low and ff_hot_high, outside CI; startup-extracted starts the drawn
+# cell at tt
 startup: build/.python-deps
 	$(PYTHON) -m serac.comparator.startup build/startup
+
+startup-extracted: extracted
+	$(PYTHON) -m serac.comparator.startup build/startup_extracted --extracted
 
 # the layout pictures of the design notes, committed and drawn again by this target
 pictures: layouts
 	$(PYTHON) -m serac.picture build/gds/rotator_core.gds doc/rotator_core.png
+	$(PYTHON) -m serac.picture build/gds/cml2cmos.gds doc/cml2cmos.png --width 400
 
 test: extracted
 	$(PYTHON) -m pytest -q

@@ -6,3 +6,6 @@
 .include {{ loads }}
 .temp {{ point.temp }}
 .param vdd={{ point.vdd }}
+{%- if klu %}
+.options klu
+{%- endif %}

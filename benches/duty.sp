@@ -26,6 +26,10 @@ VINN INN CM sin(0 -0.05 2G)
 
 .include sg13g2_stdcell.spice
 
+* KLU ran the rc-extracted comparator four times faster with the same figures
+* (tests/test_duty_bench.py compares the two solvers)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

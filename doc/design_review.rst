@@ -64,19 +64,20 @@ Findings
        ``cml2cmos`` has three split-biased push-pull stages a side, whose NMOS and PMOS gates
        are coupled and biased apart, so both devices stay saturated with VGS + VSG above VDD
        (1.52 V at that point), and one inverter (``doc/cml2cmos.rst``).
-     - Row ``duty_range`` on the schematic, 49.49 % to 50.05 % at its 8 points, and
-       ``test_duty_where_the_plans_converter_stopped`` in ``tests/test_cml2cmos.py``, 49.89 %
-       and 49.91 % at ss, -40 C and 1.14 V. ``test_duty_at_the_rotators_amplitude`` holds the
-       chain at 100 mVpp at ss, 125 C and 1.14 V. The rows on the extracted cell wait for its
-       layout and stay pending.
+     - Row ``duty_range`` on the extracted cell, 49.62 % to 50.25 % at its 8 points, and
+       ``test_duty_where_the_plans_converter_stopped`` in ``tests/test_cml2cmos.py``, 50.17 %
+       and 50.12 % at ss, -40 C and 1.14 V on the extracted netlist. At 100 mVpp at ss, 125 C
+       and 1.14 V the schematic held (49.55 %, commit e3e9601) but the drawn cell stops
+       toggling (``test_duty_at_the_rotators_amplitude``, the listed miss
+       ``serac:miss:comparator_small_input``).
    * - R5
      - Trip-point offsets after the self-biased stage set the duty cycle, and the duty row had
        no mismatch samples.
      - high
      - A duty-correction loop on each side, which removes every offset of the converter and
        leaves only its own (0.6 V of sensed node a unit of duty, so 1 mV is 0.17 %).
-     - Row ``duty_mismatch`` on the schematic: 48.26 % to 51.59 % over 40 samples, standard
-       deviation 0.70 points on LO and 0.78 on LOB. The row on the extracted cell is pending.
+     - Row ``duty_mismatch`` on the extracted cell: 48.34 % to 52.35 % over 40 samples,
+       standard deviation 0.88 points on LO and 0.97 on LOB (0.70 and 0.78 on the schematic).
    * - R6
      - The gain table assumed less gm than the stated overdrive gives, so the smallest table
        code reached the comparator with less than 200 mVpp.
@@ -234,7 +235,7 @@ Findings
      - The loop senses (LO + VDD)/2 through two equal unit resistors against a 3:1 divider of
        the same units.
      - ``test_reference_ratio`` in ``tests/test_cml2cmos.py``: an ideal square wave on LO gives
-       a sensed node 0.36 mV under the reference at 50 %, and -30.23 mV and +29.79 mV at 45 %
+       a sensed node 0.43 mV under the reference at 50 %, and -30.31 mV and +29.58 mV at 45 %
        and 55 %, against 30 mV by hand (0.6 V a unit of duty). Then the duty rows.
    * - V3
      - A supply step moved the bare divider at once and the filtered sensed node only with its
@@ -266,10 +267,11 @@ Findings
      - high
      - Every transient starts from the DC operating point, where the loops already hold LO at
        VDD/2, and the loop is designed to be within 0.2 points of its final duty after 20 ns.
-     - The duty bench prints ``settle_ns`` at every run: at most 17.4 ns over the 53 runs of the
-       duty rows (``doc/cml2cmos.rst``), and ``test_loop_stability`` at three points (phase
-       margin 73 to 78 degrees, the step's and the .ac crossover within a factor of 2). The CI
-       sum with the duty bench is in this landing's closing note.
+     - The duty bench prints ``settle_ns`` at every run: at most 17 ns over the 53 runs of the
+       duty rows on the extracted cell (``doc/cml2cmos.rst``), and ``test_loop_stability`` at
+       three points on the schematic (phase margin 82 to 88 degrees with the 0.5 pF Miller
+       capacitor, the step's and the .ac crossover within a factor of 2). The CI sum with the
+       duty bench is in the closing notes of the comparator's landings.
    * - W2
      - The duty figure could pass on a loop still moving, a half-rate LO read 50 %, and LOB was
        judged by nothing.
@@ -286,9 +288,11 @@ Findings
      - medium
      - The step case runs with the input common mode following VDD through the rotator's loads,
        and every gate of a stage is biased through the same 20 kOhm.
-     - ``test_supply_step_edge_shift``: -17.6 degrees at tt (-21.3 at ss, -40 C, 1.14 V and
-       -14.8 at ff, 125 C, 1.26 V) against the 2 degrees of the stretch row phase_step. That is
-       the listed miss ``serac:miss:comparator_supply_step``, with four attempts in
+     - ``test_supply_step_edge_shift``: -17.5 degrees at tt on the schematic (-21.3 at ss,
+       -40 C, 1.14 V and -14.8 at ff, 125 C, 1.26 V with the 0.35 pF Miller capacitor), and
+       ``test_extracted_supply_step_edge_shift``: -29.8 degrees at tt and -37.4 at ss, -40 C,
+       1.14 V on the extracted cell, against the 2 degrees of the stretch row phase_step. That
+       is the listed miss ``serac:miss:comparator_supply_step``, with four attempts in
        ``doc/cml2cmos.rst``.
    * - W4
      - The start-up cases never tried a real power-up, and a power-on pulse inside the cell would
@@ -296,9 +300,10 @@ Findings
      - medium
      - No power-on circuit. Start-up is run outside CI with VDD and IREF ramping together over
        1 us and from either extreme state of the loop nodes.
-     - ``make startup`` at tt, at ss with -40 C and 1.14 V, and at ff with 125 C and 1.26 V,
-       recorded in ``doc/cml2cmos.rst``: all 18 outputs within 45 % to 55 % and within 0.2
-       points of their final duty by 24.4 ns after the supply is complete, and none stops.
+     - ``make startup`` at tt, at ss with -40 C and 1.14 V, and at ff with 125 C and 1.26 V on
+       the schematic, recorded in ``doc/cml2cmos.rst``: all 18 outputs within 45 % to 55 % and
+       within 0.2 points of their final duty by 39.7 ns after the supply is complete, and none
+       stops. ``make startup-extracted`` at tt on the extracted cell: all 6 outputs by 24.3 ns.
    * - S1
      - A phase sweep on the rc-extracted core does not fit in CI: every code needs its own
        operating point, and the default solver took 17 minutes for one operating point and two

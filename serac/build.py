@@ -9,12 +9,12 @@ import jinja2
 import klayout.db as db
 
 from serac import params, pcells
-from serac.cells import code_drivers, loads, rotator_core, selector, tail_array
+from serac.cells import cml2cmos, code_drivers, loads, rotator_core, selector, tail_array
 
 LAYOUTS = {"selector": selector.build, "tail_array": tail_array.build, "loads": loads.build,
-           "code_drivers": code_drivers.build, "rotator_core": rotator_core.build}
+           "code_drivers": code_drivers.build, "rotator_core": rotator_core.build, "cml2cmos": cml2cmos.build}
 # cells with a schematic and no layout yet
-SCHEMATICS = ("cml2cmos",)
+SCHEMATICS = ()
 
 
 def cells_of(family, root=params.ROOT):

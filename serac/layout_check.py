@@ -4,8 +4,10 @@ The cell is flattened once and its nets are extracted with klayout.db.LayoutToNe
 only by the top cell's own Metal3.text labels and by the probe points the record gives.  Outside
 the primitives and the crossover boxes a matched pair must be an exact mirror image about the
 axis, and inside each such box the two nets must agree within 5 % (TOLERANCE) on estimated
-wiring capacitance and resistance.  An assembled cell places whole cells (kind cell), each with
-its own record beside it, and every primitive of those records is judged at each placement.
+wiring capacitance and resistance.  MIM capacitors are never exempt, so their plates and the
+stacks down to Metal3 are compared like wiring.  An assembled cell places whole cells (kind
+cell), each with its own record beside it, and every primitive of those records is judged at
+each placement.
 """
 
 import argparse
@@ -20,10 +22,18 @@ import klayout.db as db
 from serac.tech import DEVICE_LAYERS, LAYERS, METALS, PARASITICS, VIAS
 
 TOLERANCE = 0.05
-PRIMITIVES = ("pair", "array", "mirror", "resistors")
-BLOCKS = PRIMITIVES + ("pmos",)  # what a placed cell lends to the cell that places it
+PRIMITIVES = ("pair", "array", "mirror", "resistors", "resistor_row")  # each in its own ptap ring
+BLOCKS = PRIMITIVES + ("pmos", "capacitor")  # what a placed cell lends to the cell that places it
 KINDS = BLOCKS + ("ring", "cell")
-WIRING = METALS + VIAS
+
+# the stack above Metal4, bottom up, for which PARASITICS gives no figures
+UPPER = ["Via4", "Metal5", "TopVia1", "TopMetal1", "Vmim", "MIM"]
+WIRING = METALS + VIAS + UPPER
+
+# each cut and the two conductors it joins; Vmim reaches the MIM top plate, and MIM is never
+# joined to the Metal5 bottom plate under it, because the dielectric lies between them
+CUTS = [(via, METALS[index], METALS[index + 1]) for index, via in enumerate(VIAS)] + [
+    ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1"), ("Vmim", "TopMetal1", "MIM")]
 SHOWN = 5  # difference polygons listed per layer before the rest are counted
 BLOCK_LAYERS = ("Activ", "GatPoly", "Cont", "pSD")  # what an ntap ring must enclose
 
@@ -111,10 +121,12 @@ def _layer(layout, name):
 class Nets:
     """Flat connectivity of a cell, from one flattened copy that every rule shares.
 
-    Metal1 reaches poly (GatPoly outside the rppd bodies under PolyRes) and diffusion (Activ
+    Metal1 reaches poly (GatPoly outside the resistor bodies under PolyRes) and diffusion (Activ
     outside the gates) through Cont, so that the two sides of a gate and the two heads of a
-    resistor stay apart.  There is no substrate layer, so a ring counts as grounded only through
-    its own wiring and never through the substrate it shares with the other rings.
+    resistor stay apart.  The metals join through the vias up to TopMetal1, and TopMetal1 joins
+    the MIM top plate through Vmim, so the two plates of a capacitor are two nets.  There is no
+    substrate layer, so a ring counts as grounded only through its own wiring and never through
+    the substrate it shares with the other rings.
     """
 
     def __init__(self, layout, top):
@@ -135,9 +147,9 @@ class Nets:
             self.l2n.connect(self.layers[name])
         for name in ("Metal1", "poly", "diffusion"):
             self.l2n.connect(self.layers["Cont"], self.layers[name])
-        for index, via in enumerate(VIAS):
-            self.l2n.connect(self.layers[METALS[index]], self.layers[via])
-            self.l2n.connect(self.layers[via], self.layers[METALS[index + 1]])
+        for via, below, above in CUTS:
+            self.l2n.connect(self.layers[below], self.layers[via])
+            self.l2n.connect(self.layers[via], self.layers[above])
         self.l2n.extract_netlist()
         self._regions = {}
 
@@ -165,6 +177,8 @@ def wiring_estimate(shapes, unit):
     """Capacitance to substrate (aF) and resistance (ohm) of one net's wiring, from SHAPES per layer.
 
     Every merged metal polygon counts (P/2)^2/A - 2 squares, which is L/W + W/L for a strap.
+    Only Metal1 to Metal4 and Via1 to Via3 count, because PARASITICS has no figures for the
+    layers above (UPPER); match_findings therefore compares those exactly in every box.
     """
     capacitance = resistance = 0.0
     for metal in METALS:
@@ -504,10 +518,10 @@ def ntap_ring_findings(boxes, nets, named, unit):
 
 @dataclass
 class Placed:
-    """One placement of a primitive in the top cell, with the record and the cell that list it."""
+    """One placement of a block in the top cell, with the record and the cell that list it."""
     name: str              # as the findings give it
     kind: str
-    box: db.Box            # the whole primitive, in the top cell
+    box: db.Box            # the whole block, in the top cell
     devices: db.Box        # its DEVICE_LAYERS, which a ptap ring must enclose
     block: db.Box          # its BLOCK_LAYERS, which an ntap ring must enclose
     record: dict
@@ -572,12 +586,13 @@ def structure_findings(record, layout, cell, where=None):
 
 
 def primitives_of(record, layout, top, folder):
-    """Every placement of a primitive in the top cell, and the findings of the placed cells' records.
+    """Every placement of a block in the top cell, and the findings of the placed cells' records.
 
-    A primitive of the top cell's own record counts where it is placed.  A placed cell (kind
-    cell) brings its own record, NAME.json in FOLDER, and every primitive and PMOS block of that
-    record counts once at each placement of the cell, its boxes carried into the top cell.
-    Anything placed other than as often as its record says is left to the instance rule.
+    A block (a primitive, PMOS block or capacitor) of the top cell's own record counts where it
+    is placed.  A placed cell (kind cell) brings its own record, NAME.json in FOLDER, and every
+    block of that record counts once at each placement of the cell, its boxes carried into the
+    top cell.  Anything placed other than as often as its record says is left to the instance
+    rule.
     """
     findings = []
     records = {}
@@ -660,17 +675,21 @@ def _terms(placed, record, layout, nets, names):
     return matched, low.x
 
 
-def match_findings(record, nets, named, exempt, unit):
+def match_findings(record, nets, named, exempt, unit, kept=()):
     """Findings of the matched pairs: mirror images outside the EXEMPT boxes, alike inside them.
 
     Outside the exempt boxes (name, box) and their reflections, each net of a pair must be the
     other's exact mirror image about the axis.  Inside, for each box together with its
     reflection, the two nets must agree within TOLERANCE on estimated capacitance and
-    resistance.  A pair that names one net twice asks that net to be its own mirror image:
-    outside the boxes by the same rule, and inside by comparing the net in each box with the
-    net in the box's reflection.  For a box that is its own reflection that comparison is
-    empty, and the record of the cell that the box belongs to judges it (the loads on the axis
-    match OUTP with OUTN in their own record).
+    resistance.  The layers that the estimate leaves out (UPPER) are compared exactly inside
+    the boxes too, and so is everything inside the KEPT boxes (the capacitors) and their
+    reflections, even where an exempt box overlaps them.
+
+    A pair that names one net twice asks that net to be its own mirror image: outside the
+    boxes by the same rule, and inside by comparing the net in each box with the net in the
+    box's reflection.  For a box that is its own reflection that comparison is empty, and the
+    record of the cell that the box belongs to judges it (the loads on the axis match OUTP with
+    OUTN in their own record).
     """
     findings = []
     shift = int(round(2 * record["axis"] / unit))
@@ -688,6 +707,8 @@ def match_findings(record, nets, named, exempt, unit):
         if key not in seen:
             seen.add(key)
             windows.append((name, box, reflected))
+    for box in kept:
+        outside -= db.Region(box) + db.Region(box.transformed(mirror))
     outside.merge()
 
     for first, second in record["matched"]:
@@ -703,7 +724,8 @@ def match_findings(record, nets, named, exempt, unit):
             continue
         shapes = {net: {name: nets.shapes(named[net], name) for name in WIRING} for net in {first, second}}
         for name in WIRING:
-            difference = ((shapes[first][name].transformed(mirror) ^ shapes[second][name]) - outside).merged()
+            difference = shapes[first][name].transformed(mirror) ^ shapes[second][name]
+            difference = (difference if name in UPPER else difference - outside).merged()
             if alone and not difference.is_empty():
                 # the difference of a net and its image is its own image, so each place is listed once
                 span = difference.bbox()
@@ -767,10 +789,12 @@ def check_cell(record, layout, top, folder=None):
     findings += ptap_ring_findings({p.name: p.devices for p in primitives if p.kind in PRIMITIVES}, nets, named, unit)
     findings += ntap_ring_findings({p.name: p.block for p in primitives if p.kind == "pmos"}, nets, named, unit)
 
-    # matched pairs; a placed cell's PMOS blocks are exempt too, since its own record judged them
-    exempt = [(p.name, p.box) for p in primitives if p.kind in PRIMITIVES or p.nested]
+    # matched pairs; a placed cell's PMOS blocks are exempt too, since its own record judged
+    # them, and no capacitor is
+    exempt = [(p.name, p.box) for p in primitives if p.kind in PRIMITIVES or (p.kind == "pmos" and p.nested)]
     exempt += [(f"crossover {box}", db.DBox(*box).to_itype(unit)) for box in record["crossovers"]]
-    findings += match_findings(record, nets, named, exempt, unit)
+    kept = [p.box for p in primitives if p.kind == "capacitor"]
+    findings += match_findings(record, nets, named, exempt, unit, kept)
 
     # mirrors and load pairs: every group or load centred, and twins alike, measured on the
     # drawn gates and resistor segments

@@ -76,3 +76,80 @@ def tail_grid(groups, rows, reference):
         grid[row][columns - 1 - column] = grid[rows - 1 - row][column] = q_net
     grid[rows // 2 - 1][middle] = grid[rows // 2][middle] = reference
     return grid
+
+
+# The duty loop's divider: RS1 and RS2 give SEN = (LO + VDD)/2, RD1 to RD4 give REF = 0.75 VDD
+DIVIDER_ROLES = ("RS1", "RS2", "RD1", "RD2", "RD3", "RD4")
+
+
+def _ratio_series(numerator, denominator, order):
+    """Taylor coefficients in g, up to ORDER, of (n0 + n1 g) / (d0 + d1 g)."""
+    (n0, n1), (d0, d1) = numerator, denominator
+    ratio = -d1 / d0
+    return [(n0 * ratio ** k + (n1 * ratio ** (k - 1) if k else 0)) / d0 for k in range(order + 1)]
+
+
+def _divider_coefficients(position, order=2):
+    """Taylor coefficients in g of (SEN - REF) / VDD, with unit ROLE at R (1 + g POSITION[ROLE]).
+
+    LO sits at its 50 % duty average, VDD/2.  Each node voltage is a ratio of two sums of unit
+    resistances, which are linear in g, so each expands exactly.
+    """
+    from fractions import Fraction
+
+    sense_1, sense_2 = position["RS1"], position["RS2"]
+    divider = [position[role] for role in ("RD1", "RD2", "RD3", "RD4")]
+    sensed = _ratio_series((Fraction(3, 2), sense_1 + sense_2 / 2), (2, sense_1 + sense_2), order)
+    reference = _ratio_series((3, sum(divider[1:])), (4, sum(divider)), order)
+    return [s - r for s, r in zip(sensed, reference)]
+
+
+def divider_error_terms(order):
+    """Error terms of SEN - REF, per VDD, for the divider's roles in ORDER along the row.
+
+    Slot positions are counted in unit pitches from the row centre.  'linear' and 'quadratic'
+    are the coefficients of g and g squared under a linear gradient R (1 + g x); 'curvature' is
+    the coefficient of h under a bowl R (1 + h x^2), to first order.
+    """
+    if (not isinstance(order, (list, tuple)) or len(order) != len(DIVIDER_ROLES)
+            or set(order) != set(DIVIDER_ROLES)):
+        raise PlacementError(f"a divider order holds {', '.join(DIVIDER_ROLES)} once each, not {order!r}")
+    from fractions import Fraction
+
+    middle = Fraction(len(order) - 1, 2)
+    position = {role: index - middle for index, role in enumerate(order)}
+    _, linear, quadratic = _divider_coefficients(position)
+    # the first-order coefficient is linear in the positions, so a bowl is read off the squares
+    curvature = _divider_coefficients({role: x * x for role, x in position.items()}, order=1)[1]
+    return {"linear": linear, "quadratic": quadratic, "curvature": curvature}
+
+
+def _interleaving(order):
+    """How often the row changes between the sensed pair and the divider."""
+    groups = [role[:2] for role in order]
+    return sum(1 for left, right in zip(groups, groups[1:]) if left != right)
+
+
+def divider_pattern():
+    """Order of the six divider units, left to right, that cancels a linear gradient in SEN - REF.
+
+    To first order, SEN - REF = g VDD (2 x_RS1 - 2 x_RS2 + 3 x_RD1 - x_RD2 - x_RD3 - x_RD4) / 16.
+    Of the orders that cancel this exactly, the one with the least g squared term wins, then
+    the one that interleaves the sensed pair and the divider most, then the least sensitive to
+    a bowl gradient, then the first by role index.  Only 24 orders cancel it, all with the sensed
+    pair side by side at one end of the row, and they tie on the first two keys.
+    """
+    from itertools import permutations
+
+    best = None
+    for order in permutations(DIVIDER_ROLES):
+        terms = divider_error_terms(order)
+        if terms["linear"] != 0:
+            continue
+        key = (abs(terms["quadratic"]), -_interleaving(order), abs(terms["curvature"]),
+               [DIVIDER_ROLES.index(role) for role in order])
+        if best is None or key < best[0]:
+            best = (key, list(order))
+    if best is None:
+        raise PlacementError("no order of the divider cancels a linear gradient")
+    return best[1]

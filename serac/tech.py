@@ -26,6 +26,12 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
 # Conductors from Metal1 up, and the via layer between each and the next
@@ -76,6 +82,18 @@ RULES = {
     "Vn.c": 0.005,    # MetalN enclosure of ViaN
     "Vn.c1": 0.05,    # MetalN end enclosure of ViaN
     "LU.b": 20.0,     # N+Activ in PWell to its nearest pSD tie
+    "Mn.e": 0.24,     # MetalN space where one line is over 0.39 um wide and they run over 1 um side by side
+    "Mn.f": 0.60,     # MetalN space where one line is over 10 um wide and they run over 10 um side by side
+    "TV1.a": 0.42,    # TopVia1 size
+    "TV1.b": 0.42,    # TopVia1 space
+    "TV1.c": 0.10,    # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,    # TopMetal1 width
+    "TM1.b": 1.64,    # TopMetal1 space
+    "MIM.a": 1.14,    # MIM width
+    "MIM.b": 0.60,    # MIM space
+    "MIM.c": 0.60,    # Metal5 enclosure of MIM
+    "MIM.d": 0.36,    # MIM enclosure of TopVia1
 }
 
 # Router grid: Metal2 rows and Metal3 columns, one wire and one space with room for via ends

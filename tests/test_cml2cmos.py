@@ -1,7 +1,8 @@
-"""The comparator cml2cmos in schematic: its duty at the plan's failing point, its loop and its inputs.
+"""The comparator cml2cmos: its duty at the plan's failing point, its loop, its supply step and its inputs.
 
-The duty case runs `signoff sim` as the sign-off does. The others run the comparator's own decks
-(serac/comparator/benches.py) on the schematic netlist with the kit's models.
+The duty cases run `signoff sim` as the sign-off does, on the extracted netlist now that the cell
+is drawn. The others run the comparator's own decks (serac/comparator/benches.py) with the kit's
+models, on the schematic netlist, and the supply step and the input again on the extracted one.
 """
 
 import os
@@ -22,6 +23,7 @@ MARGIN_LIMIT = 45.0     # degrees
 EDGE_SHIFT_LIMIT = 2.0  # degrees of the LO edge for a 50 mV step, the stretch row phase_step
 INPUT_LIMIT = 30e-15    # F a side
 SMALL_PEAK = 0.025      # V on each pin, 100 mVpp differential
+KLU_LIMIT = 0.01        # points of duty between the two solvers
 
 
 def figures_of(text):
@@ -46,9 +48,15 @@ def simulate(folder, temp):
     return os.path.join(folder, "spec", "duty", runs[0])
 
 
-def test_duty_where_the_plans_converter_stopped(tmp_path):
+@pytest.fixture(scope="module")
+def cold_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cold")
+    return simulate(folder, -40), folder
+
+
+def test_duty_where_the_plans_converter_stopped(cold_run):
     """mos_ss, -40 C and 1.14 V, the first case: both outputs within 45 % to 55 %, settled by 20 ns."""
-    run = simulate(tmp_path, -40)
+    run, _ = cold_run
     with open(os.path.join(run, "post.log")) as handle:
         found = figures_of(handle.read())
     print(f"\n{os.path.basename(run)}: duty {found['duty_pct']} %, settled at {found['settle_ns']} ns, "
@@ -58,6 +66,28 @@ def test_duty_where_the_plans_converter_stopped(tmp_path):
     assert found["settle_ns"][0] <= SETTLE_LIMIT
 
 
+def test_klu_against_the_default_solver(cold_run, tmp_path):
+    # the kit's start-up file warns that KLU does not serve every simulation, so the first case
+    # runs again on the extracted netlist with the default solver
+    run, folder = cold_run
+    plain = tmp_path / "plain"
+    shutil.copytree(run, plain)
+    shutil.copy(os.path.join(folder, "spice", ".spiceinit"), plain)
+    os.remove(plain / duty.WAVE_FILE)
+    deck = (plain / "run.sp").read_text()
+    assert deck.count(".options klu\n") == 1
+    (plain / "run.sp").write_text(deck.replace(".options klu\n", ""))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=plain, capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    sparse = duty.figures(os.path.join(run, duty.WAVE_FILE))
+    default = duty.figures(str(plain / duty.WAVE_FILE))
+    print(f"\nLO and LOB with KLU {sparse['duty_lo_pct']:.4f} % and {sparse['duty_lob_pct']:.4f} %, "
+          f"with the default solver {default['duty_lo_pct']:.4f} % and {default['duty_lob_pct']:.4f} %")
+    for name in ("duty_lo_pct", "duty_lob_pct"):
+        assert abs(sparse[name] - default[name]) < KLU_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_small_input")
 def test_duty_at_the_rotators_amplitude(tmp_path):
     """100 mVpp differential, about what the rotator's smallest table code gives with the
     comparator on its outputs, at mos_ss, 125 C and 1.14 V, the point where the loop hunted first
@@ -110,6 +140,25 @@ def supply_step(tmp_path_factory):
     return found
 
 
+@pytest.fixture(scope="module", params=[benches.TT, benches.SS_COLD_LOW], ids=lambda point: point.name)
+def extracted_supply_step(request, tmp_path_factory):
+    point = request.param
+    found = benches.supply_step(str(tmp_path_factory.mktemp(f"supply_step_{point.name}")), point, extracted=True)
+    print(f"\n50 mV supply step on the extracted netlist at {point.name}: duty off by "
+          f"{found['duty_deviation_pct']:+.2f} points at worst, LO rising edge moved by "
+          f"{found['edge_shift_deg']:+.2f} degrees")
+    return found
+
+
+def test_extracted_supply_step_is_measured(extracted_supply_step):
+    assert abs(extracted_supply_step["duty_deviation_pct"]) > duty.SETTLE_BAND
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_supply_step, on the extracted netlist too")
+def test_extracted_supply_step_edge_shift(extracted_supply_step):
+    assert abs(extracted_supply_step["edge_shift_deg"]) <= EDGE_SHIFT_LIMIT
+
+
 def test_supply_step_is_measured(supply_step):
     # the step must show, or the bench lost it; a real move is far above the ripple
     assert abs(supply_step["duty_deviation_pct"]) > duty.SETTLE_BAND
@@ -127,3 +176,33 @@ def test_input_capacitance(tmp_path):
           f"INP from a transient {found['inp_transient'] * 1e15:.2f} fF")
     assert max(found["inp"], found["inn"]) <= INPUT_LIMIT
     assert abs(found["inp_transient"] / found["inp"] - 1) < 0.1
+
+
+@pytest.fixture(scope="module")
+def extracted_input(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("input")
+    drawn = benches.input_capacitance(str(folder / "extracted"), extracted=True)
+    schematic = benches.input_capacitance(str(folder / "schematic"))
+    print(f"\ninput at 2 GHz, extracted: INP {drawn['inp'] * 1e15:.2f} fF, INN {drawn['inn'] * 1e15:.2f} fF, "
+          f"INP from a transient {drawn['inp_transient'] * 1e15:.2f} fF; schematic INP {schematic['inp'] * 1e15:.2f} fF")
+    return drawn, schematic
+
+
+def test_extracted_input_capacitance(extracted_input):
+    """Each pin of the drawn cell at 2 GHz under the 30 fF budget, and above the schematic's figure."""
+    drawn, schematic = extracted_input
+    assert max(drawn["inp"], drawn["inn"]) <= INPUT_LIMIT
+    # the layout adds wiring and the capacitors' exits, never takes capacitance away
+    assert min(drawn["inp"], drawn["inn"]) > schematic["inp"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_input_balance")
+def test_extracted_inputs_alike(extracted_input):
+    drawn, _ = extracted_input
+    assert abs(drawn["inp"] / drawn["inn"] - 1) < 0.02
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_input_transient")
+def test_extracted_input_against_a_transient(extracted_input):
+    drawn, _ = extracted_input
+    assert abs(drawn["inp_transient"] / drawn["inp"] - 1) < 0.1

@@ -1,6 +1,7 @@
 """The comparator benches' own arithmetic: the flattened cell and the capacitance from a transient."""
 
 import math
+import os
 
 import numpy
 import pytest
@@ -81,3 +82,33 @@ def test_a_garbled_netlist_is_refused(netlist, tmp_path, edit):
 def test_a_missing_netlist_is_refused(tmp_path):
     with pytest.raises(MeasureError):
         benches.body(str(tmp_path / "missing.spice"))
+
+
+# the extracted netlist
+
+def test_a_missing_extracted_netlist_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "EXTRACTED", str(tmp_path / "nokit" / "cml2cmos.spice"))
+    with pytest.raises(MeasureError, match="make extracted"):
+        benches.netlists(str(tmp_path / "run"), extracted=True)
+
+
+def test_the_extracted_netlist_is_copied_beside_the_deck(tmp_path, monkeypatch):
+    source = tmp_path / "cml2cmos.spice"
+    source.write_text(".subckt cml2cmos INP INN LO LOB IREF VDD VSS\n.ends\n")
+    monkeypatch.setattr(benches, "EXTRACTED", str(source))
+    netlist, loads = benches.netlists(str(tmp_path / "run"), extracted=True)
+    assert netlist == str(tmp_path / "run" / "cml2cmos_extracted.spice")
+    assert open(netlist).read() == source.read_text()
+    assert os.path.basename(loads) == "loads.spice"
+
+
+def test_only_the_extracted_decks_use_klu(tmp_path, monkeypatch):
+    source = tmp_path / "cml2cmos.spice"
+    source.write_text(".subckt cml2cmos INP INN LO LOB IREF VDD VSS\n.ends\n")
+    monkeypatch.setattr(benches, "EXTRACTED", str(source))
+    drawn = benches._render("cml2cmos_input.sp.j2", str(tmp_path / "drawn"), benches.TT, True, input_cm=0.9,
+                            tran_peak=1e-3)
+    schematic = benches._render("cml2cmos_input.sp.j2", str(tmp_path / "schematic"), benches.TT, input_cm=0.9,
+                                tran_peak=1e-3)
+    assert open(drawn).read().count(".options klu") == 1
+    assert ".options klu" not in open(schematic).read()

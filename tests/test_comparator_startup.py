@@ -177,15 +177,31 @@ def netlist(tmp_path, text):
 
 def test_loop_nodes_end_with_the_gate_that_ctl_biases(tmp_path):
     path = netlist(tmp_path, SIDE.format(side="P") + "\n" + SIDE.format(side="N"))
-    assert startup.loop_nodes(path) == ["SENP", "REFP", "ADP", "AEP", "AZP", "CTLP", "GN2P",
-                                        "SENN", "REFN", "ADN", "AEN", "AZN", "CTLN", "GN2N"]
+    assert startup.loop_nodes(path) == ["senp", "refp", "adp", "aep", "azp", "ctlp", "gn2p",
+                                        "senn", "refn", "adn", "aen", "azn", "ctln", "gn2n"]
+
+
+def test_loop_nodes_of_an_extracted_netlist(tmp_path):
+    # as Magic writes them: lower case, and a net's pieces between its wiring resistors as NET__...
+    lines = []
+    for side in "pn":
+        lines += [f"X1{side} lo sen{side}__a_1_2t0 VSS rhigh l=29.4u w=1u",
+                  f"X2{side} ref{side} VSS cap_cmim l=5.77u w=5.77u",
+                  f"X3{side} ad{side} ref{side}__a_3_4t1 at{side} VSS sg13_lv_nmos w=2u l=0.5u",
+                  f"X4{side} ctl{side}__a_5_6t0 ae{side} VDD VDD sg13_lv_pmos w=8u l=0.5u",
+                  f"X5{side} ctl{side} az{side} cap_cmim l=18.26u w=18.26u",
+                  f"X6{side} ctl{side}__a_7_8t2 gn3{side}__a_9_1t0 VSS rhigh l=7.35u w=0.5u",
+                  f"X7{side} sen{side} gn3{side} VSS cap_cmim l=5.77u w=5.77u"]
+    path = netlist(tmp_path, "\n".join(lines))
+    assert startup.loop_nodes(path) == ["senp", "refp", "adp", "aep", "azp", "ctlp", "gn3p",
+                                        "senn", "refn", "adn", "aen", "azn", "ctln", "gn3n"]
 
 
 def test_loop_nodes_refuse_a_side_without_its_gate_or_a_node(tmp_path):
     side_p, side_n = SIDE.format(side="P"), SIDE.format(side="N")
     with pytest.raises(MeasureError, match="CTLN"):
         startup.loop_nodes(netlist(tmp_path, side_p + "\n" + side_n.rsplit("\n", 1)[0]))
-    with pytest.raises(MeasureError, match="AZN"):
+    with pytest.raises(MeasureError, match="azn"):
         startup.loop_nodes(netlist(tmp_path, side_p + "\n" + side_n.replace(" AZN", " AYN")))
     with pytest.raises(MeasureError):
         startup.loop_nodes(str(tmp_path / "missing.spice"))

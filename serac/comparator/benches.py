@@ -1,11 +1,13 @@
 """The comparator's own benches outside the sign-off: reference ratio, loop, supply step, input.
 
 Each renders a deck from benches/ for one point of the operating range, runs it with the kit's
-models on the schematic netlist, and returns the figures that serac.comparator.duty and
-serac.comparator.loop compute from what it wrote.
+models on the schematic netlist, or for the supply step and the input on the extracted one too,
+and returns the figures that serac.comparator.duty and serac.comparator.loop compute from what
+it wrote.
 """
 
 import os
+import shutil
 from dataclasses import dataclass
 
 import numpy
@@ -23,6 +25,8 @@ LOAD_RESISTANCE = 310.0      # Ohm, the loads at res_typ
 INPUT_PEAK = 0.05            # V on each pin, 200 mVpp differential
 INPUT_COMMON_MODE = 0.89     # V, the rotator's output common mode at tt
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# written by `make extracted` (signoff extract), with the parasitics that the sign-off simulates
+EXTRACTED = os.path.join(params.ROOT, "build", "extracted", "cml2cmos.spice")
 
 
 @dataclass(frozen=True)
@@ -39,17 +43,24 @@ SS_COLD_LOW = Point("ss_cold_low", "ss", temp=-40, vdd=1.14)
 FF_HOT_HIGH = Point("ff_hot_high", "ff", temp=125, vdd=1.26)
 
 
-def netlists(folder):
-    """The schematic netlists of cml2cmos and the rotator's loads, rendered into FOLDER."""
-    return (build.render_netlist("cml2cmos", "cml2cmos", folder),
-            build.render_netlist("loads", "loads", folder))
+def netlists(folder, extracted=False):
+    """The netlists of cml2cmos and of the rotator's loads in FOLDER: the comparator's schematic,
+    or with EXTRACTED a copy of its extracted netlist."""
+    os.makedirs(folder, exist_ok=True)
+    loads = build.render_netlist("loads", "loads", folder)
+    if not extracted:
+        return build.render_netlist("cml2cmos", "cml2cmos", folder), loads
+    if not os.path.isfile(EXTRACTED):
+        raise MeasureError(f"no extracted netlist {EXTRACTED}; make extracted writes it")
+    return shutil.copy(EXTRACTED, os.path.join(folder, "cml2cmos_extracted.spice")), loads
 
 
-def _render(template, folder, point, **values):
-    netlist, loads = netlists(folder)
+def _render(template, folder, point, extracted=False, **values):
+    netlist, loads = netlists(folder, extracted)
     stdcells = os.path.join(bench.pdk_root(), bench.KIT, STDCELLS)
+    # KLU runs the extracted netlist about four times faster, with the duty bench's figures unchanged
     return bench.render(template, folder, point=point, netlist=netlist, loads=loads, stdcells=stdcells,
-                        iref=IREF, load_current=LOAD_CURRENT, **values)
+                        iref=IREF, load_current=LOAD_CURRENT, klu=extracted, **values)
 
 
 def body(netlist, open_sense=False):
@@ -95,7 +106,7 @@ def reference_ratio(folder, duty_pct, point=TT):
     return bench.run(deck, ["difference_mv"])["difference_mv"]
 
 
-def loop_step(folder, point=TT, step=0.1e-6, step_time=25e-9, stop=50e-9):
+def loop_step(folder, point=TT, step=0.2e-6, step_time=25e-9, stop=80e-9):
     """The closed loop's answer to a current STEP into side P's reference at STEP_TIME.
 
     Returns the step figures of LO's per-cycle duty and the plant's slope, volts of average LO
@@ -145,10 +156,10 @@ def stability(folder, point=TT):
     return {"step": figures, "plant_slope": slope, "crossover": crossover, "phase_margin": margin}
 
 
-def supply_step(folder, point=TT, step=0.05, step_time=25e-9, stop=45e-9):
+def supply_step(folder, point=TT, step=0.05, step_time=25e-9, stop=45e-9, extracted=False):
     """Largest duty deviation (points) and LO rising-edge shift (degrees) after a supply STEP."""
     signal_current = INPUT_PEAK / LOAD_RESISTANCE
-    deck = _render("cml2cmos_supply.sp.j2", folder, point, step=step, step_time=step_time, stop=stop,
+    deck = _render("cml2cmos_supply.sp.j2", folder, point, extracted, step=step, step_time=step_time, stop=stop,
                    signal_current=signal_current)
     bench.run(deck)
     runs = {}
@@ -171,10 +182,11 @@ def supply_step(folder, point=TT, step=0.05, step_time=25e-9, stop=45e-9):
 TRAN_PEAK = 1e-3             # V, small enough for the first stage to stay linear
 
 
-def input_capacitance(folder, point=TT):
+def input_capacitance(folder, point=TT, extracted=False):
     """Capacitance of INP and of INN at 2 GHz in farads, each with the other pin at AC ground,
     and of INP again from a transient with a small sine on it ("inp_transient")."""
-    deck = _render("cml2cmos_input.sp.j2", folder, point, input_cm=INPUT_COMMON_MODE, tran_peak=TRAN_PEAK)
+    deck = _render("cml2cmos_input.sp.j2", folder, point, extracted, input_cm=INPUT_COMMON_MODE,
+                   tran_peak=TRAN_PEAK)
     found = bench.run(deck, ["inp_real", "inp_imag", "inn_real", "inn_imag"])
     # ngspice's source current flows into the source's positive node, out of the pin
     capacitance = {pin: loop.input_capacitance(2e9, 1.0, -complex(found[f"{pin}_real"], found[f"{pin}_imag"]))

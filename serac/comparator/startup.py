@@ -181,13 +181,20 @@ def loop_nodes(netlist):
     """The loop nodes of both sides in NETLIST, each side's ending with the NMOS gate that its CTL
     biases through a resistor."""
     _, _, instances = bench.read_subcircuit(netlist)
-    present = {node for _, nodes, _ in instances for node in nodes}
+    # an extracted netlist names nets in lower case, and the pieces of a net that its wiring
+    # resistors split as NET__...; the net's own name is still a node
+    present = {node.lower() for _, nodes, _ in instances for node in nodes}
     found = []
+
+    def net(node):
+        return node.split("__")[0].lower()
+
     for side in "PN":
-        gates = [nodes[1] for _, nodes, cell in instances if cell == "rhigh" and nodes[0] == f"CTL{side}"]
+        gates = sorted({net(nodes[1]) for _, nodes, cell in instances
+                        if cell == "rhigh" and net(nodes[0]) == f"ctl{side}".lower()})
         if len(gates) != 1:
             raise MeasureError(f"{netlist}: {len(gates)} resistors from CTL{side}, expected one")
-        found += [f"{node}{side}" for node in LOOP_NODES] + gates
+        found += [f"{node}{side}".lower() for node in LOOP_NODES] + gates
     # ngspice ignores an .ic on a node that is not there, with a warning only
     missing = [node for node in found if node not in present]
     if missing:
@@ -213,10 +220,10 @@ def outputs(path, supply, stop):
     return judged
 
 
-def render(folder, point, start):
-    netlist, loads = benches.netlists(folder)
+def render(folder, point, start, extracted=False):
+    netlist, loads = benches.netlists(folder, extracted)
     nodes = loop_nodes(netlist)
-    return bench.render("cml2cmos_startup.sp.j2", folder, point=point, start=start, netlist=netlist,
+    return bench.render("cml2cmos_startup.sp.j2", folder, point=point, start=start, netlist=netlist, klu=extracted,
                         loads=loads, body=benches.body(netlist),
                         stdcells=os.path.join(bench.pdk_root(), bench.KIT, benches.STDCELLS),
                         iref=benches.IREF, load_current=benches.LOAD_CURRENT,
@@ -224,12 +231,12 @@ def render(folder, point, start):
                         loop_nodes=nodes, ramp_time=RAMP_TIME, step=MAX_STEP, stop=stop_time(start))
 
 
-def run_case(folder, point, start):
+def run_case(folder, point, start, extracted=False):
     """Outputs of one run, or the MeasureError that stopped it, and its wall time."""
     begun = time.monotonic()
     folder = os.path.abspath(folder)
     try:
-        deck = render(folder, point, start)
+        deck = render(folder, point, start, extracted)
         bench.run(deck, time_limit=TIME_LIMIT)
         found = outputs(os.path.join(folder, WAVE_FILE), supply_time(start), stop_time(start))
     except MeasureError as error:
@@ -253,12 +260,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Start cml2cmos from a supply ramp and from either "
                                                  "extreme state of its duty loops, at three points.")
     parser.add_argument("folder", nargs="?", default=os.path.join("build", "startup"))
+    parser.add_argument("--extracted", action="store_true",
+                        help="the extracted netlist of make extracted, at tt only")
     args = parser.parse_args(argv)
 
-    cases = [(point, start) for point in POINTS for start in STARTS]
+    points = (benches.TT,) if args.extracted else POINTS
+    cases = [(point, start) for point in points for start in STARTS]
     begun = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_case, os.path.join(args.folder, f"{point.name}_{start}"), point, start)
+        futures = [pool.submit(run_case, os.path.join(args.folder, f"{point.name}_{start}"), point, start,
+                               args.extracted)
                    for point, start in cases]
         results = [future.result() for future in futures]
     wall = time.monotonic() - begun
