@@ -56,24 +56,17 @@ def test_filter_capacitor_of_one_side_shifted_by_a_grid_step(drawn, capacitor, p
     assert any(rule == "match" and message.startswith(f"{pair} are no mirror images") for rule, message in found), found
 
 
-def test_pmos_ring_of_one_side_left_out(drawn):
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_pmos_ring_of_one_side_left_out(drawn, side):
     def remove(layout, top):
-        rings = placements(top, f"{NAME}__pmos_n_ring")
+        rings = placements(top, f"{NAME}__pmos_{side}_ring")
         assert len(rings) == 1
         rings[0].delete()
 
     found = findings(drawn, remove)
-    assert ("instances", f"instance {NAME}__pmos_n_ring is missing") in found
-    assert any(rule == "ntap_rings" and f"{NAME}__pmos_n at" in message and "no closed ntap ring" in message
+    assert ("instances", f"instance {NAME}__pmos_{side}_ring is missing") in found
+    assert any(rule == "ntap_rings" and f"{NAME}__pmos_{side} at" in message and "no closed ntap ring" in message
                for rule, message in found), found
-
-
-def test_pmos_ring_of_side_p_left_out(drawn):
-    def remove(layout, top):
-        placements(top, f"{NAME}__pmos_p_ring")[0].delete()
-
-    found = findings(drawn, remove)
-    assert any(rule == "ntap_rings" and f"{NAME}__pmos_p at" in message for rule, message in found), found
 
 
 def test_one_placement_of_a_shared_row_missing(drawn):
