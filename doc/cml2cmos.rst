@@ -66,7 +66,9 @@ them, mos_ss at 125 C and 1.14 V. On the schematic it gave 49.55 % on LO and LOB
 of 0.40 points over the 8 cycles, just inside the bench's 0.4 (commit e3e9601). The test now
 runs the extracted netlist, where LO makes only 3 cycles in the bench's window: the drawn chain
 loses too much of that small signal (Layout below), and the case is the listed miss
-``serac:miss:comparator_small_input``.
+``serac:miss:comparator_small_input``. A trial run of that deck on a copy of the extracted
+netlist with 75 fF coupling capacitors in place of 50 fF (outside the repository) gave 6 cycles,
+so larger capacitors alone do not recover it, and a fourth stage is the next thing to try.
 
 Keeping LO and LOB complementary needs nothing more than the complementary inputs and the
 two loops. The skew between LO's rising and LOB's falling crossing is at most 2.5 ps at the
