@@ -338,7 +338,8 @@ devices (the diodes and the pair split as drawn) gave 0.661 mA against 0.709 mA 
 not isolated. LO's rising crossing leads LOB's falling one by 3.2
 ps to 6.4 ps. The schematic with the 0.35 pF capacitor gave 49.49 % to 50.11 % at the 13 points
 and 48.26 % to 51.59 % over the samples (commit e3e9601, ``signoff run`` on the schematic), so
-the drawn cell's mismatch spread is about a quarter wider.
+the drawn cell's mismatch spread is about a quarter wider. That schematic settled by 15.4 ns at
+tt and at mos_ss, -40 C, 1.14 V, where the drawn cell settles by 9.0 ns and 12.0 ns.
 
 The transient runs with a 10 ps maximum step. In a copy of the schematic deck at tt a 2 ps step
 moved the duty by 0.008 points and took 30.4 s against 6.8 s, and 15 ps and 20 ps moved it by
