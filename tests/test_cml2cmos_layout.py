@@ -56,26 +56,25 @@ def test_filter_capacitor_of_one_side_shifted_by_a_grid_step(drawn, capacitor, p
     assert any(rule == "match" and message.startswith(f"{pair} are no mirror images") for rule, message in found), found
 
 
+def without_one(name, placed):
+    """A change to the drawn cell that deletes one placement of cell NAME, placed PLACED times."""
+    def remove(layout, top):
+        found = placements(top, f"{NAME}__{name}")
+        assert len(found) == placed
+        found[0].delete()
+    return remove
+
+
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_pmos_ring_of_one_side_left_out(drawn, side):
-    def remove(layout, top):
-        rings = placements(top, f"{NAME}__pmos_{side}_ring")
-        assert len(rings) == 1
-        rings[0].delete()
-
-    found = findings(drawn, remove)
+    found = findings(drawn, without_one(f"pmos_{side}_ring", 1))
     assert ("instances", f"instance {NAME}__pmos_{side}_ring is missing") in found
     assert any(rule == "ntap_rings" and f"{NAME}__pmos_{side} at" in message and "no closed ntap ring" in message
                for rule, message in found), found
 
 
 def test_one_placement_of_a_shared_row_missing(drawn):
-    def remove(layout, top):
-        rows = placements(top, f"{NAME}__pair")
-        assert len(rows) == 2
-        rows[0].delete()
-
-    found = findings(drawn, remove)
+    found = findings(drawn, without_one("pair", 2))
     assert ("instances", f"instance {NAME}__pair is placed once, the record says 2") in found
 
 
