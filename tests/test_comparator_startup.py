@@ -190,7 +190,7 @@ def test_loop_nodes_of_an_extracted_netlist(tmp_path):
                   f"X3{side} ad{side} ref{side}__a_3_4t1 at{side} VSS sg13_lv_nmos w=2u l=0.5u",
                   f"X4{side} ctl{side}__a_5_6t0 ae{side} VDD VDD sg13_lv_pmos w=8u l=0.5u",
                   f"X5{side} ctl{side} az{side} cap_cmim l=18.26u w=18.26u",
-                  f"X6{side} ctl{side}__a_7_8t2 gn3{side}__a_9_1t0 VSS rhigh l=7.35u w=0.5u",
+                  f"X6{side} gn3{side}__a_9_1t0 ctl{side}__a_7_8t2 VSS rhigh l=7.35u w=0.5u",
                   f"X7{side} sen{side} gn3{side} VSS cap_cmim l=5.77u w=5.77u"]
     path = netlist(tmp_path, "\n".join(lines))
     assert startup.loop_nodes(path) == ["senp", "refp", "adp", "aep", "azp", "ctlp", "gn3p",

@@ -190,8 +190,11 @@ def loop_nodes(netlist):
         return node.split("__")[0].lower()
 
     for side in "PN":
-        gates = sorted({net(nodes[1]) for _, nodes, cell in instances
-                        if cell == "rhigh" and net(nodes[0]) == f"ctl{side}".lower()})
+        # a resistor's two ends may come in either order, as an extraction lists them
+        control = f"ctl{side}".lower()
+        gates = sorted({net(ends[1 - ends.index(control)]) for ends in
+                        ([net(node) for node in nodes[:2]] for _, nodes, cell in instances if cell == "rhigh")
+                        if control in ends and ends[0] != ends[1]})
         if len(gates) != 1:
             raise MeasureError(f"{netlist}: {len(gates)} resistors from CTL{side}, expected one")
         found += [f"{node}{side}".lower() for node in LOOP_NODES] + gates
