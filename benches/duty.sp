@@ -27,7 +27,7 @@ VINN INN CM sin(0 -0.05 2G)
 .include sg13g2_stdcell.spice
 
 * KLU ran the rc-extracted comparator four times faster with the same figures
-* (tests/test_duty_bench.py compares the two solvers)
+* (test_klu_against_the_default_solver in tests/test_cml2cmos.py compares the two solvers)
 .options klu
 
 .control
