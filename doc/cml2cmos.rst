@@ -343,9 +343,10 @@ tt and at mos_ss, -40 C, 1.14 V, where the drawn cell settles by 9.0 ns and 12.0
 
 The transient runs with a 10 ps maximum step. In a copy of the schematic deck at tt a 2 ps step
 moved the duty by 0.008 points and took 30.4 s against 6.8 s, and 15 ps and 20 ps moved it by
-0.11 to 0.28 points. The deck uses ``.options klu``, which ran the extracted cell in 9.4 s
-against 37.6 s of analysis at tt with the same figures to four decimals, and
-``test_klu_against_the_default_solver`` runs the first case again with the default solver. In
+0.11 to 0.28 points. The deck uses ``.options klu``. In a copy of the deck at tt on the first
+placement's extraction (outside the repository) KLU took 9.4 s against 37.6 s of analysis with
+the same figures to four decimals, and ``test_klu_against_the_default_solver`` runs the first
+case again with the default solver (50.1709 % and 50.1225 % with either in this landing). In
 the sign-off of this landing a run took 13.4 s of ngspice analysis on average and 23.1 s at
 most, 712 s for the 53 runs of the duty rows, against 332 s to 346 s for the schematic.
 
