@@ -57,7 +57,7 @@ class Router:
         self.wires = []  # (layer, net, (x0, y0, x1, y1))
 
     # bookkeeping
-    def _claim(self, name, net, rect):
+    def _check(self, name, net, rect):
         x0, y0, x1, y1 = rect
         space = SPACE.get(name, 0.0)
         for other_layer, other_net, (a0, b0, a1, b1) in self.wires:
@@ -68,17 +68,28 @@ class Router:
             if max(gap_x, gap_y) < space - EPSILON:
                 raise RoutingError(
                     f"{name} of {net} at ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}) is too close to {other_net}")
-        self.wires.append((name, net, rect))
 
     def add(self, name, net, x0, y0, x1, y1):
-        rect = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self._claim(name, net, rect)
-        draw.box(self.cell, name, *rect)
-        return rect
+        return self.add_all(net, [(name, x0, y0, x1, y1)])[0]
+
+    def add_all(self, net, shapes):
+        """Draw SHAPES (layer, x0, y0, x1, y1) of NET only if none of them breaks a spacing.
+
+        A via is refused whole, so a refused pad never leaves its cut behind.
+        """
+        rects = [(name, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))) for name, x0, y0, x1, y1 in shapes]
+        for name, rect in rects:
+            self._check(name, net, rect)
+        for name, rect in rects:
+            self.wires.append((name, net, rect))
+            draw.box(self.cell, name, *rect)
+        return [rect for _, rect in rects]
 
     def claim(self, name, net, x0, y0, x1, y1):
         """Record a wire drawn by someone else, such as a device terminal."""
-        self._claim(name, net, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        rect = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self._check(name, net, rect)
+        self.wires.append((name, net, rect))
 
     # wires
     def strap_m2(self, net, y, x0, x1, width=None):
@@ -99,6 +110,9 @@ class Router:
 
         The pad above runs across the pad below unless HORIZONTAL_ABOVE says otherwise.
         """
+        self.add_all(net, self._via_shapes(name, x, y, horizontal_below, horizontal_above))
+
+    def _via_shapes(self, name, x, y, horizontal_below=True, horizontal_above=None):
         index = VIAS.index(name)
         below, above = METALS[index], METALS[index + 1]
         size = VIA_SIZE[name]
@@ -106,16 +120,17 @@ class Router:
         end = RULES["V1.c1"] if name == "Via1" else RULES["Vn.c1"]
         if horizontal_above is None:
             horizontal_above = not horizontal_below
-        self.add(name, net, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        shapes = [(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)]
         for metal, horizontal in ((below, horizontal_below), (above, horizontal_above)):
             pad_side = max(side, (self.width - size) / 2 if metal != "Metal1" else side)
             across = size + 2 * pad_side
             # a pad that stands alone must still meet the layer's minimum area
             along = max(size + 2 * end, pad_length(metal, across))
             if horizontal:
-                self.add(metal, net, x - along / 2, y - across / 2, x + along / 2, y + across / 2)
+                shapes.append((metal, x - along / 2, y - across / 2, x + along / 2, y + across / 2))
             else:
-                self.add(metal, net, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+                shapes.append((metal, x - across / 2, y - along / 2, x + across / 2, y + along / 2))
+        return shapes
 
     def via_array(self, net, name, x, y, width, height):
         """As many cuts of NAME as fit in WIDTH by HEIGHT around (x, y), under one pad on each metal.
@@ -138,20 +153,20 @@ class Router:
         if len(xs) > 3 and len(ys) > 3:
             space = ARRAY_SPACE
             ys = centres(height, y)
-        for cut_y in ys:
-            for cut_x in xs:
-                self.add(name, net, cut_x - size / 2, cut_y - size / 2, cut_x + size / 2, cut_y + size / 2)
+        shapes = [(name, cut_x - size / 2, cut_y - size / 2, cut_x + size / 2, cut_y + size / 2)
+                  for cut_y in ys for cut_x in xs]
         box = (xs[0] - size / 2 - end, ys[0] - size / 2 - end, xs[-1] + size / 2 + end, ys[-1] + size / 2 + end)
-        for metal in (METALS[index], METALS[index + 1]):
-            self.add(metal, net, *box)
+        shapes += [(metal, *box) for metal in (METALS[index], METALS[index + 1])]
+        self.add_all(net, shapes)
         return len(xs) * len(ys)
 
     def via_stack(self, net, x, y, low="Metal1", high="Metal3"):
         """Cuts from LOW up to HIGH at one point; Metal2 pads run horizontal, Metal1 and Metal3 vertical."""
         first, last = METALS.index(low), METALS.index(high)
+        shapes = []
         for index in range(first, last):
-            name = VIAS[index]
-            self.via(net, name, x, y, horizontal_below=METALS[index] == "Metal2")
+            shapes += self._via_shapes(VIAS[index], x, y, horizontal_below=METALS[index] == "Metal2")
+        self.add_all(net, shapes)
 
     # matched pairs
     def mirror_x(self, x):
