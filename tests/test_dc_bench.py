@@ -1,7 +1,8 @@
 """The dc bench's post script, on a real run of the deck and on made-up files.
 
 tests/cases/dc_bench/dc_codes.txt is the file that the dc deck, written at a stride of 1 (all 961
-pairs), wrote in one signoff sim at tt on the c-extracted core. The other cases are written here.
+pairs) by `python3 -m serac.rotator.decks --full-dc`, wrote in one signoff sim at tt on the
+c-extracted core. The other cases are written here.
 """
 
 import os
@@ -13,7 +14,7 @@ from serac.measure import MeasureError
 from serac.rotator import codes, dc_bench, decks, table
 
 CASES = os.path.join(params.ROOT, "tests", "cases", "dc_bench")
-HEADER = " V(ibias)          common_mode       code             "
+HEADER = " V(ibias)          common_mode       code              code_set         "
 
 
 def index_of(code_i, code_q):
@@ -23,14 +24,17 @@ def index_of(code_i, code_q):
 VALID = [index_of(code_i, code_q) for code_i, code_q in codes.PAIRS]
 
 
-def write(folder, values, header=HEADER, order=None):
-    """A file of the deck's form: VALUES maps a code index to its common mode."""
+def write(folder, values, header=HEADER, order=None, read_back=None):
+    """A file of the deck's form: VALUES maps a code index to its common mode, and READ_BACK a
+    code index set to the one that its bit nodes give, where the two differ."""
     os.makedirs(folder, exist_ok=True)
     indices = order if order is not None else VALID
+    read_back = read_back or {}
     with open(os.path.join(folder, decks.DC_FILE), "w") as handle:
         handle.write(header + "\n")
         for index in indices:
-            handle.write(f" 3.9000000000e-01  {values[index]:.10e}  {float(index):.10e} \n")
+            handle.write(f" 3.9000000000e-01  {values[index]:.10e}  {float(read_back.get(index, index)):.10e}"
+                         f"  {float(index):.10e} \n")
     return os.path.join(folder, decks.DC_FILE)
 
 
@@ -115,6 +119,26 @@ def test_the_bench_pairs():
     assert decks.dc_pairs(1) == list(codes.PAIRS)
 
 
+# two pairs that each read back as the other leave the record whole, so only the code set tells
+@pytest.mark.parametrize("read_back", [{index_of(3, 7): index_of(20, 1), index_of(20, 1): index_of(3, 7)},
+                                       {index_of(0, 0): index_of(1, 0)}])
+def test_a_code_read_back_wrong(tmp_path, capsys, read_back):
+    path = write(tmp_path, flat(), read_back=read_back)
+    with pytest.raises(MeasureError, match="read back code .* where the deck set"):
+        dc_bench.read_codes(path)
+    assert dc_bench.main(str(tmp_path)) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:cm_spread_all_pairs")
+def test_the_sign_off_bench_holds_every_pair():
+    # the specification's row is the spread over all 961 valid pairs at every corner
+    with open(os.path.join(params.ROOT, "benches", "dc.sp")) as handle:
+        committed = handle.read()
+    assert committed == decks.dc_deck()
+    assert sorted(decks.dc_pairs()) == sorted(codes.PAIRS)
+
+
 def test_one_code_twice(tmp_path):
     order = list(VALID)
     order[5] = order[4]
@@ -124,7 +148,7 @@ def test_one_code_twice(tmp_path):
 
 @pytest.mark.parametrize("garble, message", [
     (lambda line: line.replace("e-01", "q-01", 1), "not a number"),
-    (lambda line: " ".join(line.split()[:2]), "2 fields"),
+    (lambda line: " ".join(line.split()[:3]), "3 fields"),
     (lambda line: line.replace(line.split()[2], "3.5000000000e+00", 1), "not a code"),
     (lambda line: line.replace(line.split()[1], "inf", 1), "not finite"),
 ])
@@ -141,7 +165,9 @@ def test_one_line_garbled(tmp_path, garble, message):
 
 def test_wrong_columns_and_missing_file(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="columns"):
-        dc_bench.read_codes(write(tmp_path, flat(), header=" V(ibias) code common_mode"))
+        dc_bench.read_codes(write(tmp_path, flat(), header=" V(ibias) code common_mode code_set"))
+    with pytest.raises(MeasureError, match="columns"):
+        dc_bench.read_codes(write(tmp_path, flat(), header=" V(ibias) common_mode code"))
     with pytest.raises(MeasureError, match="cannot read"):
         dc_bench.read_codes(os.path.join(tmp_path, "absent.txt"))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)

@@ -2,8 +2,9 @@
 
 signoff runs `python3 -m serac.rotator.dc_bench` after every run of the deck, with the run
 folder in SIGNOFF_DIR. The pairs must be exactly those of the dc bench (decks.dc_pairs) or all
-961 valid ones (`make dc-full`), each once, and the spread of their output common mode is
-printed, or nothing and a non-zero exit when the file cannot be read.
+961 valid ones (`make dc-full`), each once and each read back from the bit nodes as the code
+that the deck set, and the spread of their output common mode is printed, or nothing and a
+non-zero exit when the file cannot be read.
 """
 
 import os
@@ -12,7 +13,7 @@ import sys
 from serac.measure import MeasureError, post_script, read_columns
 from serac.rotator import codes, decks
 
-NAMES = ("common_mode", "code")
+NAMES = ("common_mode", "code", "code_set")
 VALID = frozenset(codes.PAIRS)
 BENCH = frozenset(decks.dc_pairs())
 CODE_TOLERANCE = 1e-6
@@ -21,10 +22,13 @@ CODE_TOLERANCE = 1e-6
 def read_codes(path):
     """{(I code, Q code): output common mode in V} for the dc bench's pairs or all valid ones."""
     found = {}
-    for number, (_, common_mode, code) in enumerate(read_columns(path, len(NAMES) + 1, NAMES), start=1):
+    for number, (_, common_mode, code, code_set) in enumerate(read_columns(path, len(NAMES) + 1, NAMES), start=1):
         index = round(code)
         if abs(code - index) > CODE_TOLERANCE or not 0 <= index < codes.CODES ** 2:
             raise MeasureError(f"{path} row {number}: {code!r} is not a code")
+        if code_set != index:
+            raise MeasureError(f"{path} row {number}: the bit nodes read back code {index}, "
+                               f"where the deck set {code_set:g}")
         pair = (index % codes.CODES, index // codes.CODES)
         if pair not in VALID:
             raise MeasureError(f"{path} row {number}: code {index} holds the refused code {codes.REFUSED_CODE}")

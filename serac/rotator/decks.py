@@ -121,7 +121,8 @@ def _operating_point(indent):
     lines = [f"alter vd{axis.lower()}{index} dc = high * {_bit(f'code_{axis.lower()}', index)}"
              for axis in "IQ" for index in range(codes.BITS)]
     lines += ["op", "let common_mode = (v(outp) + v(outn)) / 2", f"let code = ({weights}) / high",
-              f"wrdata {DC_FILE} common_mode code", "set appendwrite", "unset wr_vecnames", *DESTROY]
+              f"let code_set = code_i + {codes.CODES} * code_q",
+              f"wrdata {DC_FILE} common_mode code code_set", "set appendwrite", "unset wr_vecnames", *DESTROY]
     return [indent + line for line in lines]
 
 
