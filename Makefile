@@ -1,6 +1,5 @@
 # serac-cells: `make` draws every layout and netlist, `make check` runs the tests and the sign-off.
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -9,20 +8,39 @@ export PDK ?= ihp-sg13g2
 
 all: layouts
 
-# Packages the library imports (the dependencies in pyproject.toml), installed once into the
-# running interpreter; the library itself runs from this tree. Without its cache and version
-# check pip keeps no files of its own under HOME. It still asks rustc for its version, and the
-# rustup stand-in for rustc writes ~/.rustup/settings.toml when HOME is empty.
+# Packages the library imports (the dependencies in pyproject.toml) go into a virtual environment,
+# because Debian's own python3 and others refuse pip installs (PEP 668). An active one
+# (VIRTUAL_ENV) is used as it is, or else make creates build/venv; the library itself runs from
+# this tree. Every recipe and what it starts (the sign-off's post scripts and fault copies, the
+# tests' subprocesses) inherits VIRTUAL_ENV and finds the environment's python3 first on PATH.
+VENV := $(or $(VIRTUAL_ENV),$(CURDIR)/build/venv)
+export VIRTUAL_ENV := $(VENV)
+export PATH := $(VENV)/bin:$(subst $(VENV)/bin:,,$(PATH))
+PYTHON := $(VENV)/bin/python3
 PYTHON_DEPS = numpy scipy jinja2 pytest 'klayout>=0.30,<0.31'
 
-build/.python-deps: pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_DEPS)
-	mkdir -p build && touch $@
+# Without its cache and version check pip keeps no files of its own under HOME. It still asks
+# rustc for its version, and the rustup stand-in for rustc writes ~/.rustup/settings.toml when
+# HOME is empty.
+PIP_INSTALL = $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check
+
+# A venv that failed half way (no ensurepip) is removed, so that the next make starts afresh.
+$(CURDIR)/build/venv/pyvenv.cfg:
+	python3 -m venv build/venv || { rm -rf build/venv; exit 1; }
+
+# The marks of what is installed sit in the environment, so that one activated later gets its own.
+.PHONY: build/.python-deps build/.plot-deps
+build/.python-deps: $(VENV)/.serac-python-deps
+build/.plot-deps: $(VENV)/.serac-plot-deps
+
+$(VENV)/.serac-python-deps: pyproject.toml | $(VENV)/pyvenv.cfg
+	$(PIP_INSTALL) $(PYTHON_DEPS)
+	touch $@
 
 # matplotlib draws the quantisation plot only, so the tests never need it
-build/.plot-deps: pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	mkdir -p build && touch $@
+$(VENV)/.serac-plot-deps: pyproject.toml | $(VENV)/pyvenv.cfg
+	$(PIP_INSTALL) matplotlib
+	touch $@
 
 layouts: build/.python-deps
 	$(PYTHON) -m serac.build --gds build/gds --netlists build/netlists
