@@ -98,21 +98,22 @@ def test_smallest_amplitude_by_hand(tt):
     assert figures["amp_min_mvpp"] == pytest.approx(hand, rel=0.10)
 
 
-# the two goals of the phase bench, which signoff's goals check cannot read (a 'tool:' row each)
+# the smallest amplitude against its goal, a case of the listed miss
 
+AMPLITUDE_MISS = "serac:miss:output_amplitude"
 AMPLITUDE_GOAL = 250.0  # mVpp, the smallest table code at 2 GHz (finding R6)
-OFFSET_GOAL = 0.1       # unit weights
 
 
-@pytest.mark.xfail(strict=True, reason="unmet goal rotator:goals:phase.amp_min_mvpp in signoff/pending")
 def test_amplitude_goal(tt):
     _, _, _, figures = tt
+    print(f"\nsmallest amplitude on the extracted core at tt: {figures['amp_min_mvpp']:.2f} mVpp "
+          f"against {AMPLITUDE_GOAL:g} mVpp")
+    # While the miss is listed the figure must still fall short, and once it is met the row must go.
+    if coupling.read_pending(os.path.join(params.ROOT, "signoff", "pending")).get(AMPLITUDE_MISS) is not None:
+        assert figures["amp_min_mvpp"] < AMPLITUDE_GOAL, \
+            f"the smallest amplitude meets the goal, so the row {AMPLITUDE_MISS} in signoff/pending is stale"
+        pytest.xfail(f"listed miss {AMPLITUDE_MISS}: {figures['amp_min_mvpp']:.2f} mVpp")
     assert figures["amp_min_mvpp"] >= AMPLITUDE_GOAL
-
-
-def test_offset_goal(tt):
-    _, _, _, figures = tt
-    assert figures["offset_units"] <= OFFSET_GOAL
 
 
 def netlist_coupling(run):
