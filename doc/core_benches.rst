@@ -44,45 +44,79 @@ model_residual_deg            the largest phase against the weighted-sum model, 
 The dc bench holds the inputs at 1.0 V with no signal and loops over the code index
 D_I + 32 D_Q in one ngspice session. It skips the pairs that hold the refused code 16
 (D[4:0] = 10000) on either axis, sets the ten code bits and runs ``op`` for each pair it keeps,
-and writes the output common mode with the code read back from the bit nodes. The post script
-requires every pair of the bench exactly once and prints the spread, its two ends and the pairs
-that give them.
+and writes the output common mode, the code read back from the bit nodes and the code it set.
+The post script requires every pair of the bench exactly once, each read back as the code that
+was set, and prints the spread, its two ends and the pairs that give them. Two pairs that were
+each solved as the other would leave a complete record, so the read-back alone would not catch
+them (``test_a_code_read_back_wrong``).
 
-In CI the bench keeps one pair in three: every valid pair whose I and Q codes add up to a
+The sign-off runs 343 of the 961 pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's row cm_spread is the spread over all 961 valid pairs at every corner. The
+bench of the sign-off keeps one pair in three: every valid pair whose I and Q codes add up to a
 multiple of 3, and the table entries that this rule leaves out, 343 pairs in all
 (``decks.dc_pairs``). They hold every I code and every Q code, every table entry, and every two
-of the ten select bits in all four states (``test_the_bench_pairs``). With all 961 pairs, a timed
-``.ci/run`` on two cores spent 12 minutes of CPU on each of the first two corners, and it was
-stopped at 38 minutes with three corners and the faults still to run, on course for more than
-50. The plan holds ``.ci/run`` to 45 minutes on two cores and
-shortens a bench that breaks it before the bench lands, so this one was shortened. ``make dc-full`` runs all 961 pairs outside CI with the same deck
-written at a stride of 1, and the common-mode figures below come from such runs.
+of the ten select bits in all four states (``test_the_bench_pairs``). The other 618 pairs are
+not judged in CI, so the row is not met as written. It stands in ``signoff/pending`` as the
+listed miss ``serac:miss:cm_spread_all_pairs``, whose case
+(``test_the_sign_off_bench_holds_every_pair``) fails until the bench holds every pair.
+``make dc-full`` runs all 961 pairs outside CI with the same deck written at a stride of 1
+(Results, below).
 
-The plan asked for one ``.dc`` sweep of a code index with behavioural code sources. We built it
-first (Gray order, one bit changing at each step) and dropped it. The behavioural sources read
-the swept node, so whenever a step did not converge from the last solution and ngspice fell back
-to gmin stepping from zero volts, the code bits jumped between the first two iterations. In the
-first ``signoff run`` with it, the sweep at mos_ff fell back 112 times and then failed
+All 961 pairs would fit in CI only at about 0.15 s a pair (12 CPU minutes for the five corners),
+which at 11 ms to 13 ms a Newton iteration is about 12 iterations. Today a pair costs 41
+iterations and 0.61 s of analysis at tt, so the five corners would take about 49 CPU minutes,
+and ``.ci/run`` on two cores would pass 45 minutes. We tried three ways to start each operating
+point closer to its answer. Each trial deck ran outside the repository on the c-extracted core
+at tt, on one core, with the bench's nodesets and ``.options klu``, and the iterations are
+ngspice's ``rusage totiter``:
+
+=================================================================  ===================  ================
+Trial                                                              Iterations a pair    Time a pair
+=================================================================  ===================  ================
+The sign-off's loop of operating points, 31 pairs                  41                   0.61 s
+One ``.dc`` sweep of a code index in Gray order, each bit from a   39.6 (8 fell back    0.50 s
+behavioural source, all 1024 codes                                 to gmin stepping)
+The same, bit 0 alone stepped in 1, 2, 4 or 12 steps               37, 35, 42, 83
+Nodesets on all 18 pair sources at 0.886, 0.6 or 0.45 V, 31 pairs  80, 152, 54          0.99 s to 1.96 s
+=================================================================  ===================  ================
+
+The warm start of the sweep saves almost nothing, and the reason is in the pairs themselves.
+When a select bit changes, one pair of that cell turns off, and its common source floats from
+0.29 V up to 0.886 V, just under the outputs, where the pair's subthreshold current meets the
+leakage of the open switch. From the neighbour's solution Newton's method climbs that
+exponential by about n kT/q (35 mV to 40 mV) an iteration, so one changed bit costs about 35
+iterations, while a point whose code does not change costs 3.7. A cold start brings every off
+pair up at once in the same number of iterations, which is why the loop of operating points
+costs about the same. Nodesets cannot help, because the floating level belongs to the pairs that
+are off, and those change with the code. Stepping the bit in smaller steps only spreads the same
+climb over more points, because the code drivers switch sharply.
+
+A resistor from every node to ground (ngspice's ``rshunt``) shortens the climb, to 24 iterations
+a pair at 10 MOhm in the sweep, but it puts elements into the bench that the extracted netlist
+does not hold, and all 961 pairs would still cost about 20 CPU minutes. The 1 MOhm resistor on
+each pair source of an earlier probe, which cut a cold operating point to 15 iterations, would
+change the cells. Neither was taken.
+
+The first form of the Gray sweep failed in the sign-off as well. Whenever a step did not
+converge from the last solution and ngspice fell back to gmin stepping, the behavioural sources
+read the swept node before it had its value, and the code bits jumped between the first two
+iterations. In one ``signoff run`` the sweep at mos_ff fell back 112 times and then failed
 altogether (``Transient op failed, timestep too small``), and at res_low it fell back 28 times
 and ran past 17 minutes. The loop of operating points runs from ideal sources, which set the
-code from the first iteration, and converged at every corner.
+code from the first iteration, and converges at every corner.
 
 Operating points
 ~~~~~~~~~~~~~~~~
 
-Every code needs its own operating point, which ngspice always starts from zero volts. The
-iteration counts in this section come from trial decks run outside the repository on the
-extracted core at tt, with the benches' options (ngspice's ``rusage totiter``). Without help,
-the ideal IBIAS first meets its diode at 0 V, direct Newton iteration fails, and each
+Every code needs its own operating point, which ngspice always starts from zero volts. Without
+help, the ideal IBIAS first meets its diode at 0 V, direct Newton iteration fails, and each
 point falls to dynamic gmin stepping: 96 to 213 iterations in the first entries at tt. Both
 decks therefore set ``.nodeset`` on IBIAS and the outputs, which are the same at every code.
 The phase bench then converges in 46 Newton iterations at every entry at tt, and the dc bench,
-which also sets the tails, the sense and the reference leg, in about 39. Nodesets on the
-code-dependent nodes (the select lines at mid-rail, or every pair source at its floating value)
-were each slower in trials on the rc extraction. Much of the rest goes to the pair sources of
-the switched-off pairs, which float up to about 0.87 V on subthreshold currents: in a probe of
-one weight-1 cell with a mirrored tail, kept outside the repository, a 1 MOhm resistor from each
-pair source to ground cut the operating point from 34 to 15 iterations.
+which also sets the tails, the sense and the reference leg, in about 40. These counts come from
+trial decks run outside the repository on the extracted core at tt, with the benches' options.
 
 Both decks use ``.options klu``. The kit's own start-up file warns that KLU does not serve every
 simulation, so ``test_klu_against_the_default_solver`` reruns the first two entries with the
@@ -122,10 +156,12 @@ The wiring resistance doubles IPE at tt, to 0.41 degrees, which still leaves 2.6
 Results
 -------
 
-The timed ``.ci/run`` of this landing (``signoff run`` on the c-extracted core) gives the phase
-figures below, and ``make dc-full`` the common mode over all 961 pairs. The rows ipe_max,
-dpe_max, cm_spread and the two mismatch rows are met at every corner and sample, and the 343
-pairs of the CI bench give the same spread as all 961 at every corner.
+The timed ``.ci/run`` of the landing that added these benches (``signoff run`` on the
+c-extracted core) gives the phase figures below, and ``make dc-full`` on commit a799954 the
+common mode over all 961 pairs. The rows ipe_max, dpe_max and the two mismatch rows are met at
+every corner and sample. The 343 pairs of the sign-off's bench give the same spread as all 961
+at every corner, but the sign-off does not judge the other 618, so cm_spread stays a listed
+miss (above).
 
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 Corner     IPE      DPE      amp_min     bw        offset     P(2)-P(1)   output CM   cm_spread
@@ -138,8 +174,9 @@ res_low    0.199    0.207    113.1       1.834     0.0092     +11.339     0.9174
 res_high   0.195    0.206    120.0       1.571     0.0095     +11.338     0.8592      2e-8
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 
-``make dc-full`` ran once on this machine, its five corners side by side on four cores, in 24
-minutes (666 s to 771 s of analysis a corner).
+``make dc-full`` on commit a799954 ran its five corners two at a time on two cores of this
+machine, beside other work, in 35 min 41 s of wall time and 57 CPU minutes of analysis (635 s to
+744 s a corner).
 
 Over the 40 mismatch samples at tt the largest IPE is 0.99 degrees and the largest DPE 0.93
 degrees, both in sample 26. P(2) - P(1) stays between +11.10 and +11.56 degrees, the smallest
@@ -165,11 +202,10 @@ degrees. The plan's review had estimated 1.2 degrees over 40 samples and 1.5 ove
 numpy model with 1.4 % a unit tail.
 
 The output common mode is 0.88826 V at tt and the same at every code within 5e-11 V at every
-corner. On the c
-extraction this is exact by construction: every cell always conducts through one of two
-identical pairs (or the dump pair, whose gates sit at the input common mode), and wiring
-capacitance has no part in DC. A dump path left out, as in the plan's fault
-``dump_path_removed``, would move it by about I_u R_L / 2, near 10 mV.
+corner. On the c extraction this is exact by construction: every cell always conducts through
+one of two identical pairs (or the dump pair, whose gates sit at the input common mode), and
+wiring capacitance has no part in DC. Without the dump path each axis whose D[4] is low would
+take I_u out of the loads, as the fault ``dump_path_removed`` below shows.
 
 The stretch row bandwidth is missed at every corner (1.57 GHz to 1.83 GHz against 4 GHz), and
 the smallest amplitude stays near half of the 250 mVpp goal. Both come from the output node's
@@ -207,7 +243,9 @@ same deck runs on it (``test_planted_coupling``). The constant moves by 0.067 un
 against 0.079 by hand. The hand figure takes R_L for the whole output resistance, which the
 pairs' output conductance lowers, so it reads a little high.
 
-On the core as drawn the fit gives 0.0093 unit weights at tt, well within the goal of 0.1. The
+On the core as drawn the fit gives 0.0093 unit weights at tt, well within the goal of 0.1, which
+the sign-off reads through the stretch rows offset (five corners) and offset_mismatch (40
+samples at tt). The
 extracted netlist's own input-to-output coupling (-0.030 fF an axis) accounts for 0.0024 of it.
 A run with every tail off (IBIAS at 1 pA, so no pair has gain) still gives 10 uV to 40 uV at the
 output at 2 GHz, the size of the vector (42 uV), so the rest is the devices' own feedthrough,
@@ -242,6 +280,29 @@ weight8_select_swapped        S and SB of both weight-4 cells of weight 8 swappe
 Halving the tail halves the weight in current, but the pair keeps its width, so its gain falls
 less. The weighted-sum model gives 22.0 degrees of IPE for a weight of exactly 2 and 16.1 for
 2.5, so the fault leaves the weight near 2.5.
+
+A third fault, ``dump_path_removed``, must fail the row cm_spread. It removes the dump switch of
+the -1 cell from the generator and the template together, so that cell's current stops when
+D[4] is low, as in the paper. The dump pair and its midpoint resistors stay, with their sources
+left without a path to the tail. Each axis whose D[4] is low then takes I_u out of the loads and
+raises the common mode by I_u R_L / 2, so the spread over the pairs is I_u R_L, 63.0 uA x 310
+Ohm = 19.53 mV by hand. The dc bench on a copy with the patch (``signoff sim`` at tt and
+res_high) gave:
+
+==========  ==========  =============================  =============================
+Corner      cm_spread   lowest common mode             highest common mode
+==========  ==========  =============================  =============================
+tt          19.30 mV    0.88826 V at (I 19, Q 17)      0.90756 V at (I 14, Q 13)
+res_high    21.08 mV    0.85918 V at (I 19, Q 17)      0.88026 V at (I 3, Q 0)
+==========  ==========  =============================  =============================
+
+The lowest common mode is at a pair with D[4] high on both axes and the highest at one with D[4]
+low on both, and at tt the 343 pairs take exactly four values, one for each state of the two
+D[4] bits, 9.652 mV apart. The bench reads 1.2 % under the hand figure for two reasons, found
+with current meters in a scratch deck at the two ends. The other 15 units of an axis pick up
+about 0.6 uA when the -1 cell stops, so the loads lose 62.60 uA and not 63.0 uA, and the loads'
+simulated resistance at res_typ is 308.26 Ohm, 0.56 % under the 310 Ohm hand value. Together
+they give 62.60 uA x 308.26 Ohm = 19.30 mV, the bench's figure.
 
 Run time
 --------

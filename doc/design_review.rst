@@ -90,9 +90,10 @@ Findings
        to 0.1 V of headroom at the largest code, the headroom also at the plan's crossings. The
        amplitude misses at every corner (106.8 to 112.8 mVpp) and is listed as
        ``serac:miss:output_amplitude``. On the extracted core the phase bench gives 113.1 mVpp
-       (res_low) to 120.0 mVpp (res_high) at the smallest table code, against the goal
-       ``phase.amp_min_mvpp`` of 250 mVpp, which signoff's goals check cannot read (a 'tool:'
-       row in ``signoff/pending``). The chain bench prints the comparator's input on the
+       (res_low) to 120.0 mVpp (res_high) at the smallest table code, against 250 mVpp. The
+       sign-off prints that figure as the stretch row amp_min, and its goal ``spec.amp_min``
+       fails and stands in ``signoff/pending`` with the zero-wiring bound that puts 250 mVpp
+       out of reach (finding X2). The chain bench prints the comparator's input on the
        extracted block (step 4).
    * - R7
      - The pair sources sit lower than first estimated, so a plain diode reference leaves the
@@ -226,7 +227,8 @@ Findings
      - ``make coupling`` on every extracted cell and core axis, its 2 GHz .ac comparison in
        ``tests/test_coupling_ac.py``, and the constant vector of the phase bench on the whole
        extracted core: 0.0092 to 0.0095 unit weights at the five corners and at most 0.048
-       over the 40 samples, against the goal of 0.1. ``test_planted_coupling`` in
+       over the 40 samples, against the goal of 0.1, which the sign-off judges through the
+       stretch rows offset and offset_mismatch. ``test_planted_coupling`` in
        ``tests/test_phase_extracted.py`` holds its scale against a planted 1 fF an axis.
    * - V1
      - The duty loop compared LO averaged by an R-C filter with 0.75 VDD, but the average of a

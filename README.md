@@ -1,15 +1,33 @@
 # serac-cells
 
-serac-cells is a Python library that draws analog layout on IHP SG13G2 with klayout.db, and the blocks built with it. The primitives are an A B B A differential pair with a dummy at each end, a binary unit array placed common-centroid, a side-by-side rppd pair, an interdigitated rppd load pair with a dummy segment at each end, a tail mirror that places its unit halves and reference halves in a 2D common-centroid grid, a row of multi-finger inverter halves, and closed guard rings (ptap, and ntap in NWell for PMOS). A small router joins them with Metal2 straps and Metal3 columns on a track grid and routes the two nets of a matched pair as mirror images. Devices are the kit's own SG13_dev PCells, loaded from `$PDK_ROOT`.
+serac-cells is a Python library that draws analog layout on IHP SG13G2 with klayout.db, and the blocks built with it. The primitives are an A B B A differential pair with a dummy at each end, a binary unit array placed common-centroid, a side-by-side rppd pair, an interdigitated rppd load pair with a dummy segment at each end, a tail mirror that places its unit halves and reference halves in a 2D common-centroid grid, a row of multi-finger inverter halves, MIM capacitors and rhigh resistor rows brought down to Metal3, and closed guard rings (ptap, and ntap in NWell for PMOS). A small router joins them with Metal2 straps and Metal3 columns on a track grid and routes the two nets of a matched pair as mirror images. Devices are the kit's own SG13_dev PCells, loaded from `$PDK_ROOT`.
 
-The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. This release holds its four polarity-selector cells (`selector_w1`, `selector_w2`, `selector_w4` and the -1 cell `selector_x`), its tail array (`tail_array`, the unit tails of both axes with their replica reference, `doc/tail_array.rst`), its output loads (`loads`, `doc/loads.rst`), its code drivers (`code_drivers`, the skewed inverters that make S and SB of every code bit cross above mid-rail, `doc/code_drivers.rst`) and the rotator core that places them all with a common-mode sense for the tail array's replica (`rotator_core`, `doc/rotator_core.rst`), drawn and signed off in DRC, LVS and extraction, and the rotator's code table with the quantisation study and the weighted-sum model (`doc/code_table.rst`, `doc/quantisation.rst`), checked in ngspice on the schematic summing core `rotator_sum` (the selector cells of both axes on the loads) with ideal tails. The first schematic run of `rotator_core` at tt is in `doc/rotator_core.rst` too. The output amplitude of the summing core with the tail array, the loads and a stated wiring estimate is in `doc/output_amplitude.rst`. The phase and dc benches run the extracted core in the sign-off: every table code at 2 GHz at the five corners and over 40 mismatch samples, and the output common mode over 343 of the 961 valid code pairs at the five corners (`doc/core_benches.rst`). The comparator `cml2cmos` (split-biased push-pull stages with a duty loop on each side, `doc/cml2cmos.rst`) is drawn with its own MIM capacitor and rhigh resistor-row primitives and signed off in DRC, LVS and extraction, and the sign-off runs its duty bench on the extracted netlist at the five corners, over 40 mismatch samples and at the 8 points of the operating range. What is not built yet is listed in `signoff/pending`.
+The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS comparator, for phased-array receivers. Its cells and studies are below. "Signed off" means DRC, LVS and extraction in `signoff run`; a row's open items are in `signoff/pending`.
+
+| Cell or study | What it is | State | Notes |
+|---|---|---|---|
+| `selector_w1`, `selector_w2`, `selector_w4` | polarity-selector cells of weight 1, 2 and 4: a tail switch steers the current into the straight or the crossed pair | drawn, signed off, coupling held to its budget | `doc/selector.rst` |
+| `selector_x` | the -1 cell, with the dump pair that keeps every code's current the same | drawn, signed off, coupling held to its budget | `doc/selector.rst` |
+| `tail_array` | the unit tails of both axes and their replica reference, common-centroid | drawn, signed off, benched in DC; listed miss `tail_mismatch_nominal` | `doc/tail_array.rst`, `doc/tail_bias.rst` |
+| `loads` | the interdigitated rppd load pair | drawn, signed off | `doc/loads.rst` |
+| `code_drivers` | the skewed inverters that make S and SB of every code bit | drawn, signed off, benched | `doc/code_drivers.rst` |
+| `rotator_core` | the selector cells, tail array, loads and code drivers placed as one core, with a common-mode sense for the replica | drawn, signed off; the phase bench runs every table code at the five corners and over 40 samples, the dc bench 343 of the 961 code pairs at the five corners (the last `make dc-full`, over all 961 on commit a799954, gave a spread of 1e-8 to 5e-8 mV); listed misses `output_amplitude`, `cm_spread_all_pairs`, `offset_fit_weight_errors`, `offset_against_coupling` | `doc/rotator_core.rst`, `doc/core_benches.rst` |
+| `cml2cmos` | the comparator: split-biased push-pull stages with a duty loop on each side | drawn, signed off on its rc extraction; the duty bench runs at the five corners, over 40 samples and at the 8 points of the operating range; listed misses `comparator_supply_step`, `comparator_small_input`, `comparator_input_balance`, `comparator_input_transient`, `layout_check_inside_rows` | `doc/cml2cmos.rst` |
+| `phase_rotator` | the whole block, the core with the comparator beside its loads | not built | |
+| `rotator_sum` | the summing core in schematic, the selector cells of both axes on the loads with ideal tails | schematic, benched (the sign test) | `doc/code_table.rst` |
+| code table | the 32 codes chosen from the weighted-sum model, generated and committed with its generator | built, checked in ngspice against the model | `doc/code_table.rst` |
+| quantisation | max abs(IPE) against the amplitude window for M = 10 and N = 5 | built | `doc/quantisation.rst` |
+| output amplitude | the summing core's amplitude and bandwidth with the tail array, the loads and a wiring estimate | benched; listed miss `output_amplitude` | `doc/output_amplitude.rst` |
+| 961-code constellation, I/Q mismatch, PSRR hand estimate, crossings | the characterisation studies | not built | |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages the library imports, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
+| `make` | installs the Python packages the library imports into a virtual environment, then draws every layout into `build/gds/` (with the generator's record beside each GDS) and renders every schematic netlist into `build/netlists/` |
 | `make check` | builds as above, extracts the cells with `signoff extract`, runs the tests (pytest) and the coupling check beside `signoff run signoff/rotator.toml`, two jobs at a time |
+
+`make` creates that environment in `build/venv` with the `python3` on `PATH`, or uses the active one (`VIRTUAL_ENV`) and creates none, and every target runs from it. This also works where `python3` refuses pip installs (PEP 668), as Debian's own does, once Debian's venv package (`python3-venv`) is installed, which `.ci/run` does when it is missing. `make clean` removes `build/venv` with the rest of `build/`.
 
 Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
 
