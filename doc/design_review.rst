@@ -6,7 +6,8 @@ is answered in the plan itself. The second set adds C1 and C2, found by reading 
 found by reading the extracted netlists of the selector cells, and C4, found by running the
 schematic summing core. L1 and L2 were found at the review of the first landing, V1, V3 and V4
 at the review of the changed plan, W1 to W4 at the review of the comparator's plan and probe,
-and S1 at the fourth review, on the extracted core. We checked each
+S1 at the fourth review, on the extracted core, X4 at the review that followed it, and K2, K3,
+Y1 and Y4 at the fifth review and the review of its issues. We checked each
 with the shortest run that shows it. The table gives, for every finding, what goes wrong, how
 we answer it and the test or run that covers it. A finding whose part is not built yet names
 the step of the plan's order of work that will cover it, and its rows stay in
@@ -318,3 +319,62 @@ Findings
        within 0.25 degrees of IPE and DPE and 5 % of gain (``test_rc_extraction_beside``, 0.41
        against 0.20 degrees of IPE). The timed ``.ci/run`` of this landing is in its closing
        note.
+   * - K2
+     - The common-mode row is the spread over all 961 code pairs at every corner, but the dc
+       bench of the sign-off keeps one pair in three, and the skip was not listed.
+     - medium
+     - A cheaper start for each operating point was tried three ways, and none comes near the
+       0.15 s a pair that all 961 pairs need in CI: every changed bit turns one pair off, and
+       its source climbs through subthreshold in about 35 Newton iterations from any start. The
+       sign-off keeps 343 pairs, and the skip is the listed miss
+       ``serac:miss:cm_spread_all_pairs``.
+     - ``doc/core_benches.rst``: the trials (0.61 s a pair in the sign-off's loop, 0.50 s in a
+       Gray-ordered ``.dc`` sweep, 0.92 s to 1.96 s with nodesets on the pair sources, and no
+       fewer iterations with a stepped bit), and ``make dc-full`` over all 961 pairs on commit
+       a799954 (1e-8 to 5e-8 mV at the five corners, 57 CPU minutes).
+       ``test_the_sign_off_bench_holds_every_pair`` is the listed case, and
+       ``test_a_code_read_back_wrong`` holds the post script to the code that each operating
+       point set.
+   * - K3
+     - ``make`` installed into the running interpreter, which Debian's own python3 refuses
+       (PEP 668), so neither README command ran.
+     - medium
+     - ``make`` uses the active virtual environment or creates ``build/venv`` and runs every
+       target from it, and ``.ci/run`` installs Debian's venv package when ensurepip is
+       missing.
+     - ``tests/test_setup.py`` (a fresh tree, an active environment, the install mark, the
+       environment first on PATH, a missing environment and a half-made one), and ``make``
+       and ``make check`` on a clean clone with /usr/bin/python3 first on PATH and an empty
+       HOME, in this landing's closing note.
+   * - Y1
+     - All 961 pairs at the old cost of about 0.73 s a pair would take about 58 CPU minutes and
+       break the CI budget.
+     - high
+     - No slower bench lands. The dc bench keeps 343 pairs (K2).
+     - ``make dc-full`` took 57 CPU minutes of analysis for the five corners on commit a799954,
+       and the timed ``.ci/run`` of this landing is in its closing note.
+   * - Y4
+     - The hand figure of the common-mode fault was half the true one, and a comparison of two
+       benches on the common mode alone could not fail.
+     - medium
+     - The fault ``dump_path_removed`` removes the -1 cell's dump switch in the generator and
+       the template together, and must fail cm_spread. Its hand figure is I_u R_L. No second
+       bench was built, so no comparison of benches is needed (K2).
+     - The faults check of ``signoff run``. On a copy with the patch the dc bench reads
+       19.30 mV at tt against 19.53 mV by hand, and 62.60 uA x 308.26 Ohm from meters in a
+       scratch deck gives the bench's figure (``doc/core_benches.rst``, Faults).
+   * - V2
+     - A comparator loop that settles in 25 ns would leave no room in CI for the duty runs.
+     - medium
+     - The benches start from the operating point and read the 8 cycles after 20 ns, and the
+       post script refuses a run that has not settled (W1, W2).
+     - The duty bench prints ``settle_ns`` in every run, and the timed ``.ci/run`` of each
+       landing gives the duty bench's analysis time (this landing's closing note).
+   * - X4
+     - The CI items added up to 132 CPU minutes, not 90.
+     - high
+     - The phase bench runs on the c extraction with KLU and nodesets (S1), the dc bench keeps
+       343 pairs (K2), and pytest runs beside the sign-off on the second core.
+     - The timed ``.ci/run`` of each landing on two cores, with the time of each check from
+       ``report.json`` and each bench's analysis time from its logs (this landing's closing
+       note).

@@ -139,11 +139,13 @@ def test_the_sign_off_bench_holds_every_pair():
     assert sorted(decks.dc_pairs()) == sorted(codes.PAIRS)
 
 
-def test_one_code_twice(tmp_path):
+def test_one_code_twice(tmp_path, capsys):
     order = list(VALID)
     order[5] = order[4]
     with pytest.raises(MeasureError, match="appears twice"):
         dc_bench.read_codes(write(tmp_path, flat(), order=order))
+    assert dc_bench.main(str(tmp_path)) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -152,7 +154,7 @@ def test_one_code_twice(tmp_path):
     (lambda line: line.replace(line.split()[2], "3.5000000000e+00", 1), "not a code"),
     (lambda line: line.replace(line.split()[1], "inf", 1), "not finite"),
 ])
-def test_one_line_garbled(tmp_path, garble, message):
+def test_one_line_garbled(tmp_path, capsys, garble, message):
     path = write(tmp_path, flat())
     with open(path) as handle:
         lines = handle.read().splitlines()
@@ -161,6 +163,8 @@ def test_one_line_garbled(tmp_path, garble, message):
         handle.write("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match=message):
         dc_bench.read_codes(path)
+    assert dc_bench.main(str(tmp_path)) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_wrong_columns_and_missing_file(tmp_path, monkeypatch):
