@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc dc-full phase-rc startup startup-extracted signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc phase-rc startup startup-extracted signoff clean
 
 all: layouts
 
@@ -73,12 +73,6 @@ decks: build/.python-deps
 MC_SAMPLES ?= 500
 mc: layouts
 	$(SIGNOFF) sim signoff/rotator.toml phase --corner tt --samples $(MC_SAMPLES) --out build/mc
-
-# the dc bench over all 961 valid code pairs at the five corners, outside CI; the sign-off runs
-# one pair in three (benches/dc.sp)
-dc-full: layouts
-	$(PYTHON) -m serac.rotator.decks --full-dc build/benches/dc_full.sp
-	$(SIGNOFF) sim signoff/rotator.toml dc --samples 0 -D dc_deck=build/benches/dc_full.sp --out build/dc_full
 
 # the phase bench at tt on the rc extraction of the core, whose figures stand beside the sign-off's
 phase-rc: layouts

@@ -1,10 +1,10 @@
 """Figures of the dc bench, read from the file that benches/dc.sp writes into its run folder.
 
 signoff runs `python3 -m serac.rotator.dc_bench` after every run of the deck, with the run
-folder in SIGNOFF_DIR. The pairs must be exactly those of the dc bench (decks.dc_pairs) or all
-961 valid ones (`make dc-full`), each once and each read back from the bit nodes as the code
-that the deck set, and the spread of their output common mode is printed, or nothing and a
-non-zero exit when the file cannot be read.
+folder in SIGNOFF_DIR. The deck sweeps a code index in half steps, and only the whole steps are
+the core alone: each must be there once and in order, and must read back from the bit nodes as
+the code that the sweep sets there. The spread of the output common mode over the 961 valid pairs
+is printed, or nothing and a non-zero exit when the file cannot be read.
 """
 
 import os
@@ -13,53 +13,57 @@ import sys
 from serac.measure import MeasureError, post_script, read_columns
 from serac.rotator import codes, decks
 
-NAMES = ("common_mode", "code", "code_set")
+NAMES = ("common_mode", "differential", "code")
 VALID = frozenset(codes.PAIRS)
-BENCH = frozenset(decks.dc_pairs())
 CODE_TOLERANCE = 1e-6
 
 
-def read_codes(path):
-    """{(I code, Q code): output common mode in V} for the dc bench's pairs or all valid ones."""
+def read_sweep(path, first=0, last=decks.SWEEP_POINTS - 1):
+    """{(I code, Q code): (common mode, differential output) in V} at the whole steps FIRST to
+    LAST of the sweep, less the pairs that hold the refused code."""
+    rows = read_columns(path, len(NAMES) + 1, NAMES)
+    if len(rows) != 2 * (last - first) + 1:
+        raise MeasureError(f"{path}: {len(rows)} points, expected {2 * (last - first) + 1} "
+                           f"for the sweep from {first} to {last} in half steps")
     found = {}
-    for number, (_, common_mode, code, code_set) in enumerate(read_columns(path, len(NAMES) + 1, NAMES), start=1):
-        index = round(code)
-        if abs(code - index) > CODE_TOLERANCE or not 0 <= index < codes.CODES ** 2:
+    for number, (index, common_mode, differential, code) in enumerate(rows, start=1):
+        step = first + (number - 1) / 2
+        if abs(index - step) > CODE_TOLERANCE:
+            raise MeasureError(f"{path} row {number}: index {index:g}, expected {step:g}")
+        if number % 2 == 0:
+            continue
+        position = first + (number - 1) // 2
+        read_back = round(code)
+        if abs(code - read_back) > CODE_TOLERANCE:
             raise MeasureError(f"{path} row {number}: {code!r} is not a code")
-        if code_set != index:
-            raise MeasureError(f"{path} row {number}: the bit nodes read back code {index}, "
-                               f"where the deck set {code_set:g}")
-        pair = (index % codes.CODES, index // codes.CODES)
-        if pair not in VALID:
-            raise MeasureError(f"{path} row {number}: code {index} holds the refused code {codes.REFUSED_CODE}")
-        if pair in found:
-            raise MeasureError(f"{path} row {number}: code {index} appears twice")
-        found[pair] = common_mode
-
-    if set(found) not in (BENCH, VALID):
-        raise MeasureError(f"{path}: {len(found)} code pairs, not the {len(BENCH)} of the dc bench "
-                           f"({len(BENCH - set(found))} of them missing) nor all {len(VALID)} valid ones")
+        code_i, code_q = decks.sweep_code(position)
+        if read_back != code_i + codes.CODES * code_q:
+            raise MeasureError(f"{path} row {number}: the bit nodes read back code {read_back}, "
+                               f"where the sweep sets {code_i + codes.CODES * code_q} at {position}")
+        if (code_i, code_q) in VALID:
+            found[(code_i, code_q)] = (common_mode, differential)
     return found
 
 
 def spread(common_modes):
-    """Spread of the output common mode over the pairs, with the pairs at its ends."""
-    valid = {pair: value for pair, value in common_modes.items() if pair in VALID}
-    if set(valid) not in (BENCH, VALID) or len(valid) != len(common_modes):
-        raise MeasureError(f"{len(common_modes)} pairs, not the dc bench's nor all valid ones")
-    low = min(valid, key=valid.get)
-    high = max(valid, key=valid.get)
+    """Spread of the output common mode over all valid pairs, with the pairs at its ends."""
+    if set(common_modes) != VALID:
+        raise MeasureError(f"{len(common_modes)} pairs, not all {len(VALID)} valid ones "
+                           f"({len(VALID - set(common_modes))} of them missing)")
+    low = min(common_modes, key=common_modes.get)
+    high = max(common_modes, key=common_modes.get)
     return {
-        "cm_spread_mv": 1e3 * (valid[high] - valid[low]),
-        "cm_min_v": valid[low],
-        "cm_max_v": valid[high],
+        "cm_spread_mv": 1e3 * (common_modes[high] - common_modes[low]),
+        "cm_min_v": common_modes[low],
+        "cm_max_v": common_modes[high],
         "cm_low_pair": low,
         "cm_high_pair": high,
     }
 
 
 def lines(folder):
-    figures = spread(read_codes(os.path.join(folder, decks.DC_FILE)))
+    sweep = read_sweep(os.path.join(folder, decks.DC_FILE))
+    figures = spread({pair: values[0] for pair, values in sweep.items()})
     for name in ("cm_spread_mv", "cm_min_v", "cm_max_v"):
         yield f"{name} = {figures[name]:.6g}"
     for end in ("low", "high"):

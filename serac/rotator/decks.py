@@ -29,10 +29,30 @@ ENTRIES_FILE = "phase_entries.txt"
 SWEEP_FILE = "phase_sweep.txt"
 DC_FILE = "dc_codes.txt"
 
-# The dc bench in CI runs one pair in three: the common mode of all 961 at five corners took
-# about an hour of CPU, over the CI budget. The pairs kept hold every I and every Q code, every
-# table entry, and every two select bits in all four states; `make dc-full` runs all 961.
-DC_STRIDE = 3
+# The dc bench sweeps a code index over all 1024 code pairs in reflected Gray order, so that each
+# pair starts from its neighbour's solution, and the pairs that hold the refused code are dropped
+# afterwards. The Gray code's bits go to the code bits in this order, so the weight-8 bits, whose
+# pair sources carry no label and so get no helper, change three times in the whole sweep.
+SWEEP_BITS = ("DI0", "DI1", "DI2", "DI4", "DQ0", "DQ1", "DQ2", "DQ4", "DI3", "DQ3")
+SWEEP_POINTS = codes.CODES ** 2
+
+# Helpers of the sweep, in siemens: on every select line and driver node, and on the two pair
+# sources of the cell whose bit changes
+RAIL_CONDUCTANCE = 10.0
+HELPER_CONDUCTANCE = 1.0
+# select lines and driver nodes: (code bit, node, 1 if the node follows the bit, 0 if it is its inverse)
+RAILS = [row for axis in "iq" for index in range(4)
+         for row in ((f"D{axis.upper()}{index}", f"s{axis}{index}", 1), (f"D{axis.upper()}{index}", f"sb{axis}{index}", 0),
+                     (f"D{axis.upper()}{index}", f"xcd_dn{axis}{index}", 0))]
+RAILS += [row for axis in "iq" for row in ((f"D{axis.upper()}4", f"dx{axis}", 1), (f"D{axis.upper()}4", f"dxb{axis}", 0),
+                                           (f"D{axis.upper()}4", f"xcd_dn{axis}4", 0))]
+# cells with labelled pair sources: (code bit, source that conducts when the bit is 1, when it is 0)
+HELPED_CELLS = [(f"D{axis.upper()}{index}", f"x{axis}{index}_ca", f"x{axis}{index}_cb") for axis in "iq" for index in range(3)]
+HELPED_CELLS += [(f"D{axis.upper()}4", f"x{axis}x_cb", f"x{axis}x_cd") for axis in "iq"]
+# Every cell runs at the same current density, so a conducting pair source sits at the same level
+# in every cell, and so does one that floats. A changing cell of one axis takes its targets from
+# the weight-1 cell of the other, which does not change in the same step.
+REFERENCE = {"I": "DQ0", "Q": "DI0"}
 
 NODESETS = [
     "* Every code draws the same bias, so the bias diode and the outputs start near their shared",
@@ -43,9 +63,13 @@ NODESETS = [
 # The tails, the sense and the reference leg are the same at every code too. They save the dc
 # bench's operating points a sixth of their Newton iterations, but none of the phase bench's.
 TAIL_NODESETS = [
-    ".nodeset v(xdut.vcm)=1.0 v(xdut.xta.refd)=0.24 v(xdut.xta.refs)=0.28",
+    ".nodeset v(xdut.vcm)=1.0 v(xdut.xta_refd)=0.24 v(xdut.xta_refs)=0.28",
     ".nodeset " + " ".join(f"v(xdut.t{axis}{suffix})=0.25" for axis in "iq" for suffix in ("0", "1", "2", "x")),
 ]
+# The tail bias settles 20 uV apart from a cold start and from a neighbour's solution within
+# ngspice's default tolerance, which moves the output common mode by 6 uV, so the dc decks
+# converge a hundred times tighter, at no cost in iterations on the extracted core.
+DC_OPTIONS = ".options klu reltol=1e-5"
 DESTROY = ["* each analysis leaves a plot in memory, which slows every later lookup, so it goes once written",
            "destroy all"]
 
@@ -108,58 +132,99 @@ def _bit(name, index):
     return f"(floor({name} / {2 ** index}) - 2 * floor({name} / {2 ** (index + 1)}))"
 
 
-def dc_pairs(stride=DC_STRIDE, entries=None):
-    """The (I code, Q code) pairs that the dc bench runs: every valid pair whose codes add up to a
-    multiple of STRIDE, and every table entry."""
-    entries = entries if entries is not None else table.read()
-    chosen = [pair for pair in codes.PAIRS if sum(pair) % stride == 0]
-    return chosen + [pair for pair in ((item.code_i, item.code_q) for item in entries) if sum(pair) % stride]
+def sweep_code(position):
+    """The (I code, Q code) at integer POSITION of the dc bench's sweep: the reflected Gray code of
+    POSITION, its bits given to the code bits in the order of SWEEP_BITS."""
+    if isinstance(position, bool) or not isinstance(position, int) or not 0 <= position < SWEEP_POINTS:
+        raise ValueError(f"sweep position {position!r} is not an integer from 0 to {SWEEP_POINTS - 1}")
+    gray = position ^ (position >> 1)
+    index = sum(((gray >> place) & 1) << BITS.index(bit) for place, bit in enumerate(SWEEP_BITS))
+    return index % codes.CODES, index // codes.CODES
 
 
-def _operating_point(indent):
+def _sweep_bit(bit, code="sweepnext(v(idx))"):
+    """Code bit BIT of the sweep's code at CODE, an expression of v(idx), as 0 or 1."""
+    return f"graybit({code}, {2 ** SWEEP_BITS.index(bit)})"
+
+
+def _helpers():
+    """The behavioural sources that carry current only at the half-way points of the sweep."""
+    lines = []
+    for bit, node, level in RAILS:
+        target = _sweep_bit(bit) if level else f"(1 - {_sweep_bit(bit)})"
+        lines.append(f"BRAIL_{node} xdut.{node} 0 I = {RAIL_CONDUCTANCE:g} * sweephalf(v(idx)) * "
+                     f"(v(xdut.{node}) - {{vdd}} * {target})")
+    for bit, high_on, low_on in HELPED_CELLS:
+        reference_bit, reference_high, reference_low = next(cell for cell in HELPED_CELLS if cell[0] == REFERENCE[bit[1]])
+        level = _sweep_bit(reference_bit)
+        on = f"({level} * v(xdut.{reference_high}) + (1 - {level}) * v(xdut.{reference_low}))"
+        off = f"({level} * v(xdut.{reference_low}) + (1 - {level}) * v(xdut.{reference_high}))"
+        change = f"abs({_sweep_bit(bit)} - {_sweep_bit(bit, 'sweepprev(v(idx))')})"
+        new = _sweep_bit(bit)
+        for node, target in ((high_on, f"({new} * {on} + (1 - {new}) * {off})"),
+                             (low_on, f"({new} * {off} + (1 - {new}) * {on})")):
+            lines.append(f"BHELP_{node} xdut.{node} 0 I = {HELPER_CONDUCTANCE:g} * sweephalf(v(idx)) * {change} * "
+                         f"(v(xdut.{node}) - {target})")
+    return lines
+
+
+def dc_deck(offset=0.0, first=0, last=SWEEP_POINTS - 1):
+    """The dc bench: one .dc sweep over the code pairs at positions FIRST to LAST of the sweep, with
+    OFFSET volts between IP and IN and between QP and QN."""
+    what = "all 961 valid code pairs" if (first, last) == (0, SWEEP_POINTS - 1) else \
+        f"the sweep from position {first} to {last}"
+    inputs = f"I and Q at {COMMON_MODE:g} V with no signal." if not offset else \
+        f"I and Q at {COMMON_MODE:g} V common mode with {offset * 1e3:g} mV from IP to IN and from QP to QN."
+    lines = _header(f"rotator_core dc bench: the output common mode over {what}", inputs)
+    lines += [f"V{name} {name} 0 {COMMON_MODE + sign * offset / 2:g}" for name, sign in (("IP", 1), ("IN", -1),
+                                                                                         ("QP", 1), ("QN", -1))]
+    lines += [
+        "* The swept index steps by a half. At a whole index the code bits hold the sweep's code and",
+        "* every helper below carries no current, so each reported point is the core alone. At a half",
+        "* index the bits already hold the next code, and the helpers pull the changing cell's pair",
+        "* sources and every select line to where the next code puts them, so that the next point",
+        "* starts beside its answer.",
+        ".func sweephalf(x) {floor(2 * x + 0.5) - 2 * floor(floor(2 * x + 0.5) / 2)}",
+        ".func sweepnext(x) {floor((floor(2 * x + 0.5) + 1) / 2)}",
+        ".func sweepprev(x) {floor(floor(2 * x + 0.5) / 2)}",
+        ".func graybit(m, w) {floor(m / w) + floor(m / (2 * w)) - 2 * floor((floor(m / w) + floor(m / (2 * w))) / 2)}",
+        "VIDX IDX 0 0",
+    ]
+    lines += [f"B{bit} {bit} 0 V = {{vdd}} * {_sweep_bit(bit)}" for bit in BITS]
+    lines += _helpers()
+    lines += NODESETS + TAIL_NODESETS
     weights = " + ".join(f"{2 ** index} * v({bit.lower()})" for index, bit in enumerate(BITS))
-    lines = [f"alter vd{axis.lower()}{index} dc = high * {_bit(f'code_{axis.lower()}', index)}"
-             for axis in "IQ" for index in range(codes.BITS)]
-    lines += ["op", "let common_mode = (v(outp) + v(outn)) / 2", f"let code = ({weights}) / high",
-              f"let code_set = code_i + {codes.CODES} * code_q",
-              f"wrdata {DC_FILE} common_mode code code_set", "set appendwrite", "unset wr_vecnames", *DESTROY]
-    return [indent + line for line in lines]
+    lines += [DC_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "let high = @vdd[dc]",
+              f"dc vidx {first:g} {last:g} 0.5",
+              "let common_mode = (v(outp) + v(outn)) / 2", "let differential = v(outp) - v(outn)",
+              f"let code = ({weights}) / high",
+              f"wrdata {DC_FILE} common_mode differential code",
+              "rusage totiter", "rusage time", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def dc_deck(stride=DC_STRIDE, entries=None):
-    """The dc bench: the operating point of each code pair of dc_pairs in one ngspice session."""
-    entries = entries if entries is not None else table.read()
-    pairs = dc_pairs(stride, entries)
-    what = "all 961 valid code pairs" if stride == 1 else f"{len(pairs)} of the 961 valid code pairs"
-    lines = _header(f"rotator_core dc bench: the output common mode over {what}",
-                    f"I and Q at {COMMON_MODE:g} V with no signal.")
-    lines += [f"V{name} {name} 0 {COMMON_MODE:g}" for name in ("IP", "IN", "QP", "QN")]
-    lines.append("* code bits, set for each code below")
+def direct_deck(pairs, offset=0.0):
+    """The operating point of each of PAIRS solved on its own from the nodesets, with ideal code
+    sources, for comparison with the sweep."""
+    lines = _header(f"rotator_core dc operating points of {len(pairs)} code pairs, each solved directly",
+                    f"I and Q at {COMMON_MODE:g} V common mode with {offset * 1e3:g} mV from IP to IN and "
+                    f"from QP to QN.")
+    lines += [f"V{name} {name} 0 {COMMON_MODE + sign * offset / 2:g}" for name, sign in (("IP", 1), ("IN", -1),
+                                                                                         ("QP", 1), ("QN", -1))]
     lines += [f"V{bit} {bit} 0 0" for bit in BITS]
     lines += NODESETS + TAIL_NODESETS
-    lines += [".options klu", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "let high = @vdd[dc]", "",
-              f"* every valid pair whose I and Q codes add up to a multiple of {stride}; the code "
-              f"{codes.REFUSED_CODE} of either axis is never used",
-              "let index = 0",
-              f"while index < {codes.CODES ** 2}",
-              f"  let code_i = index - {codes.CODES} * floor(index / {codes.CODES})",
-              f"  let code_q = floor(index / {codes.CODES})",
-              f"  let rest = code_i + code_q - {stride} * floor((code_i + code_q) / {stride})",
-              f"  if (code_i <> {codes.REFUSED_CODE}) & (code_q <> {codes.REFUSED_CODE}) & (rest = 0)"]
-    lines += _operating_point("    ")
-    lines += ["  end", "  let index = index + 1", "end"]
-    extra = pairs[len([pair for pair in codes.PAIRS if sum(pair) % stride == 0]):]
-    if extra:
-        lines += ["", "* the table entries that the rule above leaves out",
-                  f"compose extra_i values {' '.join(str(code_i) for code_i, _ in extra)}",
-                  f"compose extra_q values {' '.join(str(code_q) for _, code_q in extra)}",
-                  "let entry = 0",
-                  "while entry < length(extra_i)",
-                  "  let code_i = extra_i[entry]",
-                  "  let code_q = extra_q[entry]"]
-        lines += _operating_point("  ")
-        lines += ["  let entry = entry + 1", "end"]
+    weights = " + ".join(f"{2 ** index} * v({bit.lower()})" for index, bit in enumerate(BITS))
+    lines += [DC_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "let high = @vdd[dc]"]
+    for code_i, code_q in pairs:
+        levels = codes.bits(code_i) + codes.bits(code_q)
+        lines += ["", f"* D_I = {codes.bit_string(code_i)}, D_Q = {codes.bit_string(code_q)}"]
+        lines += [f"alter v{bit.lower()} dc = {'high' if level else 0}" for bit, level in zip(BITS, levels)]
+        lines += ["op", "let common_mode = (v(outp) + v(outn)) / 2", "let differential = v(outp) - v(outn)",
+                  f"let code = ({weights}) / high", f"let code_set = {code_i + codes.CODES * code_q}",
+                  f"wrdata {DC_FILE} common_mode differential code code_set", "set appendwrite",
+                  "unset wr_vecnames", DESTROY[-1]]
     lines += ["", "rusage time", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,14 +236,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes the rotator core's sign-off decks, or checks them.")
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--check", action="store_true", help="compare the committed decks with fresh ones")
-    parser.add_argument("--full-dc", metavar="PATH", help="write the dc deck over all 961 valid pairs to PATH only")
     args = parser.parse_args(argv)
-    if args.full_dc:
-        os.makedirs(os.path.dirname(os.path.abspath(args.full_dc)), exist_ok=True)
-        with open(args.full_dc, "w") as handle:
-            handle.write(dc_deck(stride=1))
-        print(args.full_dc)
-        return 0
     status = 0
     for name, make in DECKS.items():
         path = os.path.join(args.folder, name)
