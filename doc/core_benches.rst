@@ -41,89 +41,112 @@ model_residual_deg            the largest phase against the weighted-sum model, 
                               common offset (``model.compare_entries``)
 ============================  =========================================================
 
-The dc bench holds the inputs at 1.0 V with no signal and loops over the code index
-D_I + 32 D_Q in one ngspice session. It skips the pairs that hold the refused code 16
-(D[4:0] = 10000) on either axis, sets the ten code bits and runs ``op`` for each pair it keeps,
-and writes the output common mode, the code read back from the bit nodes and the code it set.
-The post script requires every pair of the bench exactly once, each read back as the code that
-was set, and prints the spread, its two ends and the pairs that give them. Two pairs that were
-each solved as the other would leave a complete record, so the read-back alone would not catch
-them (``test_a_code_read_back_wrong``).
+The dc bench holds the inputs at 1.0 V with no signal and solves every one of the 1024 code
+pairs in a ``.dc`` sweep of a code index, so that each pair starts from its neighbour's
+solution. The index runs in reflected Gray order, one code bit changing at each step, and the
+deck's behavioural sources turn it into the ten code bits. The post script drops the 63 pairs that
+hold the refused code 16 (D[4:0] = 10000) on either axis and prints the spread of the output
+common mode over the other 961, its two ends and the pairs that give them. It refuses the run,
+with no figure and a non-zero exit, when a point is missing, out of order or there twice, when a
+line cannot be read, or when the bit nodes read back a code other than the one that the sweep
+sets at that point (``tests/test_dc_bench.py``).
 
-The sign-off runs 343 of the 961 pairs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The index steps by a half. At a whole index the code bits hold that position's code and every
+helper of the deck carries no current, so each reported point is the extracted core alone. At
+the half index before it the bits already hold the new code, and behavioural helpers pull the
+nodes that the change moves to where the new code will put them: every select line and driver
+node to its rail, and the two pair sources and the tail node of the cell that changes to the
+levels of the same nodes in the weight-1 cell of the other axis, which does not change in that
+step. Every cell runs at the same current density, so a conducting pair source sits at the same
+level in every cell (0.2938 V at tt), and so do one that floats (0.8864 V) and the tail
+(0.2527 V). The next whole step then starts within a fraction of a millivolt of its answer and
+converges in two or three Newton iterations.
+The pair sources of the weight-8 cells carry no label in the extraction, so they get no helper,
+and the sweep gives their two bits the most significant places of the Gray code, where they
+change three times in all. The deck runs the sweep as four ``.dc`` sweeps of 256 positions, each
+from its own cold start, so that those bits change only between sweeps. In one sweep of all 1024
+positions at mos_ss, the 256 positions after the third weight-8 change cost 8,428 iterations,
+against 1,343 and 1,273 for the same positions in two sweeps from cold starts at 768 and 896. ``test_every_helper_names_a_net_of_the_extracted_core`` holds the
+helpers' nets to the extraction, because a helper on a missing net would make a node of its own.
 
-The specification's row cm_spread is the spread over all 961 valid pairs at every corner. The
-bench of the sign-off keeps one pair in three: every valid pair whose I and Q codes add up to a
-multiple of 3, and the table entries that this rule leaves out, 343 pairs in all
-(``decks.dc_pairs``). They hold every I code and every Q code, every table entry, and every two
-of the ten select bits in all four states (``test_the_bench_pairs``). The other 618 pairs are
-not judged in CI, so the row is not met as written. It stands in ``signoff/pending`` as the
-listed miss ``serac:miss:cm_spread_all_pairs``, whose case
-(``test_the_sign_off_bench_holds_every_pair``) fails until the bench holds every pair.
-``make dc-full`` runs all 961 pairs outside CI with the same deck written at a stride of 1
-(Results, below).
+``tests/test_dc_sweep.py`` holds the sweep to operating points solved one by one (the sign-off's
+earlier deck, each pair from the nodesets with ideal code sources). Both decks get 1 mV from IP
+to IN and from QP to QN, so the differential output changes from pair to pair and a point solved
+as the wrong code would show. On a window of 128 positions that holds six table entries, 20 pairs
+agree within 0.06 uV in common mode and to six digits in the differential output (0.28 mV to
+1.88 mV), on the core as drawn and on a copy with the fault ``dump_path_removed``, whose common
+mode moves by 9.645 mV with D[4] of the I axis.
 
-All 961 pairs would fit in CI only at about 0.15 s a pair (12 CPU minutes for the five corners),
-which at 11 ms to 13 ms a Newton iteration is about 12 iterations. Today a pair costs 41
-iterations and 0.61 s of analysis at tt, so the five corners would take about 49 CPU minutes,
-and ``.ci/run`` on two cores would pass 45 minutes. We tried three ways to start each operating
-point closer to its answer. Each trial deck ran outside the repository on the c-extracted core
-at tt, on one core, with the bench's nodesets and ``.options klu``, and the iterations are
-ngspice's ``rusage totiter``:
+Cost of an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off used to solve each pair cold from the nodesets, at 41 Newton iterations and 0.61 s
+of analysis a pair at tt. All 961 pairs at the five corners would then have taken about 49 CPU
+minutes (57 in the last run of the former ``make dc-full`` over all of them, on commit a799954,
+beside other work), so that deck ran 343 of the pairs in CI and the row cm_spread was not judged
+as the specification writes it. The trials below ran outside the repository on the c-extracted
+core at tt on one core, and the iterations are ngspice's ``rusage totiter``:
 
 =================================================================  ===================  ================
 Trial                                                              Iterations a pair    Time a pair
 =================================================================  ===================  ================
-The sign-off's loop of operating points, 31 pairs                  41                   0.61 s
-One ``.dc`` sweep of a code index in Gray order, each bit from a   39.6 (8 fell back    0.50 s
-behavioural source, all 1024 codes                                 to gmin stepping)
+The earlier loop of cold operating points, 31 pairs                41                   0.61 s
+One ``.dc`` sweep in Gray order with no helpers, all 1024 codes    39.6 (8 fell back    0.50 s
+                                                                   to gmin stepping)
 The same, bit 0 alone stepped in 1, 2, 4 or 12 steps               37, 35, 42, 83
-Nodesets on all 18 pair sources at 0.886, 0.6 or 0.45 V, 31 pairs  80, 152, 54          0.99 s to 1.96 s
+Nodesets on all 18 pair sources at 0.886, 0.6 or 0.45 V, 31 pairs  80, 152, 54          0.92 s to 1.96 s
+The sweep with helpers on the select lines and pair sources        14.8                 0.17 s
+The same with the tail nodes held too, one sweep                   8.5                  0.11 s
+The same in four sweeps of 256 positions, the bench as it stands   8.8                  0.14 s (two
+                                                                                        at a time)
 =================================================================  ===================  ================
 
-The warm start of the sweep saves almost nothing, and the reason is in the pairs themselves.
-When a select bit changes, one pair of that cell turns off, and its common source floats from
-0.29 V up to 0.886 V, just under the outputs, where the pair's subthreshold current meets the
-leakage of the open switch. From the neighbour's solution Newton's method climbs that
-exponential by about n kT/q (35 mV to 40 mV) an iteration, so one changed bit costs about 35
-iterations, while a point whose code does not change costs 3.7. A cold start brings every off
-pair up at once in the same number of iterations, which is why the loop of operating points
-costs about the same. Nodesets cannot help, because the floating level belongs to the pairs that
-are off, and those change with the code. Stepping the bit in smaller steps only spreads the same
-climb over more points, because the code drivers switch sharply.
+A plain warm start saves almost nothing, and the reason is in the pairs. When a select bit
+changes, one pair of that cell turns off, and its common source floats from 0.29 V up to 0.886 V,
+just under the outputs, where the pair's subthreshold current meets the leakage of the open
+switch. From the neighbour's solution Newton's method climbs that exponential by about n kT/q
+(35 mV to 40 mV) an iteration, so one changed bit costs about 35 iterations, the same as a cold
+start, which brings every off pair up at once. A nodeset cannot hold the floating level, because
+it belongs to whichever pairs are off, and stepping the bit in smaller steps only spreads the
+climb over more points, because the code drivers switch sharply. The helpers place the floating
+source before the point that counts. Without a helper on the tail node the half step still cost
+about 12 iterations. We take that to be because the switch that turns on has next to no
+conductance in Newton's first step from the old state, which leaves the tail node to the
+mirror's small output conductance. With the tail held as well, the half step and the whole step
+together cost 8.5 iterations a pair over the whole sweep. A
+resistor from every node to ground (ngspice's ``rshunt``, 24 iterations a pair at 10 MOhm) was
+tried too and not taken, because it stays in the reported points.
 
-A resistor from every node to ground (ngspice's ``rshunt``) shortens the climb, to 24 iterations
-a pair at 10 MOhm in the sweep, but it puts elements into the bench that the extracted netlist
-does not hold, and all 961 pairs would still cost about 20 CPU minutes. The 1 MOhm resistor on
-each pair source of an earlier probe, which cut a cold operating point to 15 iterations, would
-change the cells. Neither was taken.
-
-The first form of the Gray sweep failed in the sign-off as well. Whenever a step did not
-converge from the last solution and ngspice fell back to gmin stepping, the behavioural sources
-read the swept node before it had its value, and the code bits jumped between the first two
-iterations. In one ``signoff run`` the sweep at mos_ff fell back 112 times and then failed
-altogether (``Transient op failed, timestep too small``), and at res_low it fell back 28 times
-and ran past 17 minutes. The loop of operating points runs from ideal sources, which set the
-code from the first iteration, and converges at every corner.
+The first form of the Gray sweep, without helpers, failed in a ``signoff run``: at mos_ff it fell
+back to gmin stepping 112 times and then failed altogether (``Transient op failed, timestep too
+small``), and at res_low it fell back 28 times and ran past 17 minutes. With the helpers no point
+of the five corners falls back, the first one included. If ngspice ever did fall back, the
+behavioural code bits would still settle at the code of the swept index, and the post script's
+read-back check would refuse any other outcome.
 
 Operating points
 ~~~~~~~~~~~~~~~~
 
-Every code needs its own operating point, which ngspice always starts from zero volts. Without
-help, the ideal IBIAS first meets its diode at 0 V, direct Newton iteration fails, and each
-point falls to dynamic gmin stepping: 96 to 213 iterations in the first entries at tt. Both
-decks therefore set ``.nodeset`` on IBIAS and the outputs, which are the same at every code.
-The phase bench then converges in 46 Newton iterations at every entry at tt, and the dc bench,
-which also sets the tails, the sense and the reference leg, in about 40. These counts come from
-trial decks run outside the repository on the extracted core at tt, with the benches' options.
+Every entry of the phase bench needs its own operating point, which ngspice starts from zero
+volts. Without help, the ideal IBIAS first meets its diode at 0 V, direct Newton iteration
+fails, and each point falls to dynamic gmin stepping: 96 to 213 iterations in the first entries
+at tt. Both decks therefore set ``.nodeset`` on IBIAS and the outputs, which are the same at every
+code, and the phase bench then converges in 46 Newton iterations at every entry at tt. The dc
+bench also sets the tails, the sense and the reference leg for its first point, which converges
+in 31 iterations at tt. Until this landing the reference leg's two nodesets named
+``xdut.xta.refd`` and ``xdut.xta.refs``, which the flat extraction spells ``xta_refd`` and
+``xta_refs``, and ngspice ignored them with a warning. These counts come from trial decks run
+outside the repository on the extracted core at tt, with the benches' options.
 
 Both decks use ``.options klu``. The kit's own start-up file warns that KLU does not serve every
-simulation, so ``test_klu_against_the_default_solver`` reruns the first two entries with the
-default solver, and their outputs agree within 1e-5. Each deck also destroys every plot once
-its figures are written, because ngspice keeps one plot an analysis and a loop of hundreds of
-them slows every later vector lookup. In a trial of 160 operating points the loop ran at 0.59 s
-a point with the plots destroyed, and at half that speed and falling without.
+simulation, so ``test_klu_against_the_default_solver`` reruns the first two entries of the phase
+bench with the default solver, and their outputs agree within 1e-5. The dc decks also set
+``reltol=1e-5``. With ngspice's default of 1e-3 the tail bias settles 20 uV apart from a cold
+start and from a neighbour's solution, both within that tolerance, and the output common mode
+then reads 6.4 uV lower at the first point of the sweep than at the other 960. The tighter
+tolerance costs no iterations on the core. The phase deck destroys every plot once its figures
+are written, because ngspice keeps one plot an analysis and a loop of hundreds of them slows
+every later vector lookup.
 
 Extraction
 ----------
@@ -157,26 +180,25 @@ Results
 -------
 
 The timed ``.ci/run`` of the landing that added these benches (``signoff run`` on the
-c-extracted core) gives the phase figures below, and ``make dc-full`` on commit a799954 the
-common mode over all 961 pairs. The rows ipe_max, dpe_max and the two mismatch rows are met at
-every corner and sample. The 343 pairs of the sign-off's bench give the same spread as all 961
-at every corner, but the sign-off does not judge the other 618, so cm_spread stays a listed
-miss (above).
+c-extracted core) gives the phase figures below. The rows ipe_max, dpe_max and the two mismatch
+rows are met at every corner and sample. The last two columns come from ``signoff sim`` of the dc
+bench of this landing at the five corners, all 961 pairs each:
 
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 Corner     IPE      DPE      amp_min     bw        offset     P(2)-P(1)   output CM   cm_spread
            (deg)    (deg)    (mVpp)      (GHz)     (units)    (deg)       (V)         (mV)
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
-tt         0.197    0.207    116.9       1.688     0.0093     +11.339     0.8883      2e-8
-mos_ff     0.198    0.207    119.6       1.721     0.0093     +11.339     0.8777      5e-8
-mos_ss     0.196    0.206    116.8       1.657     0.0093     +11.338     0.8928      1e-8
-res_low    0.199    0.207    113.1       1.834     0.0092     +11.339     0.9174      2e-8
-res_high   0.195    0.206    120.0       1.571     0.0095     +11.338     0.8592      2e-8
+tt         0.197    0.207    116.9       1.688     0.0093     +11.339     0.8883      1.5e-6
+mos_ff     0.198    0.207    119.6       1.721     0.0093     +11.339     0.8777      1.7e-4
+mos_ss     0.196    0.206    116.8       1.657     0.0093     +11.338     0.8928      8.8e-7
+res_low    0.199    0.207    113.1       1.834     0.0092     +11.339     0.9174      2.1e-6
+res_high   0.195    0.206    120.0       1.571     0.0095     +11.338     0.8592      2.6e-6
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 
-``make dc-full`` on commit a799954 ran its five corners two at a time on two cores of this
-machine, beside other work, in 35 min 41 s of wall time and 57 CPU minutes of analysis (635 s to
-744 s a corner).
+The spread stays under 0.2 uV, the size of the solver's tolerance. The five corners of that run
+took 9,038 to 9,797 Newton iterations and 139 s to 162 s of analysis each, 755 s in all, two at
+a time on two cores of this machine. The sweeps of the trials count every one of the 1024 codes,
+the refused ones included.
 
 Over the 40 mismatch samples at tt the largest IPE is 0.99 degrees and the largest DPE 0.93
 degrees, both in sample 26. P(2) - P(1) stays between +11.10 and +11.56 degrees, the smallest
@@ -201,8 +223,8 @@ degree in 13 of the 500 samples. The mean and sample deviation of max abs(IPE) a
 degrees. The plan's review had estimated 1.2 degrees over 40 samples and 1.5 over 500 from a
 numpy model with 1.4 % a unit tail.
 
-The output common mode is 0.88826 V at tt and the same at every code within 5e-11 V at every
-corner. On the c extraction this is exact by construction: every cell always conducts through
+The output common mode is 0.88826 V at tt and the same at every code within the solver's
+tolerance at every corner. On the c extraction this is exact by construction: every cell always conducts through
 one of two identical pairs (or the dump pair, whose gates sit at the input common mode), and
 wiring capacitance has no part in DC. Without the dump path each axis whose D[4] is low would
 take I_u out of the loads, as the fault ``dump_path_removed`` below shows.
@@ -286,8 +308,8 @@ the -1 cell from the generator and the template together, so that cell's current
 D[4] is low, as in the paper. The dump pair and its midpoint resistors stay, with their sources
 left without a path to the tail. Each axis whose D[4] is low then takes I_u out of the loads and
 raises the common mode by I_u R_L / 2, so the spread over the pairs is I_u R_L, 63.0 uA x 310
-Ohm = 19.53 mV by hand. The dc bench on a copy with the patch (``signoff sim`` at tt and
-res_high) gave:
+Ohm = 19.53 mV by hand. The earlier deck of 343 pairs on a copy with the patch (``signoff sim``
+at tt and res_high) gave:
 
 ==========  ==========  =============================  =============================
 Corner      cm_spread   lowest common mode             highest common mode
@@ -302,7 +324,9 @@ D[4] bits, 9.652 mV apart. The bench reads 1.2 % under the hand figure for two r
 with current meters in a scratch deck at the two ends. The other 15 units of an axis pick up
 about 0.6 uA when the -1 cell stops, so the loads lose 62.60 uA and not 63.0 uA, and the loads'
 simulated resistance at res_typ is 308.26 Ohm, 0.56 % under the 310 Ohm hand value. Together
-they give 62.60 uA x 308.26 Ohm = 19.30 mV, the bench's figure.
+they give 62.60 uA x 308.26 Ohm = 19.30 mV, the bench's figure. In ``tests/test_dc_sweep.py``
+the sweep of this landing moves the common mode by 9.645 mV with D[4] of the I axis on the
+fault's copy, as the operating points solved one by one do.
 
 Run time
 --------

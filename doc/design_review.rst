@@ -57,6 +57,7 @@ Findings
        that adds a bench, recorded in that landing's closing note. With the phase and dc
        benches of the extracted core it took 38 min 5 s to 38 min 20 s in three runs
        (``doc/core_benches.rst``), after the dc bench was cut to 343 of its 961 code pairs.
+       The dc bench now runs all 961 in one sweep at less cost (K2).
    * - R4
      - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
        LO never reaches mid-rail.
@@ -321,20 +322,19 @@ Findings
        note.
    * - K2
      - The common-mode row is the spread over all 961 code pairs at every corner, but the dc
-       bench of the sign-off keeps one pair in three, and the skip was not listed.
+       bench of the sign-off kept one pair in three, and the skip was not listed.
      - medium
-     - A cheaper start for each operating point was tried three ways, and none comes near the
-       0.15 s a pair that all 961 pairs need in CI: every changed bit turns one pair off, and
-       its source climbs through subthreshold in about 35 Newton iterations from any start. The
-       sign-off keeps 343 pairs, and the skip is the listed miss
-       ``serac:miss:cm_spread_all_pairs``.
-     - ``doc/core_benches.rst``: the trials (0.61 s a pair in the sign-off's loop, 0.50 s in a
-       Gray-ordered ``.dc`` sweep, 0.92 s to 1.96 s with nodesets on the pair sources, and no
-       fewer iterations with a stepped bit), and ``make dc-full`` over all 961 pairs on commit
-       a799954 (1e-8 to 5e-8 mV at the five corners, 57 CPU minutes).
-       ``test_the_sign_off_bench_holds_every_pair`` is the listed case, and
-       ``test_a_code_read_back_wrong`` holds the post script to the code that each operating
-       point set.
+     - A ``.dc`` sweep of a code index in Gray order, with behavioural helpers that place the
+       select lines and the changing cell's pair sources and tail at half steps and carry no
+       current at the whole steps that are reported. Every one of the 961 pairs is solved at
+       every corner, at 8.5 Newton iterations a pair against 41 for a cold start. The post script refuses a
+       record whose bit nodes read back a code other than the one the sweep sets there.
+     - ``tests/test_dc_sweep.py``: 20 pairs with 1 mV planted between IP and IN and between QP
+       and QN, six table entries among them, agree with operating points solved one by one
+       within 0.06 uV of common mode and to six digits of differential output, on the core and
+       on the copy with ``dump_path_removed``. ``tests/test_dc_bench.py`` holds the post script
+       to a missing, doubled or garbled point and a code read back wrong. The trials that came
+       first are in ``doc/core_benches.rst``.
    * - K3
      - ``make`` installed into the running interpreter, which Debian's own python3 refuses
        (PEP 668), so neither README command ran.
@@ -350,19 +350,22 @@ Findings
      - All 961 pairs at the old cost of about 0.73 s a pair would take about 58 CPU minutes and
        break the CI budget.
      - high
-     - No slower bench lands. The dc bench keeps 343 pairs (K2).
-     - ``make dc-full`` took 57 CPU minutes of analysis for the five corners on commit a799954,
-       and the timed ``.ci/run`` of this landing is in its closing note.
+     - The sweep of K2 solves all 961 pairs in less time than the 343 of the old deck.
+     - The dc bench's analysis time at each corner, and the timed ``.ci/run`` of this landing,
+       in its closing note.
    * - Y4
      - The hand figure of the common-mode fault was half the true one, and a comparison of two
        benches on the common mode alone could not fail.
      - medium
      - The fault ``dump_path_removed`` removes the -1 cell's dump switch in the generator and
-       the template together, and must fail cm_spread. Its hand figure is I_u R_L. No second
-       bench was built, so no comparison of benches is needed (K2).
-     - The faults check of ``signoff run``. On a copy with the patch the dc bench reads
-       19.30 mV at tt against 19.53 mV by hand, and 62.60 uA x 308.26 Ohm from meters in a
-       scratch deck gives the bench's figure (``doc/core_benches.rst``, Faults).
+       the template together, and must fail cm_spread. Its hand figure is I_u R_L. The
+       sweep and the operating points are compared on the differential output, which changes
+       from code to code, with 1 mV planted at the inputs, on the clean core and on the fault's
+       copy (K2).
+     - The faults check of ``signoff run``, and ``tests/test_dc_sweep.py`` on the fault's copy.
+       On a copy with the patch the earlier deck of 343 pairs read 19.30 mV at tt against
+       19.53 mV by hand, and 62.60 uA x 308.26 Ohm from meters in a scratch deck gives the
+       bench's figure (``doc/core_benches.rst``, Faults).
    * - V2
      - A comparator loop that settles in 25 ns would leave no room in CI for the duty runs.
      - medium
@@ -373,8 +376,9 @@ Findings
    * - X4
      - The CI items added up to 132 CPU minutes, not 90.
      - high
-     - The phase bench runs on the c extraction with KLU and nodesets (S1), the dc bench keeps
-       343 pairs (K2), and pytest runs beside the sign-off on the second core.
+     - The phase bench runs on the c extraction with KLU and nodesets (S1), the dc bench
+       sweeps its pairs from warm starts (K2), and pytest runs beside the sign-off on the second
+       core.
      - The timed ``.ci/run`` of each landing on two cores, with the time of each check from
        ``report.json`` and each bench's analysis time from its logs (this landing's closing
        note).

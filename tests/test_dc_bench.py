@@ -25,12 +25,12 @@ def write(folder, common_modes=None, read_back=None, change=None):
     common_modes = common_modes or {}
     read_back = read_back or {}
     lines = [HEADER]
-    for step in range(2 * decks.SWEEP_POINTS - 1):
-        position = (step + 1) // 2
+    for step in decks.sweep_steps():
+        position = int(step + 0.5)
         code_i, code_q = decks.sweep_code(position)
-        code = read_back.get(position, code_i + codes.CODES * code_q) if step % 2 == 0 else code_i + codes.CODES * code_q
+        code = read_back.get(position, code_i + codes.CODES * code_q) if step == position else code_i + codes.CODES * code_q
         value = common_modes.get((code_i, code_q), 0.888)
-        lines.append(f" {step / 2:.10e}  {value:.10e}  {1e-3:.10e}  {float(code):.10e} ")
+        lines.append(f" {step:.10e}  {value:.10e}  {1e-3:.10e}  {float(code):.10e} ")
     if change:
         lines = change(lines)
     os.makedirs(folder, exist_ok=True)
@@ -105,7 +105,7 @@ def test_the_spread_wants_every_valid_pair():
 # records that are refused
 
 def test_a_point_missing(tmp_path, capsys):
-    refused(tmp_path, capsys, "2046 points, expected 2047", change=lambda lines: lines[:101] + lines[102:])
+    refused(tmp_path, capsys, "2043 points, expected 2044", change=lambda lines: lines[:101] + lines[102:])
 
 
 def test_a_point_twice(tmp_path, capsys):
@@ -145,6 +145,16 @@ def test_wrong_columns_and_missing_file(tmp_path, monkeypatch):
 
 # the sweep
 
+def test_the_sweeps_of_the_bench():
+    assert decks.segments() == [(0, 255), (256, 511), (512, 767), (768, 1023)]
+    assert decks.segments(198, 325) == [(198, 255), (256, 325)]
+    assert decks.segments(5, 5) == [(5, 5)]
+    assert decks.sweep_steps(254, 257) == [254, 254.5, 255, 256, 256.5, 257]
+    for first, last in ((-1, 3), (3, 1024), (7, 6)):
+        with pytest.raises(ValueError, match="sweep from"):
+            decks.segments(first, last)
+
+
 def test_the_sweep_visits_every_pair_once_a_bit_at_a_time():
     assert len(POSITION) == codes.CODES ** 2
     assert set(codes.PAIRS) < set(POSITION)
@@ -154,7 +164,11 @@ def test_the_sweep_visits_every_pair_once_a_bit_at_a_time():
         changed = (first_i ^ second_i) | (first_q ^ second_q) << codes.BITS
         assert bin(changed).count("1") == 1
         changes[changed] = changes.get(changed, 0) + 1
-    # the weight-8 bits, whose pair sources get no helper, change three times in all
+    # the weight-8 bits, whose pair sources get no helper, change only where a sweep of its own starts
+    weight_8 = [position for position in POSITIONS[1:]
+                if (decks.sweep_code(position)[0] ^ decks.sweep_code(position - 1)[0]) & 8
+                or (decks.sweep_code(position)[1] ^ decks.sweep_code(position - 1)[1]) & 8]
+    assert weight_8 == [start for start, _ in decks.segments()[1:]]
     assert changes[1 << 3] + changes[1 << (codes.BITS + 3)] == 3
     assert {(item.code_i, item.code_q) for item in table.read()} <= set(POSITION)
 

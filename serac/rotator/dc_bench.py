@@ -22,17 +22,17 @@ def read_sweep(path, first=0, last=decks.SWEEP_POINTS - 1):
     """{(I code, Q code): (common mode, differential output) in V} at the whole steps FIRST to
     LAST of the sweep, less the pairs that hold the refused code."""
     rows = read_columns(path, len(NAMES) + 1, NAMES)
-    if len(rows) != 2 * (last - first) + 1:
-        raise MeasureError(f"{path}: {len(rows)} points, expected {2 * (last - first) + 1} "
+    steps = decks.sweep_steps(first, last)
+    if len(rows) != len(steps):
+        raise MeasureError(f"{path}: {len(rows)} points, expected {len(steps)} "
                            f"for the sweep from {first} to {last} in half steps")
     found = {}
-    for number, (index, common_mode, differential, code) in enumerate(rows, start=1):
-        step = first + (number - 1) / 2
+    for number, ((index, common_mode, differential, code), step) in enumerate(zip(rows, steps), start=1):
         if abs(index - step) > CODE_TOLERANCE:
             raise MeasureError(f"{path} row {number}: index {index:g}, expected {step:g}")
-        if number % 2 == 0:
+        if step != int(step):
             continue
-        position = first + (number - 1) // 2
+        position = int(step)
         read_back = round(code)
         if abs(code - read_back) > CODE_TOLERANCE:
             raise MeasureError(f"{path} row {number}: {code!r} is not a code")

@@ -35,6 +35,9 @@ DC_FILE = "dc_codes.txt"
 # pair sources carry no label and so get no helper, change three times in the whole sweep.
 SWEEP_BITS = ("DI0", "DI1", "DI2", "DI4", "DQ0", "DQ1", "DQ2", "DQ4", "DI3", "DQ3")
 SWEEP_POINTS = codes.CODES ** 2
+# The weight-8 bits change only between sweeps of this many positions, each from its own cold
+# start: at mos_ss a single sweep through their changes cost 33 iterations a pair after the third.
+SEGMENT = 2 ** 8
 
 # Helpers of the sweep, in siemens: on every select line and driver node, and on the two pair
 # sources of the cell whose bit changes
@@ -46,12 +49,15 @@ RAILS = [row for axis in "iq" for index in range(4)
                      (f"D{axis.upper()}{index}", f"xcd_dn{axis}{index}", 0))]
 RAILS += [row for axis in "iq" for row in ((f"D{axis.upper()}4", f"dx{axis}", 1), (f"D{axis.upper()}4", f"dxb{axis}", 0),
                                            (f"D{axis.upper()}4", f"xcd_dn{axis}4", 0))]
-# cells with labelled pair sources: (code bit, source that conducts when the bit is 1, when it is 0)
-HELPED_CELLS = [(f"D{axis.upper()}{index}", f"x{axis}{index}_ca", f"x{axis}{index}_cb") for axis in "iq" for index in range(3)]
-HELPED_CELLS += [(f"D{axis.upper()}4", f"x{axis}x_cb", f"x{axis}x_cd") for axis in "iq"]
+# cells with labelled pair sources: (code bit, source that conducts when the bit is 1, when it is
+# 0, tail node). Holding the tail as well cut the half step from about 12 Newton iterations to a
+# few; the switch that turns on has next to no conductance in the first step from the old state.
+HELPED_CELLS = [(f"D{axis.upper()}{index}", f"x{axis}{index}_ca", f"x{axis}{index}_cb", f"t{axis}{index}")
+                for axis in "iq" for index in range(3)]
+HELPED_CELLS += [(f"D{axis.upper()}4", f"x{axis}x_cb", f"x{axis}x_cd", f"t{axis}x") for axis in "iq"]
 # Every cell runs at the same current density, so a conducting pair source sits at the same level
-# in every cell, and so does one that floats. A changing cell of one axis takes its targets from
-# the weight-1 cell of the other, which does not change in the same step.
+# in every cell, and so do a floating one and the tail. A changing cell of one axis takes its
+# targets from the weight-1 cell of the other, which does not change in the same step.
 REFERENCE = {"I": "DQ0", "Q": "DI0"}
 
 NODESETS = [
@@ -142,6 +148,19 @@ def sweep_code(position):
     return index % codes.CODES, index // codes.CODES
 
 
+def segments(first=0, last=SWEEP_POINTS - 1):
+    """The (first, last) positions of each .dc sweep from FIRST to LAST."""
+    if not 0 <= first <= last < SWEEP_POINTS:
+        raise ValueError(f"sweep from {first} to {last} is not within 0 to {SWEEP_POINTS - 1}")
+    starts = [first] + list(range((first // SEGMENT + 1) * SEGMENT, last + 1, SEGMENT))
+    return [(start, min(last, (start // SEGMENT + 1) * SEGMENT - 1)) for start in starts]
+
+
+def sweep_steps(first=0, last=SWEEP_POINTS - 1):
+    """The swept index at every point of the dc bench's record, in order."""
+    return [start + step / 2 for start, stop in segments(first, last) for step in range(2 * (stop - start) + 1)]
+
+
 def _sweep_bit(bit, code="sweepnext(v(idx))"):
     """Code bit BIT of the sweep's code at CODE, an expression of v(idx), as 0 or 1."""
     return f"graybit({code}, {2 ** SWEEP_BITS.index(bit)})"
@@ -154,15 +173,17 @@ def _helpers():
         target = _sweep_bit(bit) if level else f"(1 - {_sweep_bit(bit)})"
         lines.append(f"BRAIL_{node} xdut.{node} 0 I = {RAIL_CONDUCTANCE:g} * sweephalf(v(idx)) * "
                      f"(v(xdut.{node}) - {{vdd}} * {target})")
-    for bit, high_on, low_on in HELPED_CELLS:
-        reference_bit, reference_high, reference_low = next(cell for cell in HELPED_CELLS if cell[0] == REFERENCE[bit[1]])
+    for bit, high_on, low_on, tail in HELPED_CELLS:
+        reference_bit, reference_high, reference_low, reference_tail = next(
+            cell for cell in HELPED_CELLS if cell[0] == REFERENCE[bit[1]])
         level = _sweep_bit(reference_bit)
         on = f"({level} * v(xdut.{reference_high}) + (1 - {level}) * v(xdut.{reference_low}))"
         off = f"({level} * v(xdut.{reference_low}) + (1 - {level}) * v(xdut.{reference_high}))"
         change = f"abs({_sweep_bit(bit)} - {_sweep_bit(bit, 'sweepprev(v(idx))')})"
         new = _sweep_bit(bit)
         for node, target in ((high_on, f"({new} * {on} + (1 - {new}) * {off})"),
-                             (low_on, f"({new} * {off} + (1 - {new}) * {on})")):
+                             (low_on, f"({new} * {off} + (1 - {new}) * {on})"),
+                             (tail, f"v(xdut.{reference_tail})")):
             lines.append(f"BHELP_{node} xdut.{node} 0 I = {HELPER_CONDUCTANCE:g} * sweephalf(v(idx)) * {change} * "
                          f"(v(xdut.{node}) - {target})")
     return lines
@@ -181,13 +202,13 @@ def dc_deck(offset=0.0, first=0, last=SWEEP_POINTS - 1):
     lines += [
         "* The swept index steps by a half. At a whole index the code bits hold the sweep's code and",
         "* every helper below carries no current, so each reported point is the core alone. At a half",
-        "* index the bits already hold the next code, and the helpers pull the changing cell's pair",
-        "* sources and every select line to where the next code puts them, so that the next point",
-        "* starts beside its answer.",
+        "* index the bits already hold the next code, and the helpers pull every select line and the",
+        "* changing cell's pair sources and tail to where the next code puts them, so that the next",
+        "* point starts beside its answer.",
         ".func sweephalf(x) {floor(2 * x + 0.5) - 2 * floor(floor(2 * x + 0.5) / 2)}",
         ".func sweepnext(x) {floor((floor(2 * x + 0.5) + 1) / 2)}",
         ".func sweepprev(x) {floor(floor(2 * x + 0.5) / 2)}",
-        ".func graybit(m, w) {floor(m / w) + floor(m / (2 * w)) - 2 * floor((floor(m / w) + floor(m / (2 * w))) / 2)}",
+        ".func graybit(m, w) {floor((m + w) / (2 * w)) - 2 * floor(floor((m + w) / (2 * w)) / 2)}",
         "VIDX IDX 0 0",
     ]
     lines += [f"B{bit} {bit} 0 V = {{vdd}} * {_sweep_bit(bit)}" for bit in BITS]
@@ -195,12 +216,16 @@ def dc_deck(offset=0.0, first=0, last=SWEEP_POINTS - 1):
     lines += NODESETS + TAIL_NODESETS
     weights = " + ".join(f"{2 ** index} * v({bit.lower()})" for index, bit in enumerate(BITS))
     lines += [DC_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "let high = @vdd[dc]",
-              f"dc vidx {first:g} {last:g} 0.5",
-              "let common_mode = (v(outp) + v(outn)) / 2", "let differential = v(outp) - v(outn)",
-              f"let code = ({weights}) / high",
-              f"wrdata {DC_FILE} common_mode differential code",
-              "rusage totiter", "rusage time", ".endc", "", ".end"]
+              "let high = @vdd[dc]"]
+    for number, (start, stop) in enumerate(segments(first, last)):
+        lines += ["", f"dc vidx {start} {stop} 0.5",
+                  "let common_mode = (v(outp) + v(outn)) / 2", "let differential = v(outp) - v(outn)",
+                  f"let code = ({weights}) / high",
+                  f"wrdata {DC_FILE} common_mode differential code"]
+        if number == 0:
+            lines += ["set appendwrite", "unset wr_vecnames"]
+        lines.append(DESTROY[-1])
+    lines += ["", "rusage totiter", "rusage time", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
