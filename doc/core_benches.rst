@@ -61,21 +61,25 @@ step. Every cell runs at the same current density, so a conducting pair source s
 level in every cell (0.2938 V at tt), and so do one that floats (0.8864 V) and the tail
 (0.2527 V). The next whole step then starts within a fraction of a millivolt of its answer and
 converges in two or three Newton iterations.
-The pair sources of the weight-8 cells carry no label in the extraction, so they get no helper,
-and the sweep gives their two bits the most significant places of the Gray code, where they
-change three times in all. The deck runs the sweep as four ``.dc`` sweeps of 256 positions, each
-from its own cold start, so that those bits change only between sweeps. In one sweep of all 1024
-positions at mos_ss, the 256 positions after the third weight-8 change cost 8,428 iterations,
-against 1,343 and 1,273 for the same positions in two sweeps from cold starts at 768 and 896. ``test_every_helper_names_a_net_of_the_extracted_core`` holds the
-helpers' nets to the extraction, because a helper on a missing net would make a node of its own.
+
+The pair sources of the weight-8 cells carry no label in the extraction, so they get no helper.
+The sweep gives their two bits the two most significant places of the Gray code, where they
+change three times in all, and runs as four ``.dc`` sweeps of 256 positions, each from its own
+cold start, so that those bits change only between sweeps. In one sweep of all 1024 positions at
+mos_ss, the 256 positions after the third weight-8 change cost 8,428 iterations, against 1,343
+and 1,273 for the same positions in two sweeps from cold starts at 768 and 896. The bits of the
+-1 cells take the next two places and change 12 times in all, because with the fault
+``dump_path_removed`` the dump source floats when D[4] is low, and every change of D[4] then
+costs a climb. ``test_every_helper_names_a_net_of_the_extracted_core`` holds the helpers' nets
+to the extraction, because a helper on a missing net would make a node of its own.
 
 ``tests/test_dc_sweep.py`` holds the sweep to operating points solved one by one (the sign-off's
 earlier deck, each pair from the nodesets with ideal code sources). Both decks get 1 mV from IP
 to IN and from QP to QN, so the differential output changes from pair to pair and a point solved
-as the wrong code would show. On a window of 128 positions that holds six table entries, 20 pairs
-agree within 0.06 uV in common mode and to six digits in the differential output (0.28 mV to
-1.88 mV), on the core as drawn and on a copy with the fault ``dump_path_removed``, whose common
-mode moves by 9.645 mV with D[4] of the I axis.
+as the wrong code would show. On a window of 128 positions that holds seven table entries, 20
+pairs agree within 0.01 uV in common mode and to six digits in the differential output (0.35 mV
+to 1.81 mV in magnitude), on the core as drawn and on a copy with the fault
+``dump_path_removed``, whose common mode moves by 9.645 mV with D[4] of the I axis.
 
 Cost of an operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -330,8 +330,8 @@ Findings
        every corner, at 8.5 Newton iterations a pair against 41 for a cold start. The post script refuses a
        record whose bit nodes read back a code other than the one the sweep sets there.
      - ``tests/test_dc_sweep.py``: 20 pairs with 1 mV planted between IP and IN and between QP
-       and QN, six table entries among them, agree with operating points solved one by one
-       within 0.06 uV of common mode and to six digits of differential output, on the core and
+       and QN, seven table entries among them, agree with operating points solved one by one
+       within 0.01 uV of common mode and to six digits of differential output, on the core and
        on the copy with ``dump_path_removed``. ``tests/test_dc_bench.py`` holds the post script
        to a missing, doubled or garbled point and a code read back wrong. The trials that came
        first are in ``doc/core_benches.rst``.

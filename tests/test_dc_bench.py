@@ -170,6 +170,7 @@ def test_the_sweep_visits_every_pair_once_a_bit_at_a_time():
                 or (decks.sweep_code(position)[1] ^ decks.sweep_code(position - 1)[1]) & 8]
     assert weight_8 == [start for start, _ in decks.segments()[1:]]
     assert changes[1 << 3] + changes[1 << (codes.BITS + 3)] == 3
+    assert changes[1 << 4] + changes[1 << (codes.BITS + 4)] == 12
     assert {(item.code_i, item.code_q) for item in table.read()} <= set(POSITION)
 
 

@@ -2,7 +2,7 @@
 
 Both decks get 1 mV from IP to IN and from QP to QN, so the differential output differs from
 pair to pair and a point solved as the wrong code would show. The sweep runs over a window of
-its positions that holds six table entries, and the fault dump_path_removed is compared too,
+its positions that holds seven table entries, and the fault dump_path_removed is compared too,
 because there the common mode moves with D[4].
 """
 
@@ -20,7 +20,7 @@ from serac.rotator import codes, dc_bench, decks, table
 CONFIG = "signoff/rotator.toml"
 TIME_LIMIT = 900          # s, one signoff sim
 OFFSET = 1e-3             # V, from IP to IN and from QP to QN
-WINDOW = (198, 325)       # sweep positions, holding table entries 21 to 23 and 25 to 29
+WINDOW = (608, 735)       # sweep positions, holding table entries 9, 11 to 15 and 17
 PAIRS_COMPARED = 20
 SMALLEST_GAIN = 4         # abs(g_I + g_Q) of a pair compared, so that its output is well above the solver's
 RELATIVE = 0.01           # on the differential output
@@ -93,7 +93,7 @@ def check(pairs, sweep, direct):
 def test_the_compared_pairs():
     pairs = compared_pairs()
     assert len(set(pairs)) == PAIRS_COMPARED
-    assert len({(item.code_i, item.code_q) for item in table.read()} & set(pairs)) == 6
+    assert len({(item.code_i, item.code_q) for item in table.read()} & set(pairs)) == 7
     assert all(abs(codes.axis_gain(code_i) + codes.axis_gain(code_q)) >= SMALLEST_GAIN for code_i, code_q in pairs)
 
 

@@ -32,15 +32,16 @@ DC_FILE = "dc_codes.txt"
 # The dc bench sweeps a code index over all 1024 code pairs in reflected Gray order, so that each
 # pair starts from its neighbour's solution, and the pairs that hold the refused code are dropped
 # afterwards. The Gray code's bits go to the code bits in this order, so the weight-8 bits, whose
-# pair sources carry no label and so get no helper, change three times in the whole sweep.
-SWEEP_BITS = ("DI0", "DI1", "DI2", "DI4", "DQ0", "DQ1", "DQ2", "DQ4", "DI3", "DQ3")
+# pair sources carry no label and so get no helper, change three times in all, and the -1 cells'
+# bits 12 times, which keeps a fault in the dump path from costing a climb at every change.
+SWEEP_BITS = ("DI0", "DI1", "DI2", "DQ0", "DQ1", "DQ2", "DI4", "DQ4", "DI3", "DQ3")
 SWEEP_POINTS = codes.CODES ** 2
 # The weight-8 bits change only between sweeps of this many positions, each from its own cold
 # start: at mos_ss a single sweep through their changes cost 33 iterations a pair after the third.
 SEGMENT = 2 ** 8
 
-# Helpers of the sweep, in siemens: on every select line and driver node, and on the two pair
-# sources of the cell whose bit changes
+# Helpers of the sweep, in siemens: on every select line and driver node, and on the pair sources
+# and the tail of the cell whose bit changes
 RAIL_CONDUCTANCE = 10.0
 HELPER_CONDUCTANCE = 1.0
 # select lines and driver nodes: (code bit, node, 1 if the node follows the bit, 0 if it is its inverse)
@@ -66,8 +67,8 @@ NODESETS = [
     "* first meets a diode at 0 V.",
     ".nodeset v(ibias)=0.39 v(outp)=0.89 v(outn)=0.89",
 ]
-# The tails, the sense and the reference leg are the same at every code too. They save the dc
-# bench's operating points a sixth of their Newton iterations, but none of the phase bench's.
+# The tails, the sense and the reference leg are the same at every code too, and start the first
+# point of each dc sweep.
 TAIL_NODESETS = [
     ".nodeset v(xdut.vcm)=1.0 v(xdut.xta_refd)=0.24 v(xdut.xta_refs)=0.28",
     ".nodeset " + " ".join(f"v(xdut.t{axis}{suffix})=0.25" for axis in "iq" for suffix in ("0", "1", "2", "x")),
@@ -190,7 +191,7 @@ def _helpers():
 
 
 def dc_deck(offset=0.0, first=0, last=SWEEP_POINTS - 1):
-    """The dc bench: one .dc sweep over the code pairs at positions FIRST to LAST of the sweep, with
+    """The dc bench: .dc sweeps over the code pairs at positions FIRST to LAST of the sweep, with
     OFFSET volts between IP and IN and between QP and QN."""
     what = "all 961 valid code pairs" if (first, last) == (0, SWEEP_POINTS - 1) else \
         f"the sweep from position {first} to {last}"
