@@ -89,7 +89,8 @@ of analysis a pair at tt. All 961 pairs at the five corners would then have take
 minutes (57 in the last run of the former ``make dc-full`` over all of them, on commit a799954,
 beside other work), so that deck ran 343 of the pairs in CI and the row cm_spread was not judged
 as the specification writes it. The trials below ran outside the repository on the c-extracted
-core at tt on one core, and the iterations are ngspice's ``rusage totiter``:
+core at tt on one core, except the last, which is the tt run of this landing's timed
+``.ci/run``, and the iterations are ngspice's ``rusage totiter``:
 
 =================================================================  ===================  ================
 Trial                                                              Iterations a pair    Time a pair
@@ -101,8 +102,7 @@ The same, bit 0 alone stepped in 1, 2, 4 or 12 steps               37, 35, 42, 8
 Nodesets on all 18 pair sources at 0.886, 0.6 or 0.45 V, 31 pairs  80, 152, 54          0.92 s to 1.96 s
 The sweep with helpers on the select lines and pair sources        14.8                 0.17 s
 The same with the tail nodes held too, one sweep                   8.5                  0.11 s
-The same in four sweeps of 256 positions, the bench as it stands   8.8                  0.14 s (two
-                                                                                        at a time)
+The same in four sweeps of 256 positions, the bench as it stands   8.9                  0.14 s
 =================================================================  ===================  ================
 
 A plain warm start saves almost nothing, and the reason is in the pairs. When a select bit
@@ -185,8 +185,9 @@ Results
 
 The timed ``.ci/run`` of the landing that added these benches (``signoff run`` on the
 c-extracted core) gives the phase figures below. The rows ipe_max, dpe_max and the two mismatch
-rows are met at every corner and sample. The last two columns come from ``signoff sim`` of the dc
-bench of this landing at the five corners, all 961 pairs each:
+rows are met at every corner and sample. The last two columns come from the dc bench of this
+landing in its timed ``.ci/run`` (commit ce1897f, the first of the two runs under Run time), all
+961 pairs at each corner:
 
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 Corner     IPE      DPE      amp_min     bw        offset     P(2)-P(1)   output CM   cm_spread
@@ -196,13 +197,12 @@ tt         0.197    0.207    116.9       1.688     0.0093     +11.339     0.8883
 mos_ff     0.198    0.207    119.6       1.721     0.0093     +11.339     0.8777      1.7e-4
 mos_ss     0.196    0.206    116.8       1.657     0.0093     +11.338     0.8928      8.8e-7
 res_low    0.199    0.207    113.1       1.834     0.0092     +11.339     0.9174      2.1e-6
-res_high   0.195    0.206    120.0       1.571     0.0095     +11.338     0.8592      2.6e-6
+res_high   0.195    0.206    120.0       1.571     0.0095     +11.338     0.8592      2.5e-6
 =========  =======  =======  ==========  ========  =========  ==========  ==========  =========
 
-The spread stays under 0.2 uV, the size of the solver's tolerance. The five corners of that run
-took 9,038 to 9,797 Newton iterations and 139 s to 162 s of analysis each, 755 s in all, two at
-a time on two cores of this machine. The sweeps of the trials count every one of the 1024 codes,
-the refused ones included.
+The spread stays under 0.2 uV, the size of the solver's tolerance. The five corners took 9,110
+to 9,947 Newton iterations and 101 s to 144 s of analysis each, 637 s in all, with no fall-back
+to gmin stepping. The sweeps count every one of the 1024 codes, the refused ones included.
 
 Over the 40 mismatch samples at tt the largest IPE is 0.99 degrees and the largest DPE 0.93
 degrees, both in sample 26. P(2) - P(1) stays between +11.10 and +11.56 degrees, the smallest
@@ -330,29 +330,46 @@ about 0.6 uA when the -1 cell stops, so the loads lose 62.60 uA and not 63.0 uA,
 simulated resistance at res_typ is 308.26 Ohm, 0.56 % under the 310 Ohm hand value. Together
 they give 62.60 uA x 308.26 Ohm = 19.30 mV, the bench's figure. In ``tests/test_dc_sweep.py``
 the sweep of this landing moves the common mode by 9.645 mV with D[4] of the I axis on the
-fault's copy, as the operating points solved one by one do.
+fault's copy, as the operating points solved one by one do. In the faults check of the timed
+``.ci/run`` below, the fault fails cm_spread at every corner:
+
+==========  ==========  ==========  ==========  ==========
+tt          mos_ff      mos_ss      res_low     res_high
+==========  ==========  ==========  ==========  ==========
+19.30 mV    19.95 mV    19.02 mV    17.51 mV    21.07 mV
+==========  ==========  ==========  ==========  ==========
+
+The spread follows R_L, low at res_low and high at res_high, and its five dc runs took 125 s to
+146 s of analysis each, one after another.
 
 Run time
 --------
 
-``.ci/run`` ran three times on clean clones of this landing beside the shared folder, each with
-an empty HOME and under ``taskset`` on two cores of its own, the three side by side. All three
-ended with ``SIGNOFF OPEN`` and every fault caught, in 38 min 5 s, 38 min 7 s and 38 min 20 s,
-against the budget of 45 minutes. The figures of the first run:
+``.ci/run`` ran twice on clean clones of commit ce1897f beside the shared folder, each with an
+empty HOME, ``CI=true`` and ``taskset`` on two cores of its own, the two side by side. Both ended
+with ``SIGNOFF OPEN`` and all 10 faults caught, in 41 min 2 s and 41 min 3 s, against the budget
+of 45 minutes. The figures of the first run:
 
 =============================================  ======================================
 Part                                           Time
 =============================================  ======================================
-pytest (748 tests, the extracted tests among   6 min 13 s
-them)
-drc, lvs and pex of the eight cells            35 s, 15 s, 15 s
-spec (all runs of both benches)                1,628 s
-phase bench, 45 runs                           23 s to 39 s each, 1,422 s in all
-dc bench, 343 pairs, 5 runs                    216 s to 274 s each, 1,251 s in all
-faults (8 of 8 caught)                         260 s
+pytest (1187 passed, 12 listed misses), beside 15 min 56 s
+the sign-off
+drc, lvs and pex of the nine cells             92 s, 12 s, 23 s
+spec (all runs of the three benches)           1,717 s
+phase bench, 45 runs                           21 s to 67 s each, 1,763 s in all
+dc bench, 5 runs of all 961 pairs              101 s to 144 s each, 637 s in all
+duty bench, 53 runs                            10 s to 15 s each, 590 s in all
+faults (10 of 10 caught)                       719 s, most of it the five dc runs of
+                                               dump_path_removed (686 s)
 =============================================  ======================================
 
 The bench times are ngspice's own ``Total analysis time`` from each run's log, since
 ``report.json`` gives the time of each check and not of each bench. With two cores signoff ran
-two runs at a time, so the spec check's 1,628 s of wall time is well under the 2,673 s sum of
-its runs.
+two runs at a time in the spec check, so its 1,717 s of wall time is well under the 2,990 s sum
+of its runs. The faults check runs the five corners of one fault one after another, so
+dump_path_removed, listed first, runs beside the other nine faults.
+
+The landing before, with the dc bench at 343 pairs and no dump_path_removed, took 32 min 47 s and
+32 min 52 s, and its faults check 181 s. The 343-pair bench cost 1,251 s of analysis for the five
+corners in the timed run of the landing that added it, against 637 s for all 961 pairs now.

@@ -57,7 +57,8 @@ Findings
        that adds a bench, recorded in that landing's closing note. With the phase and dc
        benches of the extracted core it took 38 min 5 s to 38 min 20 s in three runs
        (``doc/core_benches.rst``), after the dc bench was cut to 343 of its 961 code pairs.
-       The dc bench now runs all 961 in one sweep at less cost (K2).
+       With all 961 pairs in the sweep of K2 and the fault ``dump_path_removed``, two runs on
+       commit ce1897f took 41 min 2 s and 41 min 3 s.
    * - R4
      - A self-biased inverter at ss, -40 C and 1.14 V has about 50 mV of overdrive, so the
        LO never reaches mid-rail.
@@ -344,15 +345,17 @@ Findings
        missing.
      - ``tests/test_setup.py`` (a fresh tree, an active environment, the install mark, the
        environment first on PATH, a missing environment and a half-made one), and ``make``
-       and ``make check`` on a clean clone with /usr/bin/python3 first on PATH and an empty
-       HOME, in this landing's closing note.
+       and ``make check`` on a clean clone of commit 06b2038 with a folder whose python3 is
+       /usr/bin/python3 (3.13.5) first on PATH and an empty HOME: ``make`` made build/venv and
+       ended in 26 s, and ``make check`` ended with ``SIGNOFF OPEN`` and every fault caught.
    * - Y1
      - All 961 pairs at the old cost of about 0.73 s a pair would take about 58 CPU minutes and
        break the CI budget.
      - high
      - The sweep of K2 solves all 961 pairs in less time than the 343 of the old deck.
-     - The dc bench's analysis time at each corner, and the timed ``.ci/run`` of this landing,
-       in its closing note.
+     - The timed ``.ci/run`` on commit ce1897f (``doc/core_benches.rst``, Run time): the dc
+       bench took 101 s to 144 s of analysis a corner, 637 s (10.6 CPU minutes) for the five,
+       against 1,251 s for 343 pairs before.
    * - Y4
      - The hand figure of the common-mode fault was half the true one, and a comparison of two
        benches on the common mode alone could not fail.
@@ -363,16 +366,18 @@ Findings
        from code to code, with 1 mV planted at the inputs, on the clean core and on the fault's
        copy (K2).
      - The faults check of ``signoff run``, and ``tests/test_dc_sweep.py`` on the fault's copy.
-       On a copy with the patch the earlier deck of 343 pairs read 19.30 mV at tt against
-       19.53 mV by hand, and 62.60 uA x 308.26 Ohm from meters in a scratch deck gives the
-       bench's figure (``doc/core_benches.rst``, Faults).
+       In the timed ``.ci/run`` on commit ce1897f the fault reads 17.51 mV (res_low) to
+       21.07 mV (res_high), 19.30 mV at tt against 19.53 mV by hand, and 62.60 uA x 308.26 Ohm
+       from meters in a scratch deck gives the bench's figure at tt (``doc/core_benches.rst``,
+       Faults).
    * - V2
      - A comparator loop that settles in 25 ns would leave no room in CI for the duty runs.
      - medium
      - The benches start from the operating point and read the 8 cycles after 20 ns, and the
        post script refuses a run that has not settled (W1, W2).
-     - The duty bench prints ``settle_ns`` in every run, and the timed ``.ci/run`` of each
-       landing gives the duty bench's analysis time (this landing's closing note).
+     - The duty bench prints ``settle_ns`` in every run. In the timed ``.ci/run`` on commit
+       ce1897f its 53 runs took 10 s to 15 s of analysis each, 590 s in all, and the whole run
+       41 min 2 s on two cores (``doc/core_benches.rst``, Run time).
    * - X4
      - The CI items added up to 132 CPU minutes, not 90.
      - high
@@ -380,5 +385,7 @@ Findings
        sweeps its pairs from warm starts (K2), and pytest runs beside the sign-off on the second
        core.
      - The timed ``.ci/run`` of each landing on two cores, with the time of each check from
-       ``report.json`` and each bench's analysis time from its logs (this landing's closing
-       note).
+       ``report.json`` and each bench's analysis time from its logs. On commit ce1897f: 41 min
+       2 s and 41 min 3 s, with the phase bench at 1,763 s, the dc bench at 637 s, the duty
+       bench at 590 s of analysis and the faults check at 719 s (``doc/core_benches.rst``,
+       Run time).
