@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc phase-rc startup startup-extracted signoff clean
+.PHONY: all layouts extracted check test check-layout coupling sign-test tables decks pictures mc phase-rc startup startup-extracted core-drive signoff clean
 
 all: layouts
 
@@ -86,6 +86,13 @@ startup: build/.python-deps
 
 startup-extracted: extracted
 	$(PYTHON) -m serac.comparator.startup build/startup_extracted --extracted
+
+# the extracted core driving the extracted comparator at its smallest table entry, at tt and at
+# the two extreme points, and at tt at entries 1 and 5, outside CI: a case takes about 48 minutes
+# of one core, and the cases run side by side
+CORE_DRIVE_JOBS ?= 5
+core-drive: extracted
+	$(PYTHON) -m serac.comparator.core_drive build/core_drive --jobs $(CORE_DRIVE_JOBS)
 
 # the layout pictures of the design notes, committed and drawn again by this target
 pictures: layouts
