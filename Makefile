@@ -88,8 +88,8 @@ startup-extracted: extracted
 	$(PYTHON) -m serac.comparator.startup build/startup_extracted --extracted
 
 # the extracted core driving the extracted comparator at its smallest table entry, at tt and at
-# the two extreme points, and at tt at entries 1 and 5, outside CI: a case takes about 48 minutes
-# of one core, and the cases run side by side
+# the two extreme points, and at tt at entries 1 and 5, outside CI: a case takes 48 minutes to
+# more than 100 minutes of one core, and the cases run side by side
 CORE_DRIVE_JOBS ?= 5
 core-drive: extracted
 	$(PYTHON) -m serac.comparator.core_drive build/core_drive --jobs $(CORE_DRIVE_JOBS)

@@ -2,7 +2,7 @@ Comparator cml2cmos
 ===================
 
 ``cml2cmos`` squares the rotator's differential output into the rail-to-rail LO and LOB. Each
-side is a chain of three split-biased push-pull stages and one inverter, and a duty-correction
+side is a chain of four split-biased push-pull stages and one inverter, and a duty-correction
 loop on each side holds its output at 50 %. The sizes are in ``cells/cml2cmos.toml``, which the
 template ``templates/cml2cmos.spice.j2`` and the layout generator ``serac/cells/cml2cmos.py``
 both read. The cell is drawn and signed off in DRC, LVS and extraction, and the sign-off runs the
@@ -30,16 +30,17 @@ A plain self-biased inverter has about 50 mV of overdrive at mos_ss, -40 C and 1
 little gain at 2 GHz there (the plan, Comparator). A push-pull stage whose NMOS and PMOS gates
 are coupled separately and biased apart does not have that limit: each device gets the bias that
 its current needs, so VGS + VSG may exceed VDD and both devices stay saturated. Each side of
-``cml2cmos`` therefore runs INP (or INN) through three such stages and one inverter:
+``cml2cmos`` therefore runs INP (or INN) through four such stages and one inverter:
 
 * Every gate is coupled through its own 50 fF cap_cmim and biased through a 20 kOhm rhigh bar.
-* The PMOS gates (3 um by 0.13 um) are biased from IREF's diode (1 um by 0.13 um), so each
-  stage carries about three times IREF.
-* The NMOS gates (1.5 um by 0.13 um) of the first two stages are biased from their own output,
-  so each NMOS is a diode at DC and the stage sits at its own trip point.
-* The NMOS gate of the third stage is biased from the loop (CTL), and the third stage feeds the
-  inverter (2 um and 4 um) without a coupling capacitor, so the loop sets where that inverter
-  switches.
+* The PMOS gates are biased from IREF's diode (1 um by 0.13 um). The second to fourth stages
+  have a 3 um PMOS and a 1.5 um NMOS, so each carries about three times IREF. The first stage
+  is twice as wide, in two fingers, and carries twice that.
+* The NMOS gates of the first three stages are biased from their own output, so each NMOS is a
+  diode at DC and the stage sits at its own trip point.
+* The NMOS gate of the fourth stage is biased from the loop (CTL), and the fourth stage feeds
+  the inverter (2 um and 4 um) without a coupling capacitor, so the loop sets where that
+  inverter switches.
 
 Operating point of the first stage of side P, from ngspice .op of the rendered schematic with
 the inputs at the common mode of the duty bench (a trial deck outside the repository):
@@ -47,33 +48,60 @@ the inputs at the common mode of the duty bench (a trial deck outside the reposi
 =====================  ========  =====  ==========  =========  ===========  ==========
 Point                  Current   O1     NMOS vdss   VSD PMOS   PMOS vdss    VGS + VSG
 =====================  ========  =====  ==========  =========  ===========  ==========
-tt, 27 C, 1.2 V        70.4 uA   0.693  0.235       0.507      0.258        1.372
-mos_ss, -40 C, 1.14 V  62.7 uA   0.758  0.208       0.382      0.223        1.524
-mos_ff, 125 C, 1.26 V  77.2 uA   0.611  0.274       0.649      0.299        1.172
+tt, 27 C, 1.2 V        140.8 uA  0.693  0.235       0.507      0.258        1.372
+mos_ss, -40 C, 1.14 V  125.4 uA  0.758  0.208       0.382      0.223        1.523
+mos_ff, 125 C, 1.26 V  154.5 uA  0.611  0.274       0.649      0.299        1.172
 =====================  ========  =====  ==========  =========  ===========  ==========
 
-(Voltages in V. The NMOS's VDS equals its VGS, and the PMOS's VSG is VDD less the diode node.)
+(Voltages in V. The NMOS's VDS equals its VGS, and the PMOS's VSG is VDD less the diode node.
+The other stages run at the same voltages and half the current.)
 
-The sizing came from trial runs of copies of the duty deck outside the repository, with the
-cell's parameters and the input amplitude changed. Two stages were enough at the 200 mVpp of
-the duty rows, but the rotator gives about 100 mVpp
-at its smallest table code once the comparator loads it (the plan, Output node), and there the
-two-stage chain slipped cycles at mos_ss, -40 C and 1.14 V. Wider stages did not help, because
-their own capacitance grows with their gm. With three stages the chain toggles at 100 mVpp at
-the three points tried (mos_ss at -40 C and at 125 C with 1.14 V, mos_ff at 125 C with 1.26 V),
-and ``test_duty_at_the_rotators_amplitude`` in ``tests/test_cml2cmos.py`` runs the worst of
-them, mos_ss at 125 C and 1.14 V. On the schematic it gave 49.55 % on LO and LOB with a spread
-of 0.40 points over the 8 cycles, just inside the bench's 0.4 (commit e3e9601). The test now
-runs the extracted netlist, where LO makes only 3 cycles in the bench's window: the drawn chain
-loses too much of that small signal (Layout below), and the case is the listed miss
-``serac:miss:comparator_small_input``. A trial run of that deck on a copy of the extracted
-netlist with 75 fF coupling capacitors in place of 50 fF (outside the repository) gave 6 cycles,
-so larger capacitors alone do not recover it, and a fourth stage is the next thing to try.
+The chain's length and the first stage's width are set by the amplitude that the rotator gives
+it. Driven straight from the extracted core, the comparator sees 107 mVpp to 117 mVpp at tt
+over the table entries tried (Driven by the core, below), about half the 200 mVpp of the duty
+rows. The loop needs a large enough swing at its own stage. A smaller swing there makes the
+duty move further for a volt of CTL, and that steeper plant makes the loop ring. With three
+stages of the narrow size, 100 mVpp from ideal sources already made the duty ring between
+44.6 % and 55.2 % at tt, and at mos_ss, 125 C and 1.14 V the chain stopped toggling. Driven from
+the core at tt the duty swung between 33 % and 64 %. A fourth stage of the narrow size held tt
+but still rang at mos_ss, 125 C and 1.14 V, so the added first stage is twice as wide. It
+brings the narrow stages about three times its input at 2 GHz (338 mVpp differential from O1P
+to O1N with 100 mVpp in, at tt).
+
+Trial runs of the duty deck with a smaller sine on the extracted cell of this landing (copies
+outside the repository, the method of ``test_duty_at_the_rotators_amplitude``) give, as the
+least and greatest cycle duty of LO and LOB from 10 ns to 30 ns:
+
+==========================  ===================  ===================
+Point                       100 mVpp             80 mVpp
+==========================  ===================  ===================
+tt                          50.22 % to 51.07 %   50.10 % to 50.79 %
+mos_ss                      50.19 % to 50.96 %
+mos_ff                      50.21 % to 50.91 %
+res_low                     50.02 % to 50.74 %
+res_high                    50.31 % to 51.20 %
+mos_ss, -40 C, 1.14 V       50.22 % to 51.11 %   50.13 % to 50.69 %
+mos_ss, -40 C, 1.26 V       50.32 % to 51.15 %
+mos_ss, 125 C, 1.14 V       49.58 % to 50.23 %   49.31 % to 49.82 %
+mos_ss, 125 C, 1.26 V       49.83 % to 50.58 %
+mos_ff, -40 C, 1.14 V       50.23 % to 51.31 %
+mos_ff, -40 C, 1.26 V       50.27 % to 51.05 %   50.26 % to 50.82 %
+mos_ff, 125 C, 1.14 V       49.87 % to 50.77 %
+mos_ff, 125 C, 1.26 V       49.89 % to 50.69 %
+==========================  ===================  ===================
+
+Most of each range is the loop still settling from the operating point (Settling and stability
+below). ``test_duty_at_the_rotators_amplitude`` in ``tests/test_cml2cmos.py`` runs the worst
+point, mos_ss, 125 C and 1.14 V, at 100 mVpp on the extracted netlist as the sign-off does: LO
+49.87 % and LOB 49.66 % with a spread of 0.008 points over the bench's window. The first stage
+costs 0.23 mA at tt (0.934 mA against 0.709 mA for the three-stage cell in the duty bench) and a
+fifth more area (3,812 um2 against 3,165 um2), and it changes the input that the core sees
+(Input capacitance below).
 
 Keeping LO and LOB complementary needs nothing more than the complementary inputs and the
-two loops. The skew between LO's rising and LOB's falling crossing is at most 2.5 ps at the
-corners of the schematic and 6.4 ps on the extracted netlist (the duty bench prints it as
-``skew_ps``). Cross-coupled inverters between the two
+two loops. LO's rising crossing leads LOB's falling one by 6.8 ps to 19.8 ps on the extracted
+netlist over the 53 runs of the duty rows (the duty bench prints it as ``skew_ps``), because
+the two sides are still settling in the bench's window. Cross-coupled inverters between the two
 sides were tried and left out (see the supply step below).
 
 Duty loop
@@ -104,8 +132,8 @@ The error amplifier has two stages. An NMOS pair of 4 um by 0.5 um with a PMOS m
 the same size runs at about 12 uA a side, and a PMOS common-source stage of 8 um by 0.5 um with
 a 25 uA NMOS sink drives CTL. Its tail and sink are biased from an NMOS diode fed by one more
 leg of IREF's mirror. A 0.5 pF Miller capacitor with 10 kOhm in series sets the crossover (the
-schematic was designed with 0.35 pF, and the extracted loop asked for more, see Layout). The
-third stage and the inverter invert twice, so the loop is negative with the pair's mirror side
+schematic was designed with 0.35 pF, and the extracted loop asked for more, see Settling and
+stability). The loop's stage and the inverter invert twice, so the loop is negative with the pair's mirror side
 on the reference. With an odd count the template swaps the pair's inputs. The mismatch of the
 loop sets the duty's spread, since the loop removes every offset of the converter.
 
@@ -114,8 +142,14 @@ Settling and stability
 
 The loop cannot settle fast from an arbitrary state (review findings W1 and W2), so every
 transient starts from the DC operating point, where the loops already hold LO and LOB at VDD/2.
-From there the duty stays within 0.2 points of its final value after at most 17 ns over all 53
-runs of the sign-off on the extracted netlist (the duty bench's ``settle_ns``).
+With the specification's 200 mVpp the four-stage chain drives the loop's stage hard (539 mVpp
+at GN4 at mos_ss, 125 C and 1.14 V, Layout below), so the duty needed for 50 % lies further from
+the operating point and a volt of CTL moves it less. The loop then settles slowly, with a time
+constant of about 12 ns. In the 53 runs of the sign-off the cycles of the bench's window lie
+within 0.2 points of their own mean from 19.5 ns at the latest (the duty bench's ``settle_ns``),
+but run on to 60 ns at mos_ss, -40 C and 1.14 V LO settles at 50.47 %, 0.84 points under the
+window's 51.11 % to 51.31 %. That is more than the plan's 0.2 points at 20 ns and is the listed
+miss ``serac:miss:comparator_settling`` (``test_duty_settled_by_the_window``).
 
 ``test_loop_stability`` checks the loop in two independent ways at three points, on the
 schematic. A step of 0.2 uA into side P's reference (about 6 mV) gives the closed-loop response
@@ -130,21 +164,36 @@ within a factor of 2, and the phase margin from T must be 45 degrees or more.
 Point                  Step    Overshoot  Settling   From the  From T    Phase
                                           (5 %)      step                margin
 =====================  ======  =========  =========  ========  ========  =========
-tt, 27 C, 1.2 V        0.92    0.6 %      28.4 ns    17.7 MHz  15.3 MHz  87.3 deg
-mos_ss, -40 C, 1.14 V  1.12    0.4 %      25.2 ns    21.1 MHz  19.9 MHz  88.4 deg
-mos_ff, 125 C, 1.26 V  0.84    0.3 %      24.9 ns    20.2 MHz  17.4 MHz  82.5 deg
+tt, 27 C, 1.2 V        0.84    2.4 %      54.5 ns    8.2 MHz   6.0 MHz   90.4 deg
+mos_ss, -40 C, 1.14 V  1.16    1.1 %      46.5 ns    10.4 MHz  9.3 MHz   91.1 deg
+mos_ff, 125 C, 1.26 V  0.73    3.7 %      58.3 ns    7.6 MHz   5.3 MHz   89.3 deg
 =====================  ======  =========  =========  ========  ========  =========
 
-(Step in points of duty. K is 0.60, 0.65 and 0.87 V/V. The step and the record, 0.1 uA and
-50 ns with the 0.35 pF capacitor, were doubled and lengthened to 80 ns, because the slower loop
-lost the smaller step in the ripple at mos_ss and did not settle before the record's last
-quarter.) With 0.35 pF the schematic gave crossovers of 20.6 MHz to 26.0 MHz from T and phase
-margins of 73 to 78 degrees (commit e3e9601). In trial runs of copies of the schematic outside
-the repository, a 0.25 pF Miller capacitor hunted with 80 mVpp at its input at mos_ss, 125 C
-and 1.14 V, where the smaller signal makes the plant steeper. The drawn chain makes the plant
-steeper still, which is why the cell now takes 0.5 pF. The .ac estimate needs the schematic's names
-to open the loop, so this check runs on the schematic only. On the extracted netlist the loop is
-judged by the duty bench's settling and spread.
+(Step in points of duty. K is 0.24, 0.32 and 0.26 V/V.) The step comes at 60 ns and the record
+runs to 140 ns, because at 25 ns the loop was still moving by 0.17 points and the step of 0.25
+points was lost in that drift. The three-stage cell's schematic gave 15.3 MHz to 19.9 MHz from
+T with K of 0.60 to 0.87 V/V: the wide first stage more than halves the plant's slope at 200
+mVpp, and the crossover with it. The .ac estimate needs the schematic's names to open the loop,
+so this check runs on the schematic only. On the extracted netlist the loop is judged by the
+duty bench's settling and spread.
+
+A smaller Miller capacitor would bring the crossover back at 200 mVpp, but the plant is two to
+three times steeper at the smallest inputs. Trial runs of the duty deck on copies of the
+extracted netlist with the Miller capacitor made smaller (outside the repository) give, as the
+least and greatest cycle duty of LO from 10 ns to 30 ns:
+
+==========  ==================  ==================  ==================
+Miller      mos_ss, 125 C,      mos_ss, 125 C,      tt, 200 mVpp
+            1.14 V, 80 mVpp     1.14 V, 100 mVpp
+==========  ==================  ==================  ==================
+0.17 pF     46.78 % to 52.33 %  48.27 % to 50.62 %  50.24 % to 51.48 %
+0.25 pF     47.97 % to 50.75 %  49.05 % to 50.02 %  50.39 % to 51.63 %
+0.35 pF     48.75 % to 50.08 %  49.51 % to 49.94 %  50.56 % to 51.69 %
+0.50 pF     49.31 % to 49.82 %  49.79 % to 50.23 %  50.79 % to 51.73 %
+==========  ==================  ==================  ==================
+
+The smaller capacitors ring at the small inputs and hardly speed the settling at 200 mVpp, so
+the cell keeps 0.5 pF with 10 kOhm in series.
 
 Layout
 ------
@@ -165,10 +214,10 @@ Each side is a column of rows, each row in its own guard ring, from the bottom:
 ==================  =================================  ==============================================
 Row                 Primitive                          Devices
 ==================  =================================  ==============================================
-Gate bias           rhigh unit row, 0.5 um by 7.35 um  the six 20 kOhm gate bias resistors
-NMOS                device row in a ptap ring          the three stages, the inverter, the amplifier's
+Gate bias           rhigh unit row, 0.5 um by 7.35 um  the eight 20 kOhm gate bias resistors
+NMOS                device row in a ptap ring          the four stages, the inverter, the amplifier's
                                                        tail and sink, one half of the NMOS diode
-PMOS                device row in an ntap ring         the three stages, the inverter, the mirror, the
+PMOS                device row in an ntap ring         the four stages, the inverter, the mirror, the
                                                        output stage, the bias diode (side P) or its
                                                        leg (side N)
 Pair                A B B A pair with two dummies      the amplifier's pair, two 2 um islands a device
@@ -186,21 +235,25 @@ The template renders every device that the layout draws (the pair's islands, the
 and the diode's halves included), and ``test_schematic_holds_every_device_that_is_drawn`` counts
 them. The dummies are not in the schematic; LVS drops them as shorted.
 
-The capacitors stand over the rows. The six coupling capacitors form a stack over the stage
-columns, the two filter capacitors stand over the pair and the divider, and the Miller capacitor
-spans the side's whole width over the divider. Each is the kit's cmim with its top plate brought out on a TopMetal1 tab
+The capacitors stand over the rows. The coupling capacitors of the second to fourth stages
+form a staircase over the stage columns, from the fourth stage's at the bottom, and the first
+stage's two stand beside the lowest step, 3.3 um from the fourth stage's plates, next to the
+input's column. The two filter capacitors stand over the pair and the divider, and the Miller
+capacitor spans the side's whole width over the divider. Each is the kit's cmim with its top plate brought out on a TopMetal1 tab
 through TopVia1 to a Metal5 island beside the bottom plate, and its bottom plate through Via4 in
 its own margin, both down to a Metal3 pad that lands on its net's column
-(``serac/primitives/mim_cap.py``). The top plate faces the node that drives it (INP, O1, O2 and
-CTL, and SEN and REF for the filters), so the bottom plate's capacitance to the substrate loads
+(``serac/primitives/mim_cap.py``). The top plate faces the node that drives it (INP, O1 to O3
+and CTL, and SEN and REF for the filters), so the bottom plate's capacitance to the substrate loads
 the gate side, and the filters' bottom plates are VSS.
 
 Nets run on Metal3 columns of the track grid and on Metal2 jumpers in the channels between the
 rows. The stage columns are ordered so that a column runs beside columns of the same signal
 only. Each stage's two gate columns lie beside the drain column of the stage before it, which
 drives them through the coupling capacitors, and an empty track parts these groups (INP, GN1
-and GP1, then O1, GN2 and GP2, then O2, GN3 and GP3). LO leaves the inverter towards the axis and
-runs up to the divider beside no column of the chain.
+and GP1, then O1, GN2 and GP2, and so on to O3, GN4 and GP4). The first stage stands one track
+further out than the others' spacing would put it, because its two-finger devices are wider.
+LO leaves the inverter towards the axis and runs up to the divider beside no column of the
+chain.
 
 ``make check-layout`` covers the cell: every row in its own closed ring (ptap, or ntap for the
 PMOS rows), and every matched net of side P (INP, LO, every stage node, and the loop's SEN, REF,
@@ -222,67 +275,54 @@ digit:
 =======  ========  ======  =====================================================
 Net      Wiring    To VSS  Largest couplings
 =======  ========  ======  =====================================================
-INP      12.7 fF   2.95    GP1 7.84, GN1 0.74
-GN1      14.5 fF   1.80    GP1 7.87, AZ 1.37, O1 1.05
-GP1      20.0 fF   1.65    GN1 7.87, INP 7.84, AZ 1.27
-O1       8.9 fF    1.83    GP2 3.46, GN1 1.05, GN2 0.74
-GN2      9.9 fF    1.27    GP2 4.95, O2 1.37, O1 0.74
-GP2      12.9 fF   1.42    GN2 4.95, O1 3.46, GN1 1.03
-O2       9.7 fF    2.14    GP3 3.92, GN2 1.37, GN3 0.72
-GN3      7.0 fF    1.54    GP3 3.40, O2 0.72
-GP3      10.6 fF   1.21    O2 3.92, GN3 3.40
-LO       8.4 fF    2.18    O3 1.25, VDD 1.07, AZ 1.04
-CTL      11.2 fF   3.43    AZ 1.38, IREF 1.13, LO 1.02
+INP      4.1 fF    1.69    GP1 1.02, GN1 0.78, O3 0.54
+GN1      7.6 fF    1.86    GP1 3.65, INP 0.78, GP2 0.51
+GP1      7.9 fF    1.71    GN1 3.65, INP 1.02, VDD 0.59
+O1       9.1 fF    2.95    GP2 2.50, GN2 0.79, VDD 0.79
+GN2      14.3 fF   1.73    GP2 7.88, AZ 1.35, O2 1.04
+GP2      15.4 fF   1.72    GN2 7.88, O1 2.50, AZ 1.23
+O2       8.9 fF    1.78    GP3 3.42, GN2 1.04, GN3 0.73
+GN3      9.7 fF    0.93    GP3 4.79, O3 1.37, O2 0.73
+GP3      12.8 fF   1.29    GN3 4.79, O2 3.42, GN2 0.79
+O3       9.7 fF    1.64    GP4 3.92, GN3 1.37, GN4 0.69
+GN4      7.0 fF    1.52    GP4 3.41, O3 0.69, GP3 0.26
+GP4      10.5 fF   1.08    O3 3.92, GN4 3.41, VDD 0.34
+LO       8.4 fF    2.18    O4 1.25, VDD 1.08, AZ 1.04
+CTL      11.4 fF   3.47    AZ 1.38, IREF 1.21, LO 1.02
 =======  ========  ======  =====================================================
 
 (In fF.) Most of each node's wiring couples it to a node of the same signal, which costs
 nothing. The couplings that do cost are those from a stage's input to its own output, which
-the stage's gain multiplies: GN1 to O1 (1.05 fF), GN2 to O2 (1.37 fF), and GN1 to GP2 (1.03 fF,
-GP2 carrying O1). LO and LOB do not couple, and neither do INP and INN.
+the stage's gain multiplies (GN2 to O2 1.04 fF, GN3 to O3 1.37 fF), those from the Miller zero's
+node AZ, whose column runs between O2 and GN2, to the second stage's gates (1.35 fF and 1.23 fF),
+and the 0.54 fF from O3 to INP, which feeds three stages' gain back to the input (Input
+capacitance below). LO and LOB do not couple, and neither do INP and INN.
 
-The first placement had the stage columns in the order of their slots, with each stage's input
-beside its own output, and LO beside GP3 for about 35 um. That gave 2.91 fF from GN1 to O1,
-3.79 fF from GN2 to O2, and 6.23 fF from LO to GP3. LO is in phase with the third stage's gates,
-so that last coupling is positive feedback, and at tt LO made one cycle in 25 ns. The order
+The first placement of the three-stage cell had the stage columns in the order of their slots,
+with each stage's input beside its own output, and LO beside GP3 for about 35 um. That gave 2.91 fF from GN1 to O1,
+3.79 fF from GN2 to O2, and 6.23 fF from LO to GP3. LO was in phase with that third stage's gates,
+so that last coupling was positive feedback, and at tt LO made one cycle in 25 ns. The order
 above and LO's new path brought the duty back, but the chain still loses signal to its wiring.
 Amplitudes at mos_ss, 125 C and 1.14 V, 200 mVpp at the input, from copies of the duty deck
-that also wrote the stage nodes (run outside the repository on this layout with the 0.35 pF
-Miller capacitor):
+that also wrote the stage nodes (run outside the repository on this landing's cell):
 
 =========  ===========  ===========
 Node       Schematic    Extracted
 =========  ===========  ===========
-GN1        97 mVpp      85 mVpp
-O1         198 mVpp     156 mVpp
-GN2        200 mVpp     144 mVpp
-O2         430 mVpp     259 mVpp
-GN3        388 mVpp     219 mVpp
-O3         1033 mVpp    760 mVpp
+GN1        93 mVpp      91 mVpp
+O1         309 mVpp     268 mVpp
+GN2        302 mVpp     232 mVpp
+O2         562 mVpp     402 mVpp
+GN3        562 mVpp     367 mVpp
+O3         900 mVpp     623 mVpp
+GN4        827 mVpp     539 mVpp
+O4         1155 mVpp    1062 mVpp
 =========  ===========  ===========
 
-Each stage's gain at 2 GHz falls from about 2.1 to 1.8, and the loop's stage sees 56 % of the
-schematic's signal. A smaller signal there makes the duty move further for a volt of CTL, so
-the loop's plant is steeper. With the schematic's 0.35 pF Miller capacitor the extracted loop
-rang with a period of about 10 ns, and at mos_ss with 125 C the duty still spread by up to 0.36
-points over the bench's window and settled after 24.5 ns. Runs of the duty deck on copies of
-the extracted netlist with the Miller capacitor and the zero resistor changed (outside the
-repository) gave, as the largest spread over the window and the largest distance from the
-final duty after 10 ns, of LO and LOB:
-
-==========  ======  ==================  =================  =================  ============
-Miller      Zero    mos_ss, 125 C,      mos_ss, -40 C,     mos_ff, 125 C,     tt
-                    1.14 V              1.14 V             1.26 V
-==========  ======  ==================  =================  =================  ============
-0.35 pF     10 k    0.40 / 0.52         0.11 / 0.45        0.05 / 0.31        0.02 / 0.23
-0.50 pF     10 k    0.09 / 0.39         0.06 / 0.20        0.01 / 0.07        0.02 / 0.04
-0.60 pF     10 k    0.05 / 0.32         0.06 / 0.13        0.02 / 0.15        0.03 / 0.06
-0.70 pF     10 k    0.03 / 0.25         0.06 / 0.10        0.03 / 0.19        0.03 / 0.07
-==========  ======  ==================  =================  =================  ============
-
-(Points of duty.) The zero was tried at mos_ss, 125 C and 1.14 V too. With 20 kOhm the duty
-spread by 0.99, 0.69 and 0.54 points at 0.35, 0.5 and 0.7 pF, and with 6.7 kOhm by 1.49, 0.79
-and 0.15 points, against 0.40, 0.09 and 0.03 with 10 kOhm, so the zero stays at 10 kOhm. The cell takes 0.5 pF (``miller_c = 18.26``), which damps the ringing at every corner
-and keeps the settling within the schematic's: at most 17 ns over the 53 runs of the sign-off.
+The wide first stage gains 2.9 on the drawn cell. The narrow stages gain about 1.7 each,
+against 1.9 on the schematic, and the loop's stage sees 65 % of the schematic's signal. On the
+three-stage cell the loop's stage saw 219 mVpp here, so the four-stage cell's loop runs with a
+shallower plant (Settling and stability above).
 
 Duty figures
 ------------
@@ -305,50 +345,86 @@ notes the unit current moves by -1.9 % to +3.4 %, about 10 mV of common mode, wh
 coupling capacitors do not pass. When the tail array changes, the current in the deck is set again from
 that table.
 
-The figures on the extracted netlist, from the ``signoff run signoff/rotator.toml`` of this
-landing (``build/signoff/rotator/spec/duty``), which the timed ``.ci/run`` runs again:
+The figures on the extracted netlist of this landing, from ``signoff sim signoff/rotator.toml
+duty``, which runs the 53 runs of the three rows as the sign-off does (the timed ``.ci/run``
+runs them again):
 
 ==========================  =======  =======  ========  =========
 Point                       LO       LOB      Settled   Current
 ==========================  =======  =======  ========  =========
-tt                          50.19 %  50.11 %  9.0 ns    0.709 mA
-mos_ff                      50.13 %  50.09 %  10.0 ns   0.729 mA
-mos_ss                      50.18 %  50.11 %  11.5 ns   0.685 mA
-res_low                     50.08 %  49.97 %  8.0 ns    0.723 mA
-res_high                    50.24 %  50.22 %  9.5 ns    0.700 mA
-mos_ss, -40 C, 1.14 V       50.17 %  50.12 %  12.0 ns   0.642 mA
-mos_ss, -40 C, 1.26 V       50.25 %  50.22 %  8.5 ns    0.693 mA
-mos_ss, 125 C, 1.14 V       49.79 %  49.62 %  17.0 ns   0.681 mA
-mos_ss, 125 C, 1.26 V       50.13 %  49.91 %  17.0 ns   0.733 mA
-mos_ff, -40 C, 1.14 V       50.11 %  50.09 %  10.0 ns   0.684 mA
-mos_ff, -40 C, 1.26 V       50.18 %  50.15 %  9.0 ns    0.735 mA
-mos_ff, 125 C, 1.14 V       49.98 %  49.85 %  10.5 ns   0.742 mA
-mos_ff, 125 C, 1.26 V       50.12 %  50.01 %  9.5 ns    0.798 mA
+tt                          51.15 %  50.81 %  18.5 ns   0.934 mA
+mos_ff                      50.80 %  50.57 %  15.5 ns   0.972 mA
+mos_ss                      51.26 %  50.79 %  18.5 ns   0.894 mA
+res_low                     50.93 %  50.49 %  18.0 ns   0.951 mA
+res_high                    51.29 %  50.95 %  18.0 ns   0.924 mA
+mos_ss, -40 C, 1.14 V       51.31 %  50.89 %  19.0 ns   0.830 mA
+mos_ss, -40 C, 1.26 V       51.35 %  50.99 %  18.5 ns   0.915 mA
+mos_ss, 125 C, 1.14 V       50.66 %  50.19 %  18.0 ns   0.901 mA
+mos_ss, 125 C, 1.26 V       50.80 %  50.30 %  17.0 ns   0.970 mA
+mos_ff, -40 C, 1.14 V       51.18 %  50.83 %  19.0 ns   0.910 mA
+mos_ff, -40 C, 1.26 V       50.85 %  50.51 %  14.0 ns   0.992 mA
+mos_ff, 125 C, 1.14 V       50.75 %  50.35 %  17.0 ns   0.976 mA
+mos_ff, 125 C, 1.26 V       50.47 %  50.15 %  11.0 ns   1.048 mA
 ==========================  =======  =======  ========  =========
 
-Every row holds: duty from 49.97 % to 50.24 % at the five corners, duty_range from 49.62 % to
-50.25 % at its 8 points, and duty_mismatch from 48.34 % (LOB, sample 8) to 52.35 % (LOB, sample
-12) over the 40 samples at tt, with a standard deviation of 0.88 points on LO and 0.97 on LOB.
-Every sample settles within 10.0 ns (sample 16). The current is the comparator's own, through its VDD pin and
-without the inv_4 loads, averaged over the 8 cycles. At mos_ff, 125 C and 1.26 V it reaches
-0.798 mA, just under the plan's budget of 0.8 mA. The drawn cell draws 5 % to 11 % more than the
-schematic of commit e3e9601, and a trial run at tt of the schematic with this landing's
-devices (the diodes and the pair split as drawn) gave 0.661 mA against 0.709 mA extracted. The extracted devices carry their drawn junction areas and
-``pre_layout=0``, which the schematic's do not, and which of these raises the bias current was
-not isolated. LO's rising crossing leads LOB's falling one by 3.2
-ps to 6.4 ps. The schematic with the 0.35 pF capacitor gave 49.49 % to 50.11 % at the 13 points
-and 48.26 % to 51.59 % over the samples (commit e3e9601, ``signoff run`` on the schematic), so
-the drawn cell's mismatch spread is about a quarter wider. That schematic settled by 15.4 ns at
-tt and at mos_ss, -40 C, 1.14 V, where the drawn cell settles by 9.0 ns and 12.0 ns.
+Every row holds: duty from 50.49 % to 51.29 % at the five corners, duty_range from 50.15 % to
+51.35 % at its 8 points, and duty_mismatch from 49.21 % (LOB, sample 5) to 53.62 % (LO, sample
+24) over the 40 samples at tt, with a standard deviation of 0.75 points on LO and 0.62 on LOB.
+The duty sits 0.5 to 1.3 points above 50 % because the loop is still settling in the window
+(Settling and stability above). ``Settled`` is the duty bench's ``settle_ns``, measured against
+the window's own mean, and every sample reads 19.5 ns or less. The current is the comparator's
+own, through its VDD pin and without the inv_4 loads, averaged over the 8 cycles: 0.830 mA to
+1.048 mA, within the plan's budget of 1.1 mA for a comparator with a first stage. The
+three-stage cell drew 0.642 mA to 0.798 mA. A trial run at tt of the schematic with the drawn
+devices of the three-stage cell gave 0.661 mA against 0.709 mA extracted. The extracted devices
+carry their drawn junction areas and ``pre_layout=0``, which the schematic's do not, and which
+of these raises the bias current was not isolated.
 
 The transient runs with a 10 ps maximum step. In a copy of the schematic deck at tt a 2 ps step
 moved the duty by 0.008 points and took 30.4 s against 6.8 s, and 15 ps and 20 ps moved it by
 0.11 to 0.28 points. The deck uses ``.options klu``. In a copy of the deck at tt on the first
 placement's extraction (outside the repository) KLU took 9.4 s against 37.6 s of analysis with
 the same figures to four decimals, and ``test_klu_against_the_default_solver`` runs the first
-case again with the default solver (50.1709 % and 50.1225 % with either in this landing). In
-the sign-off of this landing a run took 13.4 s of ngspice analysis on average and 23.1 s at
-most, 712 s for the 53 runs of the duty rows, against 332 s to 346 s for the schematic.
+case again with the default solver (51.3062 % and 50.8933 % with either in this landing). In the
+``signoff sim`` run above the 53 runs took 389 s of ngspice analysis, 9.7 s at most.
+
+Driven by the core
+------------------
+
+The duty bench drives the inputs from ideal sources. In the block the comparator sits on the
+rotator core's loads, so ``benches/core_comparator.sp.j2`` puts the extracted core straight on
+the extracted comparator, with no bus between them. I and Q are ideal 2 GHz sines of 200 mVpp
+differential, Q lagging I, the ten code bits are held through sg13g2_buf_1 cells, and LO and LOB
+each drive two sg13g2_inv_4 in a row. The transient starts from the operating point, and
+``serac/comparator/core_drive.py`` judges LO and LOB over the duty bench's 8 cycles from 20 ns:
+every period within 1 % of 500 ps, so one edge pair a period, and every cycle within 50 +/- 5
+%. ``make core-drive`` runs the smallest table entry (entry 3, 13 units) at tt, at mos_ss, 125 C,
+1.14 V and at mos_ff, -40 C, 1.26 V, and entries 1 and 5 (14 units) at tt, side by side, and
+exits 1 unless every case passes. It runs outside CI, because one case takes 48 minutes to more
+than 100 minutes of one core.
+
+Results on this landing's cell, from the runs that ``make core-drive`` makes (started by hand
+from the module's ``run``, one core a case, outside the repository):
+
+=====================  =====  ===========  ==================  ==================  ===========  =========
+Point                  Entry  Input        LO                  LOB                 Periods      Current
+=====================  =====  ===========  ==================  ==================  ===========  =========
+tt                     3      107.2 mVpp   50.54 % to 50.69 %  50.23 % to 50.29 %  499.8 to     0.949 mA
+                                                                                   500.3 ps
+tt                     1      115.4 mVpp   50.62 % to 50.71 %  50.32 % to 50.36 %  499.7 to     0.947 mA
+                                                                                   500.4 ps
+tt                     5      116.9 mVpp   50.63 % to 50.70 %  50.16 % to 50.22 %  499.7 to     0.945 mA
+                                                                                   500.2 ps
+mos_ff, -40 C, 1.26 V  3      115.1 mVpp   50.64 % to 50.82 %  50.34 % to 50.44 %  499.5 to     0.996 mA
+                                                                                   500.6 ps
+=====================  =====  ===========  ==================  ==================  ===========  =========
+
+The three-stage cell failed the tt case at entry 3: 108.7 mVpp at its input, LO 43.43 % to
+51.37 %, LOB 40.78 % to 61.52 % and periods from 493.1 ps to 516.6 ps, with the duty swinging
+over about 8 ns instead of settling. A case took 2,750 s to 2,785 s of ngspice CPU time at tt
+and 4,785 s at mos_ff, -40 C, 1.26 V. The case at mos_ss, 125 C and 1.14 V is slower still: it had
+not finished after 100 minutes of one core when this table was written, so ``core_drive``
+allows a run four hours.
 
 Supply step
 -----------
@@ -363,27 +439,30 @@ largest difference in per-cycle duty and in LO's rising-edge time between the tw
 =====================  =========  ============  ==========
 Point                  Netlist    Duty          LO edge
 =====================  =========  ============  ==========
-tt, 27 C, 1.2 V        schematic  +5.7 points   -17.5 deg
-mos_ss, -40 C, 1.14 V  schematic  +6.7 points   -21.3 deg
-mos_ff, 125 C, 1.26 V  schematic  -4.7 points   -14.8 deg
-tt, 27 C, 1.2 V        extracted  +10.5 points  -29.8 deg
-mos_ss, -40 C, 1.14 V  extracted  +13.3 points  -37.4 deg
+tt, 27 C, 1.2 V        schematic  -3.56 points  -13.5 deg
+mos_ss, -40 C, 1.14 V  schematic  -4.25 points  -15.7 deg
+mos_ff, 125 C, 1.26 V  schematic  +3.33 points  -11.9 deg
+tt, 27 C, 1.2 V        extracted  +6.36 points  -21.7 deg
+mos_ss, -40 C, 1.14 V  extracted  +6.73 points  -26.3 deg
 =====================  =========  ============  ==========
 
-The tt rows are from ``tests/test_cml2cmos.py`` in this landing, and the schematic's two other
-points from commit e3e9601, with the 0.35 pF Miller capacitor (0.35 pF gave -17.6 degrees at
-tt). The drawn cell moves further, probably because its chain brings a smaller signal to the
-trip points, where the same shift of a gate's DC level moves an edge by more.
+The tt rows and the extracted mos_ss row are from ``tests/test_cml2cmos.py`` in this landing,
+and the schematic's two other points from ``benches.supply_step`` run at those points (outside
+the repository). The three-stage cell gave -17.5 degrees on the schematic and -29.8 degrees on
+the extracted netlist at tt. The drawn cell moves further than the schematic, probably because
+its chain brings a smaller signal to the trip points, where the same shift of a gate's DC level
+moves an edge by more. ``loop.edge_shift_deg`` leaves out a stepped edge more than a quarter
+period past the last edge of the run without the step: the stepped run, being early, completes
+one more cycle before both records stop, and that edge has no partner.
 
 That is far over the 2 degrees of the stretch row phase_step, and it is the listed miss
 ``serac:miss:comparator_supply_step`` (``test_supply_step_edge_shift`` and
 ``test_extracted_supply_step_edge_shift``). The step lifts every
 input pin, and the coupling capacitors pass it to the NMOS gates, whose sources stay at VSS, while
-the PMOS gates follow VDD through their bias. The largest shift comes during the 1 ns edge. At
-tt the edge is still 6 degrees early 3 ns later and 3.1 degrees early 19 ns after the step,
-moving slowly as the bias networks and the loop settle at the new supply, and the chain's delay
-is shorter at 1.25 V besides, so part of the shift stays. The attempts, all at tt, were runs
-of this bench on copies of the cell outside the repository:
+the PMOS gates follow VDD through their bias. On the three-stage cell the largest shift came
+during the 1 ns edge, and at tt the edge was still 6 degrees early 3 ns later and 3.1 degrees
+early 19 ns after the step. The attempts, all at tt on the earlier cells, were runs of this
+bench on copies of the cell outside the repository:
 
 * Gate bias of 50 kOhm on every gate but the loop's 20 kOhm (two stages): -39 degrees.
 * 20 kOhm on every gate, so that both gates of a stage follow on one time constant (two
@@ -413,31 +492,31 @@ longest time without a crossing after that.
 =====================  ======  ======  ============  ==========  =======  =============
 Point                  Start   Output  45 % to 55 %  0.2 points  Final    Longest pause
 =====================  ======  ======  ============  ==========  =======  =============
-tt                     ramp    LO      0.2 ns        11.2 ns     49.88 %  0.25 ns
-tt                     ramp    LOB     0.4 ns        10.9 ns     49.88 %  0.25 ns
-tt                     at VSS  LO      2.7 ns        31.2 ns     49.87 %  1.77 ns
-tt                     at VSS  LOB     2.9 ns        31.4 ns     49.87 %  1.99 ns
-tt                     at VDD  LO      2.7 ns        33.7 ns     49.87 %  0.43 ns
-tt                     at VDD  LOB     2.4 ns        34.4 ns     49.87 %  0.71 ns
-mos_ss, -40 C, 1.14 V  ramp    LO      0.2 ns        10.2 ns     49.80 %  0.25 ns
-mos_ss, -40 C, 1.14 V  ramp    LOB     0.4 ns        10.4 ns     49.80 %  0.25 ns
-mos_ss, -40 C, 1.14 V  at VSS  LO      4.7 ns        25.7 ns     49.80 %  3.31 ns
-mos_ss, -40 C, 1.14 V  at VSS  LOB     4.9 ns        25.9 ns     49.80 %  3.52 ns
-mos_ss, -40 C, 1.14 V  at VDD  LO      9.7 ns        39.7 ns     49.80 %  0.43 ns
-mos_ss, -40 C, 1.14 V  at VDD  LOB     9.5 ns        39.4 ns     49.80 %  0.34 ns
-mos_ff, 125 C, 1.26 V  ramp    LO      0.2 ns        13.7 ns     49.84 %  0.25 ns
-mos_ff, 125 C, 1.26 V  ramp    LOB     0.4 ns        13.9 ns     49.84 %  0.25 ns
-mos_ff, 125 C, 1.26 V  at VSS  LO      14.1 ns       39.7 ns     49.84 %  1.21 ns
-mos_ff, 125 C, 1.26 V  at VSS  LOB     13.9 ns       39.4 ns     49.84 %  0.99 ns
-mos_ff, 125 C, 1.26 V  at VDD  LO      6.6 ns        28.2 ns     49.84 %  1.50 ns
-mos_ff, 125 C, 1.26 V  at VDD  LOB     6.9 ns        28.4 ns     49.84 %  1.26 ns
+tt                     ramp    LO      0.4 ns        10.9 ns     49.94 %  0.25 ns
+tt                     ramp    LOB     0.2 ns        11.2 ns     49.94 %  0.25 ns
+tt                     at VSS  LO      2.4 ns        46.4 ns     49.94 %  1.02 ns
+tt                     at VSS  LOB     2.2 ns        50.2 ns     49.94 %  1.25 ns
+tt                     at VDD  LO      0.9 ns        16.4 ns     49.94 %  0.32 ns
+tt                     at VDD  LOB     0.6 ns        19.7 ns     49.94 %  0.39 ns
+mos_ss, -40 C, 1.14 V  ramp    LO      0.4 ns        10.9 ns     49.96 %  0.25 ns
+mos_ss, -40 C, 1.14 V  ramp    LOB     0.2 ns        10.7 ns     49.96 %  0.25 ns
+mos_ss, -40 C, 1.14 V  at VSS  LO      3.9 ns        13.4 ns     49.95 %  2.54 ns
+mos_ss, -40 C, 1.14 V  at VSS  LOB     3.7 ns        13.7 ns     49.95 %  2.33 ns
+mos_ss, -40 C, 1.14 V  at VDD  LO      0.9 ns        48.4 ns     49.95 %  0.31 ns
+mos_ss, -40 C, 1.14 V  at VDD  LOB     0.7 ns        48.7 ns     49.95 %  0.40 ns
+mos_ff, 125 C, 1.26 V  ramp    LO      0.4 ns        15.4 ns     49.83 %  0.25 ns
+mos_ff, 125 C, 1.26 V  ramp    LOB     0.1 ns        15.1 ns     49.83 %  0.25 ns
+mos_ff, 125 C, 1.26 V  at VSS  LO      0.4 ns        82.9 ns     49.83 %  0.43 ns
+mos_ff, 125 C, 1.26 V  at VSS  LOB     1.2 ns        84.1 ns     49.83 %  0.35 ns
+mos_ff, 125 C, 1.26 V  at VDD  LO      2.9 ns        75.9 ns     49.83 %  0.34 ns
+mos_ff, 125 C, 1.26 V  at VDD  LOB     2.6 ns        76.1 ns     49.83 %  0.39 ns
 =====================  ======  ======  ============  ==========  =======  =============
 
-Every case passes, the slowest (mos_ss, -40 C, 1.14 V from VDD) within 39.7 ns, against 24.4 ns
-with the 0.35 pF Miller capacitor (commit e3e9601). In the ramp the outputs already toggle
-before the supply is complete, and a start from either rail stalls for at most 3.5 ns while the
-loop takes hold. The nine runs took 1553 s of CPU (0.13 s a simulated ns) and 378 s on six
-cores.
+Every case passes, the slowest (mos_ff, 125 C, 1.26 V from VSS) within 84.1 ns, against 39.7 ns
+for the three-stage cell, whose loop was faster (Settling and stability). In the ramp the
+outputs already toggle before the supply is complete, and a start from either rail stalls for at
+most 2.6 ns while the loop takes hold. The nine runs took 1021 s of CPU (0.085 s a simulated ns)
+and 391 s of wall time with six at once on three cores.
 
 ``make startup-extracted`` runs the same three starts at tt on the extracted netlist (``python3
 -m serac.comparator.startup build/startup_extracted --extracted``, on the netlist of this
@@ -446,39 +525,54 @@ landing):
 ======  ======  ============  ==========  =======  =============
 Start   Output  45 % to 55 %  0.2 points  Final    Longest pause
 ======  ======  ============  ==========  =======  =============
-ramp    LO      0.3 ns        9.3 ns      50.12 %  0.25 ns
-ramp    LOB     0.0 ns        8.5 ns      50.01 %  0.25 ns
-at VSS  LO      10.2 ns       24.3 ns     50.12 %  2.84 ns
-at VSS  LOB     10.0 ns       24.0 ns     50.01 %  3.07 ns
-at VDD  LO      9.3 ns        23.8 ns     50.12 %  0.91 ns
-at VDD  LOB     9.0 ns        23.0 ns     50.01 %  1.82 ns
+ramp    LO      0.0 ns        17.0 ns     50.35 %  0.25 ns
+ramp    LOB     0.3 ns        19.3 ns     50.24 %  0.25 ns
+at VSS  LO      3.0 ns        43.5 ns     50.34 %  2.07 ns
+at VSS  LOB     2.8 ns        42.3 ns     50.24 %  1.85 ns
+at VDD  LO      1.5 ns        42.0 ns     50.34 %  0.36 ns
+at VDD  LOB     2.2 ns        43.8 ns     50.24 %  0.49 ns
 ======  ======  ============  ==========  =======  =============
 
-Every case passes, the slowest from VSS within 24.3 ns. The three runs took 1361 s of CPU (0.34 s
-a simulated ns with KLU) and 792 s of wall time beside other runs.
+Every case passes, the slowest from VDD within 43.8 ns. The three runs took 979 s of CPU (0.245 s
+a simulated ns with KLU) and 458 s of wall time, three at once on three cores.
 
 Input capacitance
 -----------------
 
 ``test_input_capacitance`` drives one input pin in .ac at 2 GHz with the other at AC ground and
-takes C = Im(I/V) / (2 pi f). On the schematic it gives 11.5 fF on INP and on INN at tt (11.2 fF
-at mos_ss, -40 C, 1.14 V and 11.6 fF at mos_ff, 125 C, 1.26 V in commit e3e9601). A transient
-with a 1 mV sine on INP gives 11.9 fF from the current's quadrature part, the second estimate
-that the test holds within 10 %. The kit's cap_cmim has no bottom plate, so the schematic leaves
-it out.
+takes C = Im(I/V) / (2 pi f). On the schematic it gives 18.67 fF on INP and on INN at tt, up from
+11.5 fF for the three-stage cell, because the first stage's gates are twice as large. A
+transient with a 1 mV sine on INP gives 18.10 fF from the current's quadrature part, the second
+estimate that the test holds within 10 %. The kit's cap_cmim has no bottom plate, so the
+schematic leaves it out.
 
-On the extracted netlist (``test_extracted_input_capacitance``, tt) INP takes 24.1 fF and INN
-23.2 fF, inside the plan's budget of 30 fF a side but twice the schematic's. The drawn cell puts
-the top plate on the input pin, so the bottom plate loads the gate side. INP's own wiring is
-12.7 fF (the table in Layout), 7.8 fF of it to GP1, which INP drives through C1P anyway, and
-3.0 fF to VSS. The C1 capacitors stand at the top of their stack, so INP runs about 47 um up
-its column. Two further cases do not hold on the drawn cell and are listed misses. INP and INN
-differ by 4.1 %, against 2 %, although the wiring of the two sides extracts to the same
-capacitances (``serac:miss:comparator_input_balance``), and the cause is not found yet. The
-transient's estimate is 27.5 fF, 14 % off the .ac figure, and a longer record does not bring
-it closer (28.7 fF, 29.2 fF and 27.3 fF fitted from 1 ns, 3 ns and 5 ns of an 8 ns run, a trial
-run outside the repository). Why the transient does not settle to the .ac figure on the drawn cell is not
-established yet (``serac:miss:comparator_input_transient``).
+The input is not a plain capacitance any more: at tt the .ac admittance has a real part as
+well, from the same runs (the admittance I/V that ``benches.input_capacitance`` reads, printed in
+trial runs outside the repository):
+
+=========================  ===========  ==========
+Cell                       Conductance  Capacitance
+=========================  ===========  ==========
+three stages, extracted    0.14 mS      24.1 fF
+four stages, schematic     0.27 mS      18.7 fF
+four stages, extracted     0.61 mS      14.2 fF
+=========================  ===========  ==========
+
+We have not separated its paths. The candidates are the wide first stage's own feedback to its
+gates (its NMOS's gate bias from its output and its gate-drain capacitance, both multiplied by
+its gain) and, on the drawn cell, the 0.54 fF from O3 to INP (the table in Layout), which feeds
+back three stages' gain. At the core's 310 Ohm loads the added conductance costs a few percent of amplitude:
+driven from the extracted core, the comparator sees 107.2 mVpp at tt at the smallest entry,
+against 108.7 mVpp for the three-stage cell (Driven by the core below).
+
+``test_extracted_input_capacitance`` holds each pin of the drawn cell to the plan's 30 fF at
+2 GHz: INP takes 14.15 fF and INN 12.02 fF. Three further cases do not hold on the drawn cell and
+are listed misses. Both pins read below the schematic's 18.67 fF, which a passive input would
+never do (``serac:miss:comparator_input_below_schematic``). INP and INN differ by 15 %, against
+2 %, although the wiring of the two sides extracts to the same capacitances
+(``serac:miss:comparator_input_balance``), and the cause is not found yet. The transient's
+estimate is 18.14 fF, 28 % off the .ac figure (``serac:miss:comparator_input_transient``). The
+input's own wiring is 4.1 fF now that the first stage's capacitors stand beside the input pin.
 
 Benches and tests
 -----------------
@@ -487,24 +581,26 @@ Benches and tests
 Bench                                            Run by
 ===============================================  ============================================
 ``benches/duty.sp``                              ``signoff run`` (rows duty, duty_mismatch,
-                                                 duty_range) and three tests
+                                                 duty_range) and four tests
 ``benches/cml2cmos_ratio.sp.j2``                 ``test_reference_ratio``
 ``benches/cml2cmos_loop.sp.j2`` (step and .ac)   ``test_loop_stability``
 ``benches/cml2cmos_supply.sp.j2``                ``test_supply_step_is_measured``,
                                                  ``test_supply_step_edge_shift`` and their
                                                  ``test_extracted_`` forms at tt and at
                                                  mos_ss, -40 C, 1.14 V
-``benches/cml2cmos_input.sp.j2``                 ``test_input_capacitance`` and the three
+``benches/cml2cmos_input.sp.j2``                 ``test_input_capacitance`` and the four
                                                  ``test_extracted_input`` cases
 ``benches/cml2cmos_startup.sp.j2``               ``make startup``, ``make startup-extracted``
+``benches/core_comparator.sp.j2``                ``make core-drive``
 ===============================================  ============================================
 
 The supply step, the input and the start-up decks take the extracted netlist that ``make
 extracted`` writes into ``build/extracted``, and they run it with ``.options klu``. The loop and
 start-up decks flatten the cell so that they can reach its inner nodes. The figures that the
 project computes itself (duty, spread, period, settling time, crossover, phase margin, step
-figures, edge shift, duty deviation, input capacitance, start-up times) have their own tests on
-made-up records in ``tests/test_duty_bench.py``, ``tests/test_comparator_loop.py`` and
-``tests/test_comparator_startup.py``. The layout's own tests are in
+figures, edge shift, duty deviation, input capacitance, start-up times, the core-drive
+judgement) have their own tests on made-up records in ``tests/test_duty_bench.py``,
+``tests/test_comparator_loop.py``, ``tests/test_comparator_startup.py`` and
+``tests/test_core_comparator.py``. The layout's own tests are in
 ``tests/test_cml2cmos_layout.py``, and the primitives' in ``tests/test_mim_cap.py``,
 ``tests/test_resistor_row.py`` and ``tests/test_layout_check_upper.py``.

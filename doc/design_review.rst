@@ -6,8 +6,8 @@ is answered in the plan itself. The second set adds C1 and C2, found by reading 
 found by reading the extracted netlists of the selector cells, and C4, found by running the
 schematic summing core. L1 and L2 were found at the review of the first landing, V1, V3 and V4
 at the review of the changed plan, W1 to W4 at the review of the comparator's plan and probe,
-S1 at the fourth review, on the extracted core, X4 at the review that followed it, and K2, K3,
-Y1 and Y4 at the fifth review and the review of its issues. We checked each
+S1 at the fourth review, on the extracted core, X4 at the review that followed it, and K1, K2,
+K3, Y1 and Y4 at the fifth review and the review of its issues. We checked each
 with the shortest run that shows it. The table gives, for every finding, what goes wrong, how
 we answer it and the test or run that covers it. A finding whose part is not built yet names
 the step of the plan's order of work that will cover it, and its rows stay in
@@ -64,23 +64,20 @@ Findings
        LO never reaches mid-rail.
      - high
      - The plan's fix (a CML stage before the inverters) did not rescue it in a probe, so
-       ``cml2cmos`` has three split-biased push-pull stages a side, whose NMOS and PMOS gates
+       ``cml2cmos`` has four split-biased push-pull stages a side, whose NMOS and PMOS gates
        are coupled and biased apart, so both devices stay saturated with VGS + VSG above VDD
        (1.52 V at that point), and one inverter (``doc/cml2cmos.rst``).
-     - Row ``duty_range`` on the extracted cell, 49.62 % to 50.25 % at its 8 points, and
-       ``test_duty_where_the_plans_converter_stopped`` in ``tests/test_cml2cmos.py``, 50.17 %
-       and 50.12 % at ss, -40 C and 1.14 V on the extracted netlist. At 100 mVpp at ss, 125 C
-       and 1.14 V the schematic held (49.55 %, commit e3e9601) but the drawn cell stops
-       toggling (``test_duty_at_the_rotators_amplitude``, the listed miss
-       ``serac:miss:comparator_small_input``).
+     - Row ``duty_range`` on the extracted cell, 50.15 % to 51.35 % at its 8 points, and
+       ``test_duty_where_the_plans_converter_stopped`` in ``tests/test_cml2cmos.py``, 51.31 %
+       and 50.89 % at ss, -40 C and 1.14 V on the extracted netlist.
    * - R5
      - Trip-point offsets after the self-biased stage set the duty cycle, and the duty row had
        no mismatch samples.
      - high
      - A duty-correction loop on each side, which removes every offset of the converter and
        leaves only its own (0.6 V of sensed node a unit of duty, so 1 mV is 0.17 %).
-     - Row ``duty_mismatch`` on the extracted cell: 48.34 % to 52.35 % over 40 samples,
-       standard deviation 0.88 points on LO and 0.97 on LOB (0.70 and 0.78 on the schematic).
+     - Row ``duty_mismatch`` on the extracted cell: 49.21 % to 53.62 % over 40 samples,
+       standard deviation 0.75 points on LO and 0.62 on LOB.
    * - R6
      - The gain table assumed less gm than the stated overdrive gives, so the smallest table
        code reached the comparator with less than 200 mVpp.
@@ -293,9 +290,9 @@ Findings
      - medium
      - The step case runs with the input common mode following VDD through the rotator's loads,
        and every gate of a stage is biased through the same 20 kOhm.
-     - ``test_supply_step_edge_shift``: -17.5 degrees at tt on the schematic (-21.3 at ss,
-       -40 C, 1.14 V and -14.8 at ff, 125 C, 1.26 V with the 0.35 pF Miller capacitor), and
-       ``test_extracted_supply_step_edge_shift``: -29.8 degrees at tt and -37.4 at ss, -40 C,
+     - ``test_supply_step_edge_shift``: -13.5 degrees at tt on the schematic (-15.7 at ss,
+       -40 C, 1.14 V and -11.9 at ff, 125 C, 1.26 V), and
+       ``test_extracted_supply_step_edge_shift``: -21.7 degrees at tt and -26.3 at ss, -40 C,
        1.14 V on the extracted cell, against the 2 degrees of the stretch row phase_step. That
        is the listed miss ``serac:miss:comparator_supply_step``, with four attempts in
        ``doc/cml2cmos.rst``.
@@ -309,6 +306,12 @@ Findings
        the schematic, recorded in ``doc/cml2cmos.rst``: all 18 outputs within 45 % to 55 % and
        within 0.2 points of their final duty by 39.7 ns after the supply is complete, and none
        stops. ``make startup-extracted`` at tt on the extracted cell: all 6 outputs by 24.3 ns.
+   * - K1
+     - Driven by the extracted core at tt, the three-stage comparator's duty swung 41 % to 62 %.
+     - high
+     - A fourth push-pull stage, twice as wide, leads each chain.
+     - ``make core-drive`` (the cases run are in ``doc/cml2cmos.rst``) and
+       ``test_duty_at_the_rotators_amplitude``.
    * - S1
      - A phase sweep on the rc-extracted core does not fit in CI: every code needs its own
        operating point, and the default solver took 17 minutes for one operating point and two

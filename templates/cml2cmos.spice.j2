@@ -21,8 +21,9 @@ XC{{ k }}N{{ side }} {{ input }} GN{{ k }}{{ side }} {{ mim(s.coupling) }}
 XC{{ k }}P{{ side }} {{ input }} GP{{ k }}{{ side }} {{ mim(s.coupling) }}
 XR{{ k }}N{{ side }} {{ ("CTL" if k == s.loop_stage else "O%d" % k) ~ side }} GN{{ k }}{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
 XR{{ k }}P{{ side }} IREF GP{{ k }}{{ side }} VSS {{ rhigh(s.bias_w, s.bias_l) }}
-XM{{ k }}N{{ side }} O{{ k }}{{ side }} GN{{ k }}{{ side }} VSS VSS {{ mos("nmos", s.n_w, s.l) }}
-XM{{ k }}P{{ side }} O{{ k }}{{ side }} GP{{ k }}{{ side }} VDD VDD {{ mos("pmos", s.p_w, s.l) }}
+{%- set first = k == 1 %}
+XM{{ k }}N{{ side }} O{{ k }}{{ side }} GN{{ k }}{{ side }} VSS VSS {{ mos("nmos", s.first_n_w if first else s.n_w, s.l, s.first_ng if first else 1) }}
+XM{{ k }}P{{ side }} O{{ k }}{{ side }} GP{{ k }}{{ side }} VDD VDD {{ mos("pmos", s.first_p_w if first else s.p_w, s.l, s.first_ng if first else 1) }}
 {%- endfor %}
 * inverters
 {%- for inverter in i.sizes %}

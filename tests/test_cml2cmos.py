@@ -24,6 +24,7 @@ EDGE_SHIFT_LIMIT = 2.0  # degrees of the LO edge for a 50 mV step, the stretch r
 INPUT_LIMIT = 30e-15    # F a side
 SMALL_PEAK = 0.025      # V on each pin, 100 mVpp differential
 KLU_LIMIT = 0.01        # points of duty between the two solvers
+LONG_STOP = 60e-9       # s, a record long enough for the loop to settle
 
 
 def figures_of(text):
@@ -48,6 +49,23 @@ def simulate(folder, temp):
     return os.path.join(folder, "spec", "duty", runs[0])
 
 
+def rerun(run, signoff_folder, folder, old, new, count=1):
+    """The sign-off's run folder RUN copied to FOLDER, its deck with OLD (COUNT times) made NEW,
+    run again by ngspice; FOLDER."""
+    shutil.copytree(run, folder)
+    shutil.copy(os.path.join(signoff_folder, "spice", ".spiceinit"), folder)
+    os.remove(os.path.join(folder, duty.WAVE_FILE))
+    deck_path = os.path.join(folder, "run.sp")
+    with open(deck_path) as handle:
+        deck = handle.read()
+    assert deck.count(old) == count, f"{old!r} is in the deck {deck.count(old)} times, expected {count}"
+    with open(deck_path, "w") as handle:
+        handle.write(deck.replace(old, new))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return folder
+
+
 @pytest.fixture(scope="module")
 def cold_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cold")
@@ -66,19 +84,30 @@ def test_duty_where_the_plans_converter_stopped(cold_run):
     assert found["settle_ns"][0] <= SETTLE_LIMIT
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_settling")
+def test_duty_settled_by_the_window(cold_run, tmp_path):
+    """The first case run on to 60 ns: every cycle of the duty bench's window lies within 0.2
+    points of the duty that LO and LOB settle to, the mean of the 8 cycles from 55 ns."""
+    run, folder = cold_run
+    longer = rerun(run, folder, tmp_path / "longer", "tran 10p 25n\n", f"tran 10p {LONG_STOP * 1e9:g}n\n")
+    times, lo, lob, supply = duty.read_wave(str(longer / duty.WAVE_FILE))
+    distances = {}
+    for name, values in (("LO", lo), ("LOB", lob)):
+        record = duty.cycles(name, duty.crossings(times, values, supply / 2))
+        window = [duty.duty(cycle) for cycle in duty.window(name, record)]
+        final = [duty.duty(cycle) for cycle in record if cycle[0] >= LONG_STOP - 5e-9][:duty.WINDOW_CYCLES]
+        assert len(final) == duty.WINDOW_CYCLES, f"{name}: {len(final)} cycles from {LONG_STOP * 1e9 - 5:g} ns"
+        settled = sum(final) / len(final)
+        distances[name] = max(abs(value - settled) for value in window)
+        print(f"\n{name}: window {min(window):.3f} % to {max(window):.3f} %, settled at {settled:.3f} %")
+    assert max(distances.values()) <= duty.SETTLE_BAND
+
+
 def test_klu_against_the_default_solver(cold_run, tmp_path):
     # the kit's start-up file warns that KLU does not serve every simulation, so the first case
     # runs again on the extracted netlist with the default solver
     run, folder = cold_run
-    plain = tmp_path / "plain"
-    shutil.copytree(run, plain)
-    shutil.copy(os.path.join(folder, "spice", ".spiceinit"), plain)
-    os.remove(plain / duty.WAVE_FILE)
-    deck = (plain / "run.sp").read_text()
-    assert deck.count(".options klu\n") == 1
-    (plain / "run.sp").write_text(deck.replace(".options klu\n", ""))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=plain, capture_output=True, text=True, timeout=TIME_LIMIT)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    plain = rerun(run, folder, tmp_path / "plain", ".options klu\n", "")
     sparse = duty.figures(os.path.join(run, duty.WAVE_FILE))
     default = duty.figures(str(plain / duty.WAVE_FILE))
     print(f"\nLO and LOB with KLU {sparse['duty_lo_pct']:.4f} % and {sparse['duty_lob_pct']:.4f} %, "
@@ -87,22 +116,13 @@ def test_klu_against_the_default_solver(cold_run, tmp_path):
         assert abs(sparse[name] - default[name]) < KLU_LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_small_input")
 def test_duty_at_the_rotators_amplitude(tmp_path):
     """100 mVpp differential, about what the rotator's smallest table code gives with the
     comparator on its outputs, at mos_ss, 125 C and 1.14 V, the point where the loop hunted first
     as the input fell: the bench's deck rerun with the smaller sine."""
     run = simulate(tmp_path / "signoff", 125)
-    folder = tmp_path / "small"
-    shutil.copytree(run, folder)
-    shutil.copy(os.path.join(tmp_path, "signoff", "spice", ".spiceinit"), folder)
-    os.remove(folder / duty.WAVE_FILE)
-    deck = (folder / "run.sp").read_text()
-    smaller = deck.replace("sin(0 0.05 2G)", f"sin(0 {SMALL_PEAK} 2G)").replace("sin(0 -0.05 2G)", f"sin(0 -{SMALL_PEAK} 2G)")
-    assert smaller.count(f"{SMALL_PEAK} 2G") == 2
-    (folder / "run.sp").write_text(smaller)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    # the peak of both sines, the second after a minus sign
+    folder = rerun(run, tmp_path / "signoff", tmp_path / "small", "0.05 2G)", f"{SMALL_PEAK} 2G)", count=2)
     found = duty.figures(str(folder / duty.WAVE_FILE))
     print(f"\n{SMALL_PEAK * 4 * 1000:g} mVpp at mos_ss, 125 C, 1.14 V: LO {found['duty_lo_pct']:.3f} %, "
           f"LOB {found['duty_lob_pct']:.3f} %, spread {found['duty_spread_pct']:.3f} points, "
@@ -189,10 +209,15 @@ def extracted_input(tmp_path_factory):
 
 
 def test_extracted_input_capacitance(extracted_input):
-    """Each pin of the drawn cell at 2 GHz under the 30 fF budget, and above the schematic's figure."""
-    drawn, schematic = extracted_input
+    """Each pin of the drawn cell at 2 GHz under the 30 fF budget."""
+    drawn, _ = extracted_input
     assert max(drawn["inp"], drawn["inn"]) <= INPUT_LIMIT
-    # the layout adds wiring and the capacitors' exits, never takes capacitance away
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss serac:miss:comparator_input_below_schematic")
+def test_extracted_input_above_the_schematic(extracted_input):
+    # the layout adds wiring and the capacitors' exits, so a passive input would only gain
+    drawn, schematic = extracted_input
     assert min(drawn["inp"], drawn["inn"]) > schematic["inp"]
 
 

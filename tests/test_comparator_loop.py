@@ -370,6 +370,17 @@ def test_edge_shift_up_to_a_quarter_period():
         loop.edge_shift_deg(reference, stepped, AFTER)
 
 
+@pytest.mark.parametrize("shift", [-12e-12, 12e-12])
+def test_edge_shift_where_one_record_ends_a_cycle_earlier(shift):
+    # the records stop together, so an early stepped run completes a cycle that the reference does not
+    reference, stepped = edges([shift] * 20)
+    if shift < 0:
+        reference = reference[:-1]
+    else:
+        stepped = stepped[:-1]
+    assert loop.edge_shift_deg(reference, stepped, AFTER) == pytest.approx(math.copysign(8.64, shift))
+
+
 def test_edge_shift_refuses_a_lost_edge():
     reference, stepped = edges([10e-12] * 19)
     with pytest.raises(MeasureError, match="lost"):

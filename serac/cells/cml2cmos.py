@@ -52,18 +52,30 @@ def side_net(role, side):
     return f"{role}{side}"
 
 
+def stage_centre(k, count):
+    """Track of stage K's devices; the first stage, the widest, stands one track further out."""
+    return 23.5 + 4 * (count - k) + (1.0 if k == 1 else 0.0)
+
+
+def stage_tracks(k, count):
+    """Metal3 columns of stage K: its NMOS gate, its PMOS gate and its drain."""
+    centre = stage_centre(k, count)
+    return centre + 1.5, centre + 2.5, centre - 0.5
+
+
 # devices of the MOS rows: role, kind, size, gate role, drain role, centre, gate and drain tracks
 def mos_slots(p):
     """The devices of one side's NMOS and PMOS rows, in tracks from the axis."""
     s, b, a = p["stage"], p["bias"], p["amplifier"]
     inverter = p["inverter"]["sizes"][-1]
-    if len(p["inverter"]["sizes"]) != 1 or s["count"] != 3 or s["loop_stage"] != 3:
-        raise RoutingError("the layout draws three stages, the loop on the third, and one inverter")
+    count = s["count"]
+    if len(p["inverter"]["sizes"]) != 1 or count != 4 or s["loop_stage"] != count:
+        raise RoutingError("the layout draws four stages, the loop on the last, and one inverter")
     nmos = [
         ("BN", b["nmos_w"] / 2, b["nmos_l"], 1, "VBN", "VBN", 6.0, 5, 5),
         ("AT", a["tail_w"], a["tail_l"], 1, "VBN", "AT", 10.5, 5, 9),
         ("AS", a["sink_w"], a["sink_l"], 1, "VBN", "CTL", 15.0, 5, 14),
-        ("I1", inverter[0], p["inverter"]["l"], 1, "O3", "OUT", 20.5, 20, 21),
+        ("I1", inverter[0], p["inverter"]["l"], 1, f"O{count}", "OUT", 20.5, 20, 21),
     ]
     pmos = [
         # side P holds the diode and side N the leg, whose drain is VBN
@@ -71,14 +83,17 @@ def mos_slots(p):
         ("AL1", a["load_w"], a["load_l"], 1, "AD", "AD", 8.0, 7, 7),
         ("AL2", a["load_w"], a["load_l"], 1, "AD", "AE", 11.5, 7, 13),
         ("AO", a["output_w"], a["output_l"], a["output_ng"], "AE", "CTL", 16.0, 13, 16),
-        ("I1", inverter[1], p["inverter"]["l"], 1, "O3", "OUT", 20.5, 20, 21),
+        ("I1", inverter[1], p["inverter"]["l"], 1, f"O{count}", "OUT", 20.5, 20, 21),
     ]
     # each stage's gates face the previous stage's drain column, and an empty track parts the
     # groups, so that no stage's input column runs beside its own output column
-    for k in (3, 2, 1):
-        centre = 23.5 + 4 * (3 - k)
-        nmos.append((f"M{k}", s["n_w"], s["l"], 1, f"GN{k}", f"O{k}", centre, centre + 1.5, centre - 0.5))
-        pmos.append((f"M{k}", s["p_w"], s["l"], 1, f"GP{k}", f"O{k}", centre, centre + 2.5, centre - 0.5))
+    for k in range(count, 0, -1):
+        centre = stage_centre(k, count)
+        gate_n, gate_p, drain = stage_tracks(k, count)
+        first = k == 1
+        ng = s["first_ng"] if first else 1
+        nmos.append((f"M{k}", s["first_n_w"] if first else s["n_w"], s["l"], ng, f"GN{k}", f"O{k}", centre, gate_n, drain))
+        pmos.append((f"M{k}", s["first_p_w"] if first else s["p_w"], s["l"], ng, f"GP{k}", f"O{k}", centre, gate_p, drain))
     return nmos, pmos
 
 
@@ -153,18 +168,19 @@ def _devices(slots, side):
 
 
 # placement in tracks from the axis
-BIAS_CENTRE = 24
+BIAS_CENTRE = 26.5
 PAIR_CENTRE = 13
 ZERO_CENTRE = 30
 SENSE_CENTRE = 14
-# Metal3 columns, in tracks, of the nets that leave the primitives
-BIAS_EXITS = {"GP1": 34, "GN1": 33, "O1": 31, "GP2": 30, "GN2": 29, "O2": 27, "GP3": 26, "GN3": 25,
-              "IREF": 18, "CTL": 14}
+# Metal3 columns, in tracks, of the nets that leave the primitives; the stages' columns are
+# those of stage_tracks
+BIAS_EXITS = {"IREF": 18, "CTL": 14}
 PAIR_EXITS = {"AD": 7, "AT": 9, "AE": 13, "SEN": 10, "REF": 12}
 # the Miller zero's exits use the empty tracks between the stages' column groups
 ZERO_EXITS = {"AE": 28, "AZ": 32}
 SENSE_EXITS = {"SEN": 10, "REF": 12, "OUT": 19, "VDD": 6}
-INPUT_TRACK = 35
+INPUT_TRACK = 41
+FIRST_CAP_CENTRE = 44
 # capacitors, in um from the bottom of the bias ring or the pair's middle
 CHAIN_START = 4.0
 CHAIN_PITCH = 9.30    # room for a top plate's tab and island between two coupling capacitors
@@ -172,7 +188,7 @@ FILTER_CENTRE = 9.5   # track of both filter capacitors
 FILTER_PITCH = 10.40
 MILLER_CENTRE = 21    # the Miller capacitor spans the whole side, clear of the axis
 LOCAL_VSS = 5         # the filters' bottom plates, tied to the rings of the pair and the divider
-BIAS_HALF_WIDTH = 5.00  # wider than the eight units, so that every exit column lies inside
+BIAS_HALF_WIDTH = 6.60  # wider than the units, so that every exit column lies inside
 CHANNEL = 2.40          # height of a channel between rings, room for three jumper tracks
 
 
@@ -186,9 +202,17 @@ def _stack_rows(layout, name, p):
     s, a, u_ = p["stage"], p["amplifier"], p["sense"]
     rows = []
 
-    bias_units = [("GN1", "O1"), ("GP1", "IREF"), ("GN2", "O2"), ("GP2", "IREF"), ("GN3", "CTL"), ("GP3", "IREF")]
+    count = s["count"]
+    bias_units = []
+    columns = dict(BIAS_EXITS)
+    for k in range(1, count + 1):
+        bias_units += [(f"GN{k}", "CTL" if k == count else f"O{k}"), (f"GP{k}", "IREF")]
+        gate_n, gate_p, drain = stage_tracks(k, count)
+        columns.update({f"GN{k}": gate_n, f"GP{k}": gate_p})
+        if k < count:
+            columns[f"O{k}"] = drain
     units = [tuple(side_net(net, "P") for net in unit) for unit in bias_units]
-    exits = {side_net(net, "P"): _frame(BIAS_CENTRE, track) for net, track in BIAS_EXITS.items()}
+    exits = {side_net(net, "P"): _frame(BIAS_CENTRE, track) for net, track in columns.items()}
     rows.append(("bias", "resistor_row", BIAS_CENTRE,
                  draw_resistor_row(layout, f"{name}__bias", s["bias_w"], s["bias_l"], units, exits,
                                    half_width=BIAS_HALF_WIDTH)))
@@ -238,9 +262,10 @@ def build(layout, name, root=params.ROOT):
     top = layout.create_cell(name)
     sides = Sides(top)
     router = sides.router
+    count = p["stage"]["count"]
     matched = [["INP", "INN"], ["LO", "LOB"]]
-    for role in ("GN1", "GP1", "O1", "GN2", "GP2", "O2", "GN3", "GP3", "O3", "CTL", "AZ", "AE", "AD",
-                 "AT", "SEN", "REF"):
+    stages = [f"{role}{k}" for k in range(1, count + 1) for role in ("GN", "GP", "O")]
+    for role in stages + ["CTL", "AZ", "AE", "AD", "AT", "SEN", "REF"]:
         matched.append(list(sides.nets(role)))
     record = {"cell": name, "axis": 0.0, "instances": [], "matched": matched, "crossovers": [], "ports": PORTS,
               "nets": {}}
@@ -291,7 +316,8 @@ def build(layout, name, root=params.ROOT):
         return channels[channel][0] + CHANNEL_MARGIN + 0.2 + k * P
 
     # LO leaves the inverter inwards, so that it runs beside no gate of the chain
-    jumpers = [(1, 0, "CTL", 14, 16), (1, 0, "O3", 20, 23), (2, 0, "AE", 13, ZERO_EXITS["AE"]),
+    last_drain = stage_tracks(count, count)[2]
+    jumpers = [(1, 0, "CTL", 14, 16), (1, 0, f"O{count}", 20, last_drain), (2, 0, "AE", 13, ZERO_EXITS["AE"]),
                (2, 1, "OUT", SENSE_EXITS["OUT"], 21)]
     for channel, k, role, first, second in jumpers:
         y = track_y(channel, k)
@@ -333,16 +359,26 @@ def build(layout, name, root=params.ROOT):
     # capacitors over the rows, each plate's pad dropped onto its net's column: name, top and
     # bottom nets, centre track, and the edge and track of the top and the bottom plate's exit
     s = p["stage"]
-    chain = [("c3n", "O2", "GN3", 27, ("south", 27), ("north", 25)),
-             ("c3p", "O2", "GP3", 27, ("south", 27), ("north", 26)),
-             ("c2n", "O1", "GN2", 31, ("south", 31), ("north", 29)),
-             ("c2p", "O1", "GP2", 31, ("south", 31), ("north", 30)),
-             ("c1n", "IN", "GN1", 34, ("south", INPUT_TRACK), ("north", 33)),
-             ("c1p", "IN", "GP1", 34, ("south", INPUT_TRACK), ("north", 34))]
+    # From the last stage up, a staircase that moves out by a stage's columns at each step. The
+    # first stage's pair stands beside the two lowest, 3.3 um from them: at 0.7 um INP took
+    # 0.72 fF from O3 on the plates' edges.
+    chain = []
+    for k in range(count, 0, -1):
+        source, source_track = ("IN", INPUT_TRACK) if k == 1 else (f"O{k - 1}", stage_tracks(k - 1, count)[2])
+        gate_n, gate_p, _ = stage_tracks(k, count)
+        if k == 1:
+            centre = FIRST_CAP_CENTRE
+        elif k == count:
+            centre = gate_n
+        else:
+            centre = min(source_track, gate_n + 2)
+        for side, gate, track in (("n", "GN", gate_n), ("p", "GP", gate_p)):
+            chain.append((f"c{k}{side}", source, f"{gate}{k}", centre, ("south", source_track), ("north", track)))
     _, bias_shift, bias_row = placed["bias"]
     first = bias_shift + bias_row.boundary[1] + CHAIN_START
-    caps = [(name_, s["coupling"], top_, bottom_, centre, first + index * CHAIN_PITCH, top_exit, bottom_exit)
-            for index, (name_, top_, bottom_, centre, top_exit, bottom_exit) in enumerate(chain)]
+    steps = list(range(len(chain) - 2)) + [0, 1]
+    caps = [(name_, s["coupling"], top_, bottom_, centre, first + step * CHAIN_PITCH, top_exit, bottom_exit)
+            for step, (name_, top_, bottom_, centre, top_exit, bottom_exit) in zip(steps, chain)]
     _, pair_shift, pair_row = placed["pair"]
     loop_y = pair_shift + (pair_row.boundary[1] + pair_row.boundary[3]) / 2
     u_ = p["sense"]
@@ -352,7 +388,7 @@ def build(layout, name, root=params.ROOT):
                  ("north", SENSE_EXITS["SEN"]), ("south", LOCAL_VSS)))
     # the Miller capacitor's bottom plate keeps the wide-metal space from the last coupling one's
     miller = p["amplifier"]["miller_c"]
-    last_chain = caps[len(chain) - 1][5]
+    last_chain = max(cap[5] for cap in caps)
     cm_y = last_chain + s["coupling"] / 2 + 2 * RULES["MIM.c"] + RULES["Mn.f"] + miller / 2
     caps.append(("cm", miller, "CTL", "AZ", MILLER_CENTRE, cm_y, ("south", 16), ("south", ZERO_EXITS["AZ"])))
 
@@ -430,6 +466,7 @@ def build(layout, name, root=params.ROOT):
             track, ys = next((track, ys) for (name_, track), ys in points.items() if name_ == role)
             record["nets"][net] = [round(-sign * u(track), 3), round((min(ys) + max(ys)) / 2, 3)]
 
-    width = max(u(34) + s["coupling"] / 2 + 0.6, u(MILLER_CENTRE) + miller / 2 + 0.6) + EDGE
+    widest = max(centre for _, _, _, centre, _, _ in chain)
+    width = max(u(widest) + s["coupling"] / 2 + 0.6, u(MILLER_CENTRE) + miller / 2 + 0.6) + EDGE
     record["boundary"] = [round(value, 3) for value in (-width, cell_bottom, width, cell_top)]
     return top, record

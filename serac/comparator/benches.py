@@ -106,7 +106,7 @@ def reference_ratio(folder, duty_pct, point=TT):
     return bench.run(deck, ["difference_mv"])["difference_mv"]
 
 
-def loop_step(folder, point=TT, step=0.2e-6, step_time=25e-9, stop=80e-9):
+def loop_step(folder, point=TT, step=0.2e-6, step_time=60e-9, stop=140e-9):
     """The closed loop's answer to a current STEP into side P's reference at STEP_TIME.
 
     Returns the step figures of LO's per-cycle duty and the plant's slope, volts of average LO

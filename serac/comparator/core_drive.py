@@ -29,9 +29,10 @@ COMPARATOR_PORTS = ["INP", "INN", "LO", "LOB", "IREF", "VDD", "VSS"]
 WAVE_FILE = "core_comparator_wave.txt"
 NAMES = ("v(lo)", "v(lob)", "v(vdd)", "v(inp)", "v(inn)", "i(vdut)")
 STOP = 25e-9
-# The two extracted cells together took ngspice 48 minutes for the 25 ns at tt, far longer than
-# bench.run allows by default, so a run here gets two hours.
-TIME_LIMIT = 7200      # s
+# The two extracted cells together took ngspice 48 minutes for the 25 ns at tt and 80 minutes
+# at mos_ff, -40 C, 1.26 V, far longer than bench.run allows by default, so a run here gets four
+# hours.
+TIME_LIMIT = 14400     # s
 DUTY_LIMIT = 5.0       # percentage points either side of the target
 WINDOW_END = duty.WINDOW_START + duty.WINDOW_CYCLES * duty.PERIOD
 OUTPUTS = ("LO", "LOB")

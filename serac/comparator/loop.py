@@ -253,12 +253,17 @@ def agree(first, second, factor=2.0):
 
 def edge_shift_deg(reference_edges, stepped_edges, after, frequency=2e9):
     """Largest shift in degrees, with its sign, of the rising edges after AFTER in the run with a
-    supply step against the nearest edges of the run without. A later edge gives a positive shift."""
+    supply step against the nearest edges of the run without. A later edge gives a positive shift.
+
+    An early stepped run can complete one more cycle than the reference before both records stop,
+    so a stepped edge more than a quarter period past the last reference edge has no partner and
+    is left out.
+    """
     reference = _rising("reference_edges", reference_edges)
     stepped = _rising("stepped_edges", stepped_edges)
     after = _real("after", after)
     frequency = _positive("frequency", frequency)
-    stepped = stepped[stepped > after]
+    stepped = stepped[(stepped > after) & (stepped <= reference[-1] + 0.25 / frequency)]
     if stepped.size == 0:
         raise MeasureError(f"no edge of the stepped run after {after:.6g} s")
 

@@ -12,7 +12,7 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 | `loads` | the interdigitated rppd load pair | drawn, signed off | `doc/loads.rst` |
 | `code_drivers` | the skewed inverters that make S and SB of every code bit | drawn, signed off, benched | `doc/code_drivers.rst` |
 | `rotator_core` | the selector cells, tail array, loads and code drivers placed as one core, with a common-mode sense for the replica | drawn, signed off; the phase bench runs every table code at the five corners and over 40 samples, the dc bench every one of the 961 code pairs at the five corners in warm-started sweeps; listed misses `output_amplitude`, `offset_fit_weight_errors`, `offset_against_coupling` | `doc/rotator_core.rst`, `doc/core_benches.rst` |
-| `cml2cmos` | the comparator: split-biased push-pull stages with a duty loop on each side | drawn, signed off on its rc extraction; the duty bench runs at the five corners, over 40 samples and at the 8 points of the operating range; listed misses `comparator_supply_step`, `comparator_small_input`, `comparator_input_balance`, `comparator_input_transient`, `layout_check_inside_rows` | `doc/cml2cmos.rst` |
+| `cml2cmos` | the comparator: four split-biased push-pull stages a side, the first twice as wide, with a duty loop on each side | drawn, signed off on its rc extraction; the duty bench runs at the five corners, over 40 samples and at the 8 points of the operating range; `make core-drive` drives it from the extracted core; listed misses `comparator_supply_step`, `comparator_settling`, `comparator_input_balance`, `comparator_input_transient`, `comparator_input_below_schematic`, `layout_check_inside_rows` | `doc/cml2cmos.rst` |
 | `phase_rotator` | the whole block, the core with the comparator beside its loads | not built | |
 | `rotator_sum` | the summing core in schematic, the selector cells of both axes on the loads with ideal tails | schematic, benched (the sign test) | `doc/code_table.rst` |
 | code table | the 32 codes chosen from the weighted-sum model, generated and committed with its generator | built, checked in ngspice against the model | `doc/code_table.rst` |
@@ -31,7 +31,7 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 
 Builds in separate clones or output folders can run at the same time, as the sign-off's fault check does. The kit's PCell library is imported through a private temporary folder of its own, the tests keep their folders under `build/pytest/`, and the GDS is written without time stamps, so the same sources give the same bytes.
 
-`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`, the ntap rings of the code drivers' PMOS, see `doc/code_drivers.rst`, the centroids of the tail mirror measured on its drawn gates, see `doc/tail_array.rst`, the segments of the load pair, see `doc/loads.rst`, the cells placed whole in the rotator core, see `doc/rotator_core.rst`, and the comparator's two mirrored sides with their capacitors, see `doc/cml2cmos.rst`). `make sign-test` runs the sign test of the code table alone on the summing core, and `make tables` writes the generated code table (`serac/rotator/code_table.csv`) and the quantisation study (`doc/quantisation.csv` and its plot) again. `make coupling` reads the extracted netlists (`signoff extract`, into `build/extracted/`) and holds the input-to-output coupling of every selector cell and of each axis of the core to its budget. `make pictures` draws the layout pictures of the core's and the comparator's notes again. `make decks` writes the core's sign-off decks (`benches/phase.sp`, `benches/dc.sp`) again from the code table. `make mc` runs the 500-sample form of the phase bench's mismatch rows, and `make phase-rc` the phase bench at tt on the rc extraction of the core. `make startup` runs the comparator's start-up cases (a 1 us supply ramp and both extreme states of the duty loops) on its schematic, and `make startup-extracted` runs them at tt on its extracted netlist. None of these runs in CI. CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
+`make check-layout` runs our own layout check alone (guard rings and mirror-image routing, see `doc/selector.rst`, the ntap rings of the code drivers' PMOS, see `doc/code_drivers.rst`, the centroids of the tail mirror measured on its drawn gates, see `doc/tail_array.rst`, the segments of the load pair, see `doc/loads.rst`, the cells placed whole in the rotator core, see `doc/rotator_core.rst`, and the comparator's two mirrored sides with their capacitors, see `doc/cml2cmos.rst`). `make sign-test` runs the sign test of the code table alone on the summing core, and `make tables` writes the generated code table (`serac/rotator/code_table.csv`) and the quantisation study (`doc/quantisation.csv` and its plot) again. `make coupling` reads the extracted netlists (`signoff extract`, into `build/extracted/`) and holds the input-to-output coupling of every selector cell and of each axis of the core to its budget. `make pictures` draws the layout pictures of the core's and the comparator's notes again. `make decks` writes the core's sign-off decks (`benches/phase.sp`, `benches/dc.sp`) again from the code table. `make mc` runs the 500-sample form of the phase bench's mismatch rows, and `make phase-rc` the phase bench at tt on the rc extraction of the core. `make startup` runs the comparator's start-up cases (a 1 us supply ramp and both extreme states of the duty loops) on its schematic, and `make startup-extracted` runs them at tt on its extracted netlist. `make core-drive` puts the extracted core straight on the extracted comparator at the smallest table entry at tt and at two extreme points of the operating range, and at two more entries at tt, 48 minutes to more than 100 minutes of one core a case (`doc/cml2cmos.rst`, Driven by the core). None of these runs in CI. CI runs `.ci/run`, which checks that the tools are there, prints `signoff/pending` and calls `make check`.
 
 ## Tools
 
