@@ -12,7 +12,7 @@ The first block is a 10-bit Cartesian LO phase rotator with a CML-to-CMOS compar
 | `loads` | the interdigitated rppd load pair | drawn, signed off | `doc/loads.rst` |
 | `code_drivers` | the skewed inverters that make S and SB of every code bit | drawn, signed off, benched | `doc/code_drivers.rst` |
 | `rotator_core` | the selector cells, tail array, loads and code drivers placed as one core, with a common-mode sense for the replica | drawn, signed off; the phase bench runs every table code at the five corners and over 40 samples, the dc bench every one of the 961 code pairs at the five corners in warm-started sweeps; listed misses `output_amplitude`, `offset_fit_weight_errors`, `offset_against_coupling` | `doc/rotator_core.rst`, `doc/core_benches.rst` |
-| `cml2cmos` | the comparator: four split-biased push-pull stages a side, the first twice as wide, with a duty loop on each side | drawn, signed off on its rc extraction; the duty bench runs at the five corners, over 40 samples and at the 8 points of the operating range; `make core-drive` drives it from the extracted core; listed misses `comparator_supply_step`, `comparator_settling`, `comparator_input_balance`, `comparator_input_transient`, `comparator_input_below_schematic`, `layout_check_inside_rows` | `doc/cml2cmos.rst` |
+| `cml2cmos` | the comparator: four split-biased push-pull stages a side, the first twice as wide, with a duty loop on each side | drawn, signed off on its rc extraction; the duty bench runs at the five corners, over 40 samples and at the 8 points of the operating range; `make core-drive` drives it from the extracted core; listed misses `comparator_supply_step`, `comparator_settling`, `comparator_core_drive`, `comparator_input_balance`, `comparator_input_transient`, `comparator_input_below_schematic`, `layout_check_inside_rows` | `doc/cml2cmos.rst` |
 | `phase_rotator` | the whole block, the core with the comparator beside its loads | not built | |
 | `rotator_sum` | the summing core in schematic, the selector cells of both axes on the loads with ideal tails | schematic, benched (the sign test) | `doc/code_table.rst` |
 | code table | the 32 codes chosen from the weighted-sum model, generated and committed with its generator | built, checked in ngspice against the model | `doc/code_table.rst` |
