@@ -422,9 +422,12 @@ mos_ff, -40 C, 1.26 V  3      115.1 mVpp   50.64 % to 50.82 %  50.34 % to 50.44 
 The three-stage cell failed the tt case at entry 3: 108.7 mVpp at its input, LO 43.43 % to
 51.37 %, LOB 40.78 % to 61.52 % and periods from 493.1 ps to 516.6 ps, with the duty swinging
 over about 8 ns instead of settling. A case took 2,750 s to 2,785 s of ngspice CPU time at tt
-and 4,785 s at mos_ff, -40 C, 1.26 V. The case at mos_ss, 125 C and 1.14 V is slower still, with
-solver steps as short as 0.14 ps: a first run stopped at the two hours that the module then
-allowed, so ``core_drive`` now allows four. That case has not been seen to pass yet and is the
+and 4,785 s at mos_ff, -40 C, 1.26 V. The case at mos_ss, 125 C and 1.14 V is slower still: a first run
+stopped at the two hours that the module then allowed, so ``core_drive`` now allows four. In a
+copy of its deck stopped at 0.6 ns (outside the repository) the solver took steps of 0.04 ps from
+0.3 ns to 0.5 ns while the held code bit DI1 and IBIAS rang from point to point by less than a
+microvolt, the trapezoidal integration's own ringing. With ``method=gear`` the deck ran about
+0.13 ns a minute there, too slow as well. That case has not been seen to pass yet and is the
 listed miss ``serac:miss:comparator_core_drive``.
 
 Supply step
