@@ -8,40 +8,17 @@ import pytest
 from serac.comparator import core_drive
 from serac.measure import MeasureError
 
+from records import END, FIRST, PERIOD, START, VDD, edges, level, sample_times, steady, write_columns
+
 HEADER = " time  v(lo)  v(lob)  v(vdd)  v(inp)  v(inn)  i(vdut)"
-VDD = 1.2
-PERIOD = 500e-12
-EDGE = 20e-12
-START = 100e-12
-END = 25e-9
-FIRST = 40                # the first window cycle rises at START + FIRST * PERIOD = 20.1 ns
 INPUT_PEAK = 0.027        # V on each pin, 108 mVpp differential
 SUPPLY_CURRENT = 1.5e-3   # A
 ENTRY = 3                 # the smallest amplitude of the code table
 
 
-def sample_times(end=END):
-    steps = numpy.random.default_rng(1).uniform(3e-12, 7e-12, int(end / 3e-12) + 2)
-    times = numpy.concatenate(([0.0], numpy.cumsum(steps)))
-    return times[times <= end]
-
-
 def square(times, cycles, start=START):
-    """A 0 to 1 wave with edges EDGE wide, from back-to-back cycles given as (period, duty in %)."""
-    rises, falls = [], []
-    for period, duty_pct in cycles:
-        rises.append(start)
-        falls.append(start + period * duty_pct / 100)
-        start += period
-
-    def ramps(centres):
-        return numpy.clip((times[:, None] - numpy.array(centres)[None, :]) / EDGE + 0.5, 0, 1).sum(axis=1)
-
-    return ramps(rises) - ramps(falls)
-
-
-def steady(duty_pct, count=60):
-    return [(PERIOD, duty_pct)] * count
+    """A 0 to 1 wave from back-to-back cycles given as (period, duty in %)."""
+    return level(times, *edges(cycles, start))
 
 
 def in_window(cycles, changes):
@@ -63,12 +40,7 @@ def wave(lo_cycles, lob_cycles=None, end=END):
 
 
 def write(folder, record, header=HEADER):
-    path = os.path.join(folder, core_drive.WAVE_FILE)
-    with open(path, "w") as handle:
-        handle.write(header + "\n")
-        for row in zip(*record):
-            handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
-    return path
+    return write_columns(os.path.join(folder, core_drive.WAVE_FILE), record, header)
 
 
 # clean and failing records
@@ -150,7 +122,7 @@ def test_garbled_file(tmp_path, garble):
     with open(path) as handle:
         lines = handle.read().splitlines()
     if garble == "field":
-        lines[500] = lines[500].rsplit(" ", 1)[0]
+        lines[500] = " ".join(lines[500].split()[:-1])
     elif garble == "number":
         lines[500] = lines[500].replace("e", "x", 1)
     with open(path, "w") as handle:
